@@ -1,0 +1,19 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := cedrel_pair cedrel_avg cedrel_trim cedrel_stage2 cedrel_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem writes the top level with its .subckt lines commented out
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem/$* $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem/$* $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/xschem/$*/$*.spice > $@
+
+clean:
+	rm -rf build
