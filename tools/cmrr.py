@@ -1,0 +1,120 @@
+"""CMRR after the production trim, for one corner and one mismatch sample.
+
+Trims at 27 C and 1.8 V on the corner's process, then measures at the corner's temperature
+and supply with the 0.8 Vpp common-mode tone at both ends of the input range.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from tools import ngspice, tone
+from tools.trim_search import TrimError, bits, search
+
+FREQUENCY = 20e3
+CM_AMPLITUDE = 0.4        # 0.8 Vpp
+DM_AMPLITUDE = 0.2e-3
+EDGE = 0.05               # inputs stay 50 mV inside the rails
+START = 200e-6
+PERIODS = 4
+SOURCE_OHMS = 1e3
+
+PINS = ["trim_sign", "trim_mag5", "trim_mag4", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
+
+
+def deck(header, netlist, root, code, mode, level):
+    """One transient: a common-mode ('cm') or differential ('dm') tone around `level`."""
+    cm_amplitude = CM_AMPLITUDE if mode == "cm" else 0.0
+    dm_amplitude = DM_AMPLITUDE if mode == "dm" else 0.0
+    stop = START + PERIODS / FREQUENCY
+    lines = [
+        f"cedrel {mode} tone at code {code}",
+        header,
+        f".include {netlist}",
+        f".include {root}/spice/cedrel_core.spice",
+        f".include {root}/spice/cedrel.spice",
+        "vdd vdd 0 {vdd}",
+        "ib vdd ibias 1u",
+        f"vcm cm 0 dc {level} sin({level} {cm_amplitude} {FREQUENCY:g} 0 0 0)",
+        f"vdm dm 0 dc 0 sin(0 {dm_amplitude} {FREQUENCY:g} 0 0 0)",
+        "ep inp_s 0 vol='v(cm) + 0.5 * v(dm)'",
+        "en inn_s 0 vol='v(cm) - 0.5 * v(dm)'",
+        f"rp inp_s inp {SOURCE_OHMS:g}",
+        f"rn inn_s inn {SOURCE_OHMS:g}",
+        "vset settle_s 0 0",
+        f"rset settle_s settle {SOURCE_OHMS:g}",
+    ]
+    for pin, level_bit in zip(PINS, bits(code)):
+        lines.append(f"v{pin} {pin}_s 0 {{{level_bit} * vdd}}")
+        lines.append(f"r{pin} {pin}_s {pin} {SOURCE_OHMS:g}")
+    lines += [
+        "xdut vdd 0 inp inn out ibias settle " + " ".join(PINS) + " cedrel",
+        "cl out 0 2p",
+        ".control",
+        "set num_threads=1",
+        f"tran 0.1u {stop:g} 0 0.2u",
+        "wrdata tone.txt v(out) v(cm) v(dm)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Bench:
+    def __init__(self, folder, header, netlist, root):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.root = root
+        self.count = 0
+
+    def gain(self, code, mode, level):
+        """Output phasor over input phasor at 20 kHz."""
+        self.count += 1
+        name = f"run{self.count:02d}_{mode}"
+        ngspice.run(deck(self.header, self.netlist, self.root, code, mode, level), self.folder, name)
+        time, (out, cm, dm) = tone.read_wrdata(self.folder / "tone.txt", 3)
+        (self.folder / "tone.txt").rename(self.folder / f"{name}.txt")
+        source = cm if mode == "cm" else dm
+        return tone.phasor(time, out, FREQUENCY, START, PERIODS) / tone.phasor(time, source, FREQUENCY, START, PERIODS)
+
+
+def cmrr_db(differential, common):
+    return 20 * math.log10(abs(differential) / abs(common))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    root = Path.cwd()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # TRIM AT 27 C AND 1.8 V
+    trim_header = ngspice.corner_header(os.environ["SIGNOFF_HEADER"], temp=27, vdd=1.8)
+    trim = Bench(folder / "trim", trim_header, netlist, root)
+    reference = trim.gain(0, "dm", 0.9)
+    result = search(lambda code: trim.gain(code, "cm", 0.9), reference)
+    print(f"trim code {result.code} after {len(result.readings)} readings", file=sys.stderr)
+
+    # MEASURE AT THE CORNER
+    corner_header = ngspice.corner_header(os.environ["SIGNOFF_HEADER"])
+    measure = Bench(folder / "corner", corner_header, netlist, root)
+    trimmed, untrimmed = [], []
+    for level in (EDGE + CM_AMPLITUDE, vdd - EDGE - CM_AMPLITUDE):
+        differential = measure.gain(result.code, "dm", level)
+        trimmed.append(cmrr_db(differential, measure.gain(result.code, "cm", level)))
+        untrimmed.append(cmrr_db(differential, measure.gain(0, "cm", level)))
+        print(f"input at {level:.3f} V: trimmed {trimmed[-1]:.2f} dB, untrimmed {untrimmed[-1]:.2f} dB",
+              file=sys.stderr)
+
+    print(f"trimmed_db = {min(trimmed):.3f}")
+    print(f"untrimmed_db = {min(untrimmed):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, TrimError, KeyError) as error:
+        print(f"cmrr: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,51 @@
+"""Read a tone's phasor out of a transient waveform over whole periods."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file holding `columns` vectors as (time, value) pairs."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"waveform file {path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * columns:
+            raise ValueError(f"{path}:{number}: expected {2 * columns} fields, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    if len(rows) < 16:
+        raise ValueError(f"{path} holds {len(rows)} samples, too few for a tone")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time is not increasing")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def phasor(time, value, frequency, start, periods):
+    """Complex amplitude of the component at `frequency`, from `start` over whole periods.
+
+    value(t) = A cos(2 pi f t + phi) gives A exp(j phi).
+    """
+    if periods < 1 or int(periods) != periods:
+        raise ValueError("the window must hold a whole number of periods")
+    stop = start + periods / frequency
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise ValueError(f"waveform spans {time[0]:.3g} to {time[-1]:.3g} s, "
+                         f"window {start:.3g} to {stop:.3g} s")
+
+    # Uniform grid, 64 points a period, so the sum is exact for a pure tone
+    count = int(64 * periods)
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    sample = np.interp(grid, time, value)
+    turn = np.exp(-2j * math.pi * frequency * grid)
+    return 2.0 * np.mean(sample * turn)

@@ -1,0 +1,72 @@
+"""Production trim search over the signed code t = (1 - 2*sign)*magnitude."""
+
+from dataclasses import dataclass, field
+
+FULL_SCALE = 63
+PROBE = 32
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def bits(code):
+    """Pin levels (sign, mag5..mag0) for a signed code."""
+    if not -FULL_SCALE <= code <= FULL_SCALE or int(code) != code:
+        raise ValueError(f"code {code} is outside -63..63")
+    sign = 1 if code < 0 else 0
+    magnitude = abs(int(code))
+    return [sign] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def gate_residue(c, c2, ct, eps, code, lsb):
+    """Common-mode gain at the gp gate: (C - (1 + eps)(C2 + t*LSB)/2)/Ct."""
+    return (c - (1 + eps) * (c2 + code * lsb) / 2) / ct
+
+
+@dataclass
+class TrimResult:
+    code: int
+    residue: complex
+    readings: dict = field(default_factory=dict)
+
+
+def search(measure, reference, probe=PROBE):
+    """Find the code that nulls the common-mode residue.
+
+    measure(code) returns the complex common-mode gain at the output. reference is the
+    complex differential gain, whose phase marks the in-phase direction. A positive code
+    must lower the gp residue, so the in-phase slope must be negative; a positive slope
+    means the sign bit acts reversed, and the search stops with TrimError.
+    """
+    readings = {}
+
+    def read(code):
+        if code not in readings:
+            readings[code] = complex(measure(code))
+        return readings[code]
+
+    low, high = read(-probe), read(probe)
+    slope = (high - low) / (2 * probe)
+    if slope == 0:
+        raise TrimError("the residue does not move with the code")
+    in_phase = (slope / reference).real
+    if in_phase > 0:
+        raise TrimError(f"trim acts reversed: in-phase slope {in_phase:+.3e} per step "
+                        "where a positive code must lower the residue")
+
+    # Residue is linear in the code, so the two probes give the null
+    offset = low + probe * slope
+    null = -(offset * slope.conjugate()).real / abs(slope) ** 2
+    best = max(-FULL_SCALE, min(FULL_SCALE, round(null)))
+
+    # Confirm on the neighbours, stepping on while an edge reads lower
+    for _ in range(4):
+        candidates = [code for code in (best - 1, best, best + 1) if -FULL_SCALE <= code <= FULL_SCALE]
+        lowest = min(candidates, key=lambda code: abs(read(code)))
+        if lowest == best:
+            break
+        best = lowest
+    else:
+        raise TrimError(f"no minimum near code {best} after four steps")
+    return TrimResult(code=best, residue=readings[best], readings=readings)
