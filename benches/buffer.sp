@@ -1,0 +1,50 @@
+Cedrel buffer: unity-gain buffer closed through the input capacitor into 2 pF
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vbias rail 0 {vdd}
+ib rail ibias 1u
+vsettle settle_s 0 0
+rsettle settle_s settle 1k
+vcode code 0 0
+rsign code trim_sign 1k
+rmag5 code trim_mag5 1k
+rmag4 code trim_mag4 1k
+rmag3 code trim_mag3 1k
+rmag2 code trim_mag2 1k
+rmag1 code trim_mag1 1k
+rmag0 code trim_mag0 1k
+
+* CLOSED LOOP, for the lower corner
+vin in_s 0 dc 0.9 ac 1
+rin in_s inp 1k
+xclosed vdd 0 inp outc outc ibias settle trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 cedrel
+clc outc 0 2p
+
+* LOOP OPENED AT inn BY A SERIES SOURCE, for GBW and phase margin
+* inn is a 1 pF capacitor into a floating gate, far above the output's impedance, so one
+* voltage injection reads the loop gain
+vhold hold_s 0 0.9
+rhold hold_s inpo 1k
+vinject inno outo dc 0 ac 1
+xopen vdd 0 inpo inno outo ibias settle trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 cedrel
+clo outo 0 2p
+
+.control
+set num_threads=1
+ac dec 40 0.1 1e9
+let loop = -v(outo) / v(inno)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac gbw when loop_db=0 fall=last
+meas ac phase find loop_deg at=gbw
+let gbw_mhz = gbw / 1e6
+let pm = 180 + phase
+echo "gbw_mhz = $&gbw_mhz"
+echo "pm_deg = $&pm"
+let closed_db = vdb(outc)
+meas ac mid find closed_db at=100e3
+let corner_level = mid - 3
+meas ac flow when closed_db=corner_level rise=1
+echo "f_low_hz = $&flow"
+.endc
+.end

@@ -1,0 +1,68 @@
+Cedrel function: common-mode rejection of the whole circuit in a transient, default code
+.include spice/cedrel_core.spice
+.include spice/cedrel.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vbias rail 0 {vdd}
+ib rail ibias 1u
+
+* INPUTS
+* Both inputs sit at their mean level until settle has fallen; the tones start at 40 us
+vcm cm 0 dc 0.9 sin(0.9 0.4 20k 40u 0 0)
+vdm dm 0 dc 0 sin(0 0.2m 20k 40u 0 0)
+ecp cmp_s 0 vol='v(cm)'
+ecn cmn_s 0 vol='v(cm)'
+edp dmp_s 0 vol='0.9 + 0.5 * v(dm)'
+edn dmn_s 0 vol='0.9 - 0.5 * v(dm)'
+rcp cmp_s cmp 1k
+rcn cmn_s cmn 1k
+rdp dmp_s dmp 1k
+rdn dmn_s dmn 1k
+
+* SETTLE AND TRIM PINS
+vsettle settle_s 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
+rsettle settle_s settle 1k
+vcode code 0 0
+rsign code trim_sign 1k
+rmag5 code trim_mag5 1k
+rmag4 code trim_mag4 1k
+rmag3 code trim_mag3 1k
+rmag2 code trim_mag2 1k
+rmag1 code trim_mag1 1k
+rmag0 code trim_mag0 1k
+
+* COMMON-MODE AND DIFFERENTIAL COPIES
+xcm vdd 0 cmp cmn outcm ibias settle trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 cedrel
+xdm vdd 0 dmp dmn outdm ibias settle trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 cedrel
+clcm outcm 0 2p
+cldm outdm 0 2p
+
+.control
+set num_threads=1
+save outcm outdm cm dm
+tran 0.1u 440u 0 0.2u
+linearize outcm outdm cm dm
+let w = 2 * pi * 20e3
+let ccm = outcm * cos(w * time)
+let scm = outcm * sin(w * time)
+let cdm = outdm * cos(w * time)
+let sdm = outdm * sin(w * time)
+let cin = cm * cos(w * time)
+let sin_cm = cm * sin(w * time)
+let cd = dm * cos(w * time)
+let sd = dm * sin(w * time)
+meas tran a1 integ ccm from=240u to=440u
+meas tran a2 integ scm from=240u to=440u
+meas tran a3 integ cdm from=240u to=440u
+meas tran a4 integ sdm from=240u to=440u
+meas tran a5 integ cin from=240u to=440u
+meas tran a6 integ sin_cm from=240u to=440u
+meas tran a7 integ cd from=240u to=440u
+meas tran a8 integ sd from=240u to=440u
+let gain_cm = sqrt(a1^2 + a2^2) / sqrt(a5^2 + a6^2)
+let gain_dm = sqrt(a3^2 + a4^2) / sqrt(a7^2 + a8^2)
+let rejection = 20 * log10(gain_dm / gain_cm)
+echo "rejection_db = $&rejection"
+.endc
+.end

@@ -1,0 +1,34 @@
+Cedrel noise: input-referred noise at 100 kHz in open-loop use
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vbias rail 0 {vdd}
+ib rail ibias 1u
+vsettle settle_s 0 0
+rsettle settle_s settle 1k
+vcode code 0 0
+rsign code trim_sign 1k
+rmag5 code trim_mag5 1k
+rmag4 code trim_mag4 1k
+rmag3 code trim_mag3 1k
+rmag2 code trim_mag2 1k
+rmag1 code trim_mag1 1k
+rmag0 code trim_mag0 1k
+
+* INPUTS
+* The two 1 kOhm source resistors add about 6 nV/rtHz at 125 C and are counted
+vin in_s 0 dc 0.9 ac 1
+rinp in_s inp 1k
+vref ref_s 0 0.9
+rinn ref_s inn 1k
+xdut vdd 0 inp inn out ibias settle trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 cedrel
+cl out 0 2p
+
+.control
+set num_threads=1
+noise v(out) vin dec 20 10k 1meg
+setplot noise1
+meas noise vn find inoise_spectrum at=100e3
+let vn_nv = vn * 1e9
+echo "vn_100k_nv = $&vn_nv"
+.endc
+.end

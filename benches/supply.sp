@@ -1,0 +1,33 @@
+Cedrel supply: idle supply current from a transient
+* SUPPLY AND BIAS
+* ibias comes from its own rail so that vdd carries the macro's current alone
+vdd vdd 0 {vdd}
+vbias rail 0 {vdd}
+ib rail ibias 1u
+
+* INPUTS AND PINS
+vin in_s 0 0.9
+rinp in_s inp 1k
+rinn in_s inn 1k
+vsettle settle_s 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
+rsettle settle_s settle 1k
+vcode code 0 0
+rsign code trim_sign 1k
+rmag5 code trim_mag5 1k
+rmag4 code trim_mag4 1k
+rmag3 code trim_mag3 1k
+rmag2 code trim_mag2 1k
+rmag1 code trim_mag1 1k
+rmag0 code trim_mag0 1k
+xdut vdd 0 inp inn out ibias settle trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 cedrel
+cl out 0 2p
+
+.control
+set num_threads=1
+save i(vdd)
+tran 0.1u 100u 0 0.5u
+meas tran current avg i(vdd) from=60u to=100u
+let idd = -current * 1e6
+echo "idd_ua = $&idd"
+.endc
+.end
