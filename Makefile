@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := cedrel_pair cedrel_avg cedrel_trim cedrel_stage2 cedrel_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test signoff clean
+.PHONY: all netlist test signoff trim clean
 
 all: netlist
 
@@ -14,6 +14,12 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem/$* $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem/$* $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice > $@
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/cedrel.toml
 
 clean:
 	rm -rf build
