@@ -1,0 +1,111 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -480 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -400 -450 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -400 -420 0 0 {name=p3 lab=vf}
+C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=vfb}
+T {feedback return, tied to vf above; its own pin so that a bench can open the loop} -380 -245 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -390 0 0 {name=p4 lab=vbp}
+C {devices/ipin.sym} -400 -360 0 0 {name=p5 lab=settle}
+C {devices/ipin.sym} -400 -330 0 0 {name=p6 lab=settle_b}
+C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -400 -270 0 0 {name=p8 lab=vss}
+T {INPUT AND FEEDBACK CAPACITORS} -200 -220 0 0 0.2 0.2 {}
+T {Ca: one unit each (W=L=11, 0.25 pF), top plate on ga} -200 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -100 0 0 {name=Ca1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -130 0 0 {name=l_Ca1_t lab=ga}
+C {devices/lab_pin.sym} -200 -70 0 0 {name=l_Ca1_b lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -100 0 0 {name=Ca2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -100 -130 0 0 {name=l_Ca2_t lab=ga}
+C {devices/lab_pin.sym} -100 -70 0 0 {name=l_Ca2_b lab=inn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=Ca3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -130 0 0 {name=l_Ca3_t lab=ga}
+C {devices/lab_pin.sym} 0 -70 0 0 {name=l_Ca3_b lab=vss}
+T {Cf = 4 Ca as four units, so the gain of -1/4 rests on unit matching} 100 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 0 0 {name=Cf1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 -130 0 0 {name=l_Cf1_t lab=ga}
+C {devices/lab_pin.sym} 100 -70 0 0 {name=l_Cf1_b lab=vfb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=Cf2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -130 0 0 {name=l_Cf2_t lab=ga}
+C {devices/lab_pin.sym} 200 -70 0 0 {name=l_Cf2_b lab=vfb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=Cf3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -130 0 0 {name=l_Cf3_t lab=ga}
+C {devices/lab_pin.sym} 300 -70 0 0 {name=l_Cf3_b lab=vfb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=Cf4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -130 0 0 {name=l_Cf4_t lab=ga}
+C {devices/lab_pin.sym} 400 -70 0 0 {name=l_Cf4_b lab=vfb}
+T {third input unit is tied to vss} -20 -30 0 0 0.2 0.2 {}
+T {DRIVER AND LOAD} -200 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 0 {name=MN1 W=30 L=3 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -180 70 0 1 {name=l_MN1_t lab=vf}
+C {devices/lab_pin.sym} -220 100 0 0 {name=l_MN1_g lab=ga}
+C {devices/lab_pin.sym} -180 130 0 1 {name=l_MN1_b2 lab=vss}
+C {devices/lab_pin.sym} -180 100 0 1 {name=l_MN1_w lab=vss}
+T {lvt at about 0.2 uA per square, so vf (its Vgs) stays 0.34 to 0.49 V.
+W is kept small because its Cgd adds to Cf (under 1 % at W=30).
+L=3 for a loop gain of about 130} -200 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 300 0 0 {name=MP1 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -180 270 0 1 {name=l_MP1_t lab=vdd}
+C {devices/lab_pin.sym} -220 300 0 0 {name=l_MP1_g lab=vbp}
+C {devices/lab_pin.sym} -180 330 0 1 {name=l_MP1_b2 lab=vf}
+C {devices/lab_pin.sym} -180 300 0 1 {name=l_MP1_w lab=vdd}
+T {W=1 at vbp gives about 2 uA (narrow-width gain on 1 uA per um),
+enough for the 0.4 Vpp tone into 3 pF. More current needs a wider driver
+for the same Vgs, and its Cgd costs gain accuracy} -200 350 0 0 0.2 0.2 {}
+T {PSEUDO-RESISTOR} 100 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPR1 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 70 0 1 {name=l_MPR1_t lab=vfb}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l_MPR1_g lab=pr}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l_MPR1_b2 lab=pr}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l_MPR1_w lab=vfb}
+C {sky130_fd_pr/pfet_01v8.sym} 100 250 0 0 {name=MPR2 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 220 0 1 {name=l_MPR2_t lab=ga}
+C {devices/lab_pin.sym} 80 250 0 0 {name=l_MPR2_g lab=pr}
+C {devices/lab_pin.sym} 120 280 0 1 {name=l_MPR2_b2 lab=pr}
+C {devices/lab_pin.sym} 120 250 0 1 {name=l_MPR2_w lab=vfb}
+T {minimum W, long L for a very high resistance.
+Wells go to vf, not vdd: a well at vdd leaks into ga
+through the p+ junctions and pulls ga up by volts} 100 320 0 0 0.2 0.2 {}
+T {SETTLE SWITCH} 400 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MS1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 70 0 1 {name=l_MS1_t lab=vfb}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l_MS1_g lab=settle}
+C {devices/lab_pin.sym} 420 130 0 1 {name=l_MS1_b2 lab=ga}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l_MS1_w lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 220 0 1 {name=l_MS2_t lab=ga}
+C {devices/lab_pin.sym} 380 250 0 0 {name=l_MS2_g lab=settle_b}
+C {devices/lab_pin.sym} 420 280 0 1 {name=l_MS2_b2 lab=vfb}
+C {devices/lab_pin.sym} 420 250 0 1 {name=l_MS2_w lab=vfb}
+T {minimum transmission gate, closed while settle is high.
+The pfet well is at vf so its junction on ga has no bias} 400 320 0 0 0.2 0.2 {}
+T {WIRE LOADS} 700 40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 100 0 0 {name=Cwga m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 700 70 0 0 {name=l_Cwga_p lab=ga}
+C {devices/lab_pin.sym} 700 130 0 0 {name=l_Cwga_m lab=vss}
+C {devices/capa.sym} 800 100 0 0 {name=Cwvf m=1 value=50f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 800 70 0 0 {name=l_Cwvf_p lab=vf}
+C {devices/lab_pin.sym} 800 130 0 0 {name=l_Cwvf_m lab=vss}
+T {wire load estimate} 700 150 0 0 0.2 0.2 {}
