@@ -1,4 +1,7 @@
 Cedrel buffer: unity-gain buffer closed through the input capacitor into 2 pF
+.include spice/cedrel_core.spice
+.include spice/cedrel.spice
+
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vbias rail 0 {vdd}

@@ -1,4 +1,7 @@
 Cedrel noise: input-referred noise at 100 kHz in open-loop use
+.include spice/cedrel_core.spice
+.include spice/cedrel.spice
+
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vbias rail 0 {vdd}
@@ -25,10 +28,9 @@ cl out 0 2p
 
 .control
 set num_threads=1
-noise v(out) vin dec 20 10k 1meg
+noise v(out) vin lin 1 100e3 100e3
 setplot noise1
-meas noise vn find inoise_spectrum at=100e3
-let vn_nv = vn * 1e9
+let vn_nv = inoise_spectrum * 1e9
 echo "vn_100k_nv = $&vn_nv"
 .endc
 .end

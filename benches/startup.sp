@@ -1,4 +1,7 @@
 Cedrel start-up: supply ramp from zero with settle held for the first 20 us
+.include spice/cedrel_core.spice
+.include spice/cedrel.spice
+
 * SUPPLY AND BIAS
 * Supply and bias current ramp together over 10 us; the trim code follows the supply
 vsupply vdd 0 pwl(0 0 10u {vdd})

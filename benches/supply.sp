@@ -1,4 +1,7 @@
 Cedrel supply: idle supply current from a transient
+.include spice/cedrel_core.spice
+.include spice/cedrel.spice
+
 * SUPPLY AND BIAS
 * ibias comes from its own rail so that vdd carries the macro's current alone
 vdd vdd 0 {vdd}
