@@ -34,10 +34,13 @@ clo outo 0 2p
 
 .control
 set num_threads=1
-ac dec 40 0.1 1e9
+ac dec 40 1e-4 1e9
 let loop = -v(outo) / v(inno)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+* cph may start a turn away; refer it to the low-frequency phase
+let turns = floor(loop_deg[0] / 360 + 0.5)
+let loop_deg = loop_deg - 360 * turns
 meas ac gbw when loop_db=0 fall=last
 meas ac phase find loop_deg at=gbw
 let gbw_mhz = gbw / 1e6

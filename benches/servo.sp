@@ -38,6 +38,9 @@ ac dec 40 1 100e6
 let loop = -v(out) / v(rfb)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+* cph may start a turn away; refer it to the low-frequency phase
+let turns = floor(loop_deg[0] / 360 + 0.5)
+let loop_deg = loop_deg - 360 * turns
 meas ac crossing when loop_db=0 fall=1
 meas ac phase find loop_deg at=crossing
 let pm = 180 + phase

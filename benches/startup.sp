@@ -27,24 +27,23 @@ cl out 0 2p
 
 .control
 set num_threads=1
-save out vdd
+save out
 tran 0.1u 800u 0 0.5u uic
-let final = vdd[length(vdd) - 1]
-let settled = out[length(out) - 1]
 
-* Operating point of the same circuit with every source at its final value
-alter @vsupply[pwl] = [ 0 $&final 1 $&final ]
-alter @ib[pwl] = [ 0 1u 1 1u ]
-alter @vsettle[pwl] = [ 0 0 1 0 ]
-alter @vone[pwl] = [ 0 $&final 1 $&final ]
-alter @vin[pwl] = [ 0 0.9 1 0.9 ]
-op
-let target = v(out)
-setplot tran1
-let outside = abs(out - target) gt 0.01
+* The operating point is the end of the run, which must be flat to 1 mV over its last
+* 100 us; a DC solve of this circuit does not converge at every corner.
+linearize out
+let target = out[length(out) - 1]
+meas tran earlier find out at=700u
+let drift = abs(target - earlier)
+let beyond = floor(abs(out - target) / 0.01)
+let outside = beyond / (beyond + 1e-30)
 let last = vecmax(time * outside)
 let settle_us = last * 1e6
-echo "startup: out at the end $&settled, operating point $&target"
+if drift > 1e-3
+  let settle_us = 800
+end
+echo "startup: out at the end $&target, drift over the last 100 us $&drift"
 echo "settle_us = $&settle_us"
 .endc
 .end

@@ -19,26 +19,26 @@ C {devices/ipin.sym} -600 -270 0 0 {name=p12 lab=settle_b}
 C {devices/iopin.sym} -600 -240 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -600 -210 0 0 {name=p14 lab=vss}
 T {INPUT CAPACITORS} -200 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -600 0 0 {name=C1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -600 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -630 0 0 {name=l1 lab=gp}
 C {devices/lab_pin.sym} -200 -570 0 0 {name=l2 lab=inp}
-T {C = 1 pF, top plate on the gate} -160 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -600 0 0 {name=C2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+T {C = 2 pF, top plate on the gate} -160 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -600 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -630 0 0 {name=l3 lab=gn}
 C {devices/lab_pin.sym} 200 -570 0 0 {name=l4 lab=inn}
-T {C = 1 pF, top plate on the gate} 240 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -480 0 0 {name=C3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+T {C = 2 pF, top plate on the gate} 240 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -480 0 0 {name=C3 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -510 0 0 {name=l5 lab=gp}
 C {devices/lab_pin.sym} -200 -450 0 0 {name=l6 lab=vf}
 T {2C as two units of C, so C:2C matches by unit} -160 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -380 0 0 {name=C4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -380 0 0 {name=C4 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -410 0 0 {name=l7 lab=gp}
 C {devices/lab_pin.sym} -200 -350 0 0 {name=l8 lab=vf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -480 0 0 {name=C5 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -480 0 0 {name=C5 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -510 0 0 {name=l9 lab=gn}
 C {devices/lab_pin.sym} 200 -450 0 0 {name=l10 lab=vf}
 T {2C as two units of C} 240 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -380 0 0 {name=C6 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -380 0 0 {name=C6 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -410 0 0 {name=l11 lab=gn}
 C {devices/lab_pin.sym} 200 -350 0 0 {name=l12 lab=vf}
 C {devices/capa.sym} -200 -260 0 0 {name=C7 m=1 value=20f footprint=1206 device="ceramic capacitor"}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 200 -290 0 0 {name=l15 lab=gn}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l16 lab=vss}
 T {wire load estimate, gn} 240 -270 0 0 0.2 0.2 {}
 T {PAIR, MIRROR AND TAIL} -200 -150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -60 0 0 {name=M3 W=20 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -60 0 0 {name=M3 W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,8 +58,8 @@ C {devices/lab_pin.sym} -180 -90 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} -220 -60 0 0 {name=l18 lab=dn}
 C {devices/lab_pin.sym} -180 -30 0 1 {name=l19 lab=dn}
 C {devices/lab_pin.sym} -180 -60 0 1 {name=l20 lab=vdd}
-T {mirror diode, lvt for headroom at 1.62 V (|Vgs| 0.65 V tt)} -140 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -60 0 0 {name=M4 W=20 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {mirror diode at 1 uA per um like stage 2, lvt for headroom at 1.62 V} -140 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -60 0 0 {name=M4 W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 180 -60 0 0 {name=l22 lab=dn}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l23 lab=out1}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=l24 lab=vdd}
 T {mirror output, same as M3} 260 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 80 0 0 {name=M1 W=20 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -200 80 0 0 {name=M1 W=100 L=2 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -76,8 +76,8 @@ C {devices/lab_pin.sym} -180 50 0 1 {name=l25 lab=out1}
 C {devices/lab_pin.sym} -220 80 0 0 {name=l26 lab=gp}
 C {devices/lab_pin.sym} -180 110 0 1 {name=l27 lab=tail}
 C {devices/lab_pin.sym} -180 80 0 1 {name=l28 lab=vss}
-T {gp device, 20 uA, gm near 0.3 mS for the noise budget; L=1 for gain} -140 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 80 0 0 {name=M2 W=20 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {gp device, 40 uA; 200 um2 of gate holds flicker noise at 100 kHz inside the noise budget} -140 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 80 0 0 {name=M2 W=100 L=2 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 180 80 0 0 {name=l30 lab=gn}
 C {devices/lab_pin.sym} 220 110 0 1 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 220 80 0 1 {name=l32 lab=vss}
 T {gn device, same as M1} 260 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M5 W=40 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M5 W=80 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -94,44 +94,26 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l33 lab=tail}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l34 lab=vbn}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l36 lab=vss}
-T {tail, 40 uA by the vbn contract} 60 210 0 0 0.2 0.2 {}
+T {tail, 80 uA by the vbn contract, for gm and GBW} 60 210 0 0 0.2 0.2 {}
 T {GATE BIAS AND SERVO RESISTOR} -200 340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 420 0 0 {name=M6 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -200 420 0 0 {name=M6 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -180 390 0 1 {name=l37 lab=gp}
 C {devices/lab_pin.sym} -220 420 0 0 {name=l38 lab=vbr}
-C {devices/lab_pin.sym} -180 450 0 1 {name=l39 lab=rp}
+C {devices/lab_pin.sym} -180 450 0 1 {name=l39 lab=vb}
 C {devices/lab_pin.sym} -180 420 0 1 {name=l40 lab=vdd}
-T {gp pseudo-resistor, two in series biased by vbr, tens of GOhm} -140 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 540 0 0 {name=M7 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -180 510 0 1 {name=l41 lab=rp}
-C {devices/lab_pin.sym} -220 540 0 0 {name=l42 lab=vbr}
-C {devices/lab_pin.sym} -180 570 0 1 {name=l43 lab=vb}
-C {devices/lab_pin.sym} -180 540 0 1 {name=l44 lab=vdd}
-T {second half of the gp string} -140 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 420 0 0 {name=M8 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {gp pseudo-resistor to vb, biased by vbr, several GOhm; one device, since the middle node of a two-device string adds a pole near the servo crossover} -140 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 420 0 0 {name=M8 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 390 0 1 {name=l45 lab=gn}
 C {devices/lab_pin.sym} 180 420 0 0 {name=l46 lab=vbr}
-C {devices/lab_pin.sym} 220 450 0 1 {name=l47 lab=rn}
+C {devices/lab_pin.sym} 220 450 0 1 {name=l47 lab=rfb}
 C {devices/lab_pin.sym} 220 420 0 1 {name=l48 lab=vdd}
-T {servo resistor gn to rfb, same string as the gp side} 260 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 540 0 0 {name=M9 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 510 0 1 {name=l49 lab=rn}
-C {devices/lab_pin.sym} 180 540 0 0 {name=l50 lab=vbr}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l51 lab=rfb}
-C {devices/lab_pin.sym} 220 540 0 1 {name=l52 lab=vdd}
-T {second half of the servo string} 260 530 0 0 0.2 0.2 {}
+T {servo resistor gn to rfb, the same device as on gp; L=6 keeps its own capacitance small enough for the servo margin} 260 410 0 0 0.2 0.2 {}
 T {SETTLE SWITCHES} -200 660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 740 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

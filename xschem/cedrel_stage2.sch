@@ -27,11 +27,11 @@ C {devices/lab_pin.sym} -20 60 0 0 {name=l6 lab=vbn}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l8 lab=vss}
 T {current sink, 100 uA by the vbn contract} 60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -100 0 0 {name=R1 W=0.35 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -100 0 0 {name=R1 W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l9 lab=out1}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=l10 lab=zc}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l11 lab=vss}
-T {nulling resistor, about 2.2 kOhm against 1/gm of M1 near 0.6 kOhm, puts the zero in the left half plane} 340 -110 0 0 0.2 0.2 {}
+T {nulling resistor, about 4.5 kOhm against 1/gm of M1 near 0.6 kOhm; the zero moves into the left half plane and lifts the buffer margin} 340 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 40 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 10 0 0 {name=l12 lab=zc}
 C {devices/lab_pin.sym} 300 70 0 0 {name=l13 lab=out}

@@ -6,7 +6,7 @@ import os
 HERE = os.path.dirname(os.path.abspath(__file__))
 OUT = os.path.join(HERE, "cedrel_trim.sch")
 
-SERIES_SIZE = 5.9       # Cs, W = L in um
+SERIES_SIZE = 9.15      # Cs, W = L in um
 UNIT_SIZE = 2           # Cu, W = L in um
 ON_FINGER = 0.84        # vf switch, um per unit
 OFF_FINGER = 0.42       # vss switch, um per unit
@@ -93,7 +93,7 @@ def fingers(width):
 def side(prefix, gate_net, x_net, bottom_prefix, gates, x0, y0):
     """One Cs plus 128 units and their switches; gates maps group name to (on gate, off gate)."""
     mim(f"CS{prefix}", x0, y0, gate_net, x_net, SERIES_SIZE)
-    text(f"Cs: {SERIES_SIZE}x{SERIES_SIZE}, about 73 fF for a 0.53 fF step. One plate, so the step follows a large plate and not the unit edge", x0 + 40, y0 - 20)
+    text(f"Cs: {SERIES_SIZE}x{SERIES_SIZE}, about 172 fF for a 1.09 fF step (0.026 % of 2C = 4 pF). One plate, so the step follows a large plate and not the unit edge", x0 + 40, y0 - 20)
     y = y0 + 160
     for group, count, _ in GROUPS:
         bottom = f"{bottom_prefix}{group}"
