@@ -21,5 +21,9 @@ test:
 signoff: netlist
 	signoff run signoff/cedrel.toml
 
+# Production trim on the schematic: ten fixed-seed mismatch samples at tt, CMRR before and after
+trim: netlist
+	signoff sim signoff/cedrel.toml cmrr --corner tt --samples 10
+
 clean:
 	rm -rf build

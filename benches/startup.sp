@@ -27,15 +27,18 @@ cl out 0 2p
 
 .control
 set num_threads=1
-save out
+save out xdut.vb
 tran 0.1u 800u 0 0.5u uic
+linearize out xdut.vb
 
-* The operating point is the end of the run, which must be flat to 1 mV over its last
-* 100 us; a DC solve of this circuit does not converge at every corner.
-linearize out
+* A DC solve of this circuit does not converge at every corner, so the operating point is
+* the end of the run. It counts only if out is flat to 1 mV over the last 100 us and sits
+* within 0.1 V of vb, where the servo puts it; otherwise out never settled.
 let target = out[length(out) - 1]
+let bias = xdut.vb[length(out) - 1]
 meas tran earlier find out at=700u
 let drift = abs(target - earlier)
+let distance = abs(target - bias)
 let beyond = floor(abs(out - target) / 0.01)
 let outside = beyond / (beyond + 1e-30)
 let last = vecmax(time * outside)
@@ -43,7 +46,10 @@ let settle_us = last * 1e6
 if drift > 1e-3
   let settle_us = 800
 end
-echo "startup: out at the end $&target, drift over the last 100 us $&drift"
+if distance > 0.1
+  let settle_us = 800
+end
+echo "startup: out at the end $&target, vb $&bias, drift over the last 100 us $&drift"
 echo "settle_us = $&settle_us"
 .endc
 .end

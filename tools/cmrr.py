@@ -14,6 +14,8 @@ from tools.trim_search import TrimError, bits, search
 
 FREQUENCY = 20e3
 CM_AMPLITUDE = 0.4        # 0.8 Vpp
+TRIM_AMPLITUDE = 0.04     # search tone, small enough that the probe codes keep out linear
+TRIM_PROBE = 16
 DM_AMPLITUDE = 0.2e-3
 EDGE = 0.05               # inputs stay 50 mV inside the rails
 START = 200e-6
@@ -23,9 +25,9 @@ SOURCE_OHMS = 1e3
 PINS = ["trim_sign", "trim_mag5", "trim_mag4", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
 
 
-def deck(header, netlist, root, code, mode, level):
+def deck(header, netlist, root, code, mode, level, amplitude=CM_AMPLITUDE):
     """One transient: a common-mode ('cm') or differential ('dm') tone around `level`."""
-    cm_amplitude = CM_AMPLITUDE if mode == "cm" else 0.0
+    cm_amplitude = amplitude if mode == "cm" else 0.0
     dm_amplitude = DM_AMPLITUDE if mode == "dm" else 0.0
     stop = START + PERIODS / FREQUENCY
     lines = [
@@ -62,8 +64,9 @@ def deck(header, netlist, root, code, mode, level):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, root):
+    def __init__(self, folder, header, netlist, root, amplitude=CM_AMPLITUDE):
         self.folder = Path(folder)
+        self.amplitude = amplitude
         self.header = header
         self.netlist = netlist
         self.root = root
@@ -73,7 +76,8 @@ class Bench:
         """Output phasor over input phasor at 20 kHz."""
         self.count += 1
         name = f"run{self.count:02d}_{mode}"
-        ngspice.run(deck(self.header, self.netlist, self.root, code, mode, level), self.folder, name)
+        ngspice.run(deck(self.header, self.netlist, self.root, code, mode, level, self.amplitude),
+                    self.folder, name)
         time, (out, cm, dm) = tone.read_wrdata(self.folder / "tone.txt", 3)
         (self.folder / "tone.txt").rename(self.folder / f"{name}.txt")
         source = cm if mode == "cm" else dm
@@ -92,9 +96,9 @@ def main():
 
     # TRIM AT 27 C AND 1.8 V
     trim_header = ngspice.corner_header(os.environ["SIGNOFF_HEADER"], temp=27, vdd=1.8)
-    trim = Bench(folder / "trim", trim_header, netlist, root)
+    trim = Bench(folder / "trim", trim_header, netlist, root, amplitude=TRIM_AMPLITUDE)
     reference = trim.gain(0, "dm", 0.9)
-    result = search(lambda code: trim.gain(code, "cm", 0.9), reference)
+    result = search(lambda code: trim.gain(code, "cm", 0.9), reference, probe=TRIM_PROBE)
     print(f"trim code {result.code} after {len(result.readings)} readings", file=sys.stderr)
 
     # MEASURE AT THE CORNER
