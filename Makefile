@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := cedrel_pair cedrel_avg cedrel_trim cedrel_stage2 cedrel_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test signoff trim clean
+.PHONY: all netlist test signoff trim plots clean
 
 all: netlist
 
@@ -24,6 +24,10 @@ signoff: netlist
 # Production trim on the schematic: ten fixed-seed mismatch samples at tt, CMRR before and after
 trim: netlist
 	signoff sim signoff/cedrel.toml cmrr --corner tt --samples 10
+
+# Datasheet curves, from the last sign-off run
+plots:
+	python3 -m tools.plots
 
 clean:
 	rm -rf build

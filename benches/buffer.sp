@@ -52,5 +52,6 @@ meas ac mid find closed_db at=100e3
 let corner_level = mid - 3
 meas ac flow when closed_db=corner_level rise=1
 echo "f_low_hz = $&flow"
+wrdata buffer_curves.txt loop_db loop_deg closed_db
 .endc
 .end

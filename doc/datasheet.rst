@@ -55,10 +55,20 @@ The trim is made once at 27 C and 1.8 V with ``make trim`` on the schematic, or 
 
 A positive code adds capacitance to the gp side's 2C and lowers the gp residue. The step is about 0.029 % of 2C at tt and the range at least 1.78 % for each sign at every corner (trim bench, schematic).
 
+.. figure:: plots/trim_tt.png
+
+   Capacitance that the trim array adds from vf to gp against the signed code, at tt (``signoff run signoff/cedrel.toml``, trim bench, schematic).
+
 Characteristics
 ---------------
 
 The characteristics are in the results table of the README, from ``signoff run signoff/cedrel.toml`` on the schematic. The layout is not drawn yet, so the area and the extracted figures are not given.
+
+.. figure:: plots/buffer_tt.png
+
+   Loop gain of the unity-gain buffer, opened at inn, and its closed-loop response, at tt (``signoff run signoff/cedrel.toml``, buffer bench, schematic). Below about 10 kHz the servo's own loop takes over the gain.
+
+The plots are made by ``make plots`` from the last sign-off run.
 
 Known limits
 ------------
