@@ -50,7 +50,19 @@ echo "pm_deg = $&pm"
 let closed_db = vdb(outc)
 meas ac mid find closed_db at=100e3
 let corner_level = mid - 3
-meas ac flow when closed_db=corner_level rise=1
+* Lower corner: one sweep step above the highest frequency under 1 kHz where the response is
+* 3 dB down, so the figure bounds it from above. When no point is that low the corner lies
+* below the sweep, and its first frequency is printed
+let depth = corner_level - closed_db
+let down = (depth + abs(depth)) / 2
+let below = down / (down + 1e-30)
+let band = floor(1e3 / real(frequency))
+let inband = band / (band + 1e-30)
+let flow = vecmax(real(frequency) * below * inband) * 10^(1/40)
+let lowest = real(frequency[0])
+if flow < lowest
+  let flow = lowest
+end
 echo "f_low_hz = $&flow"
 wrdata buffer_curves.txt loop_db loop_deg closed_db
 .endc
