@@ -41,7 +41,7 @@ Start-up
 
 The receiver raises VDD and ibias, holds settle high for 20 us after both are valid, and then releases it. While settle is high, gp, gn and both trim X nodes are tied to vb and the averager gate to vf. Both inputs must be held at their mean level until settle has fallen. A tone that is already running when settle falls leaves the averager off-centre by up to half its swing, and only its pseudo-resistor recovers it, over seconds.
 
-In open-loop use the output is within 10 mV of its operating point 31 to 47 us after the supply ramp starts (startup bench, five corners, schematic, no mismatch). With pair mismatch the output can stay at the lower rail for milliseconds after settle falls (own row startup_mismatch, open).
+See the results table in the README for the start-up times. Without mismatch the output settles within 50 us in open-loop use at every corner. With pair mismatch the output can stay at the lower rail for milliseconds after settle falls, in open-loop use and in the buffer (own rows startup_mismatch and startup_buffer, open).
 
 Trim procedure
 --------------
@@ -73,5 +73,4 @@ The plots are made by ``make plots`` from the last sign-off run.
 Known limits
 ------------
 
-- In the buffer with a large swing, the output's mean falls below the input's, by 0.1 to 0.34 V at 0.8 Vpp (swing bench, five corners), because the servo pfet rectifies the swing.
-- With pair mismatch the output can start at the lower rail and recover slowly (startup_mismatch).
+- In the buffer with a large swing, the output's mean falls below the input's, by 99 to 337 mV at 0.8 Vpp (swing bench, five corners, schematic), because the servo pfet conducts more strongly with out above gn than below it.

@@ -76,12 +76,12 @@ Cases of the second reading
    * - B
      - A pair offset rails the output while settle holds both gates at vb. From the low rail the fixed-gate servo pfet carries only its weak-inversion current, so gn moves by millivolts per millisecond.
      - blocks start-up with mismatch
-     - Not fixed. Tying gn low during settle made the output start from the high rail, but gn then overshot and out stuck at the low rail.
-     - own row startup_mismatch: 2 of 5 samples at tt still at the rail after 800 us. Listed in ``signoff/pending``.
+     - Not fixed. Tying gn low during settle made gn overshoot. An nfet beside the servo pfet, with stage 2 held off during settle, fixed both configurations but made the servo oscillate at ff_cold, and was withdrawn (see the notes).
+     - own rows startup_mismatch and startup_buffer, five samples at tt each: 2 of 5 open-loop samples and 4 of 5 buffer samples still off at 800 us. Listed in ``signoff/pending``.
    * - C
-     - With vf swinging 0.8 Vpp in a buffer, the fixed-gate servo pfet conducts exponentially while out is above gn and saturates below it, so the output's mean falls until the average current is zero.
+     - With out swinging 0.8 Vpp in the buffer, the fixed-gate servo pfet conducts exponentially while out is above gn and saturates below it, so the output's mean falls until the average current is zero.
      - blocks large swings in the buffer
-     - Not fixed. The planned fix is a two-device string whose gates follow its middle node through a level shifter.
+     - Not fixed. An nfet beside the servo pfet with its gate balanced against the pfet removed the shift with an ideal bias source, but its pA replica failed at ff_hot (see the notes).
      - own row buffer_swing_mean, swing bench: -99 mV (ss_cold) to -337 mV (ff_hot). Listed in ``signoff/pending``.
 
 The fourth case claimed that no averager Vgs fits both the trim switches at ss_cold and the swing at ff_hot. In the supply bench, 40 us after settle falls, vf rests at 0.49 V at ss_cold and 0.34 V at ff_hot, not 0.23 V, because the lvt driver runs at about 2 uA. The averager's own block bench, run once outside CI with the first pair's loads, left the driver 0.11 V above its saturation voltage at the trough of a 0.8 Vpp tone at ff_hot. The case did not hold and is not in the table. That bench also showed vf's mean creeping up by about 0.14 V over 10 ms under the tone at 125 C, which is in the notes.

@@ -73,3 +73,14 @@ def test_duplicate_figure_fails():
 def test_failed_run_raises(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("broken deck\nx1 a b nosuchcell\n.end\n", tmp_path, "broken")
+
+
+def test_fallback_operating_point_fails():
+    log = open("tests/cases/fallback_op.log").read()
+    with pytest.raises(ngspice.SimulationError, match="did not converge"):
+        ngspice.check(log, "run01_cm.sp")
+
+
+def test_fallback_before_the_final_solve_is_allowed():
+    log = open("tests/cases/fallback_op.log").read()
+    ngspice.check(log + ngspice.FINAL_MARK + "\nDoing analysis at TEMP = -40\n", "run01_cm.sp")

@@ -26,7 +26,11 @@ PINS = ["trim_sign", "trim_mag5", "trim_mag4", "trim_mag3", "trim_mag2", "trim_m
 
 
 def deck(header, netlist, root, code, mode, level, amplitude=CM_AMPLITUDE):
-    """One transient: a common-mode ('cm') or differential ('dm') tone around `level`."""
+    """One transient: a common-mode ('cm') or differential ('dm') tone around `level`.
+
+    It starts from the operating point with settle low, which is where the part sits once the
+    servo and the pseudo-resistors have settled.
+    """
     cm_amplitude = amplitude if mode == "cm" else 0.0
     dm_amplitude = DM_AMPLITUDE if mode == "dm" else 0.0
     stop = START + PERIODS / FREQUENCY
@@ -55,6 +59,9 @@ def deck(header, netlist, root, code, mode, level, amplitude=CM_AMPLITUDE):
         "cl out 0 2p",
         ".control",
         "set num_threads=1",
+        "* Some ff_cold samples converge only from the state of a first, failed solve",
+        "op",
+        f"echo {ngspice.FINAL_MARK}",
         f"tran 0.1u {stop:g} 0 0.2u",
         "wrdata tone.txt v(out) v(cm) v(dm)",
         ".endc",

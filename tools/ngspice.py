@@ -9,6 +9,7 @@ FATAL = re.compile(r"(?i)(^error|^fatal|singular matrix|timestep too small|"
                    r"no such vector|simulation interrupted|doanalyses)")
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
+FINAL_MARK = "final-operating-point"
 
 
 class SimulationError(RuntimeError):
@@ -22,16 +23,28 @@ def run(deck, folder, name, steps_limit=None):
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    # One stream, so that warnings stay in order with what the deck echoes
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log = result.stdout
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} on {path}; see {name}.log")
+    check(log, path)
+    return log
+
+
+def check(log, path):
+    """Raise on an error line, or on an operating point that fell back to a transient one."""
     for line in log.splitlines():
         if FATAL.search(line.strip()):
             raise SimulationError(f"ngspice reported '{line.strip()}' on {path}")
-    return log
+
+    # A failed DC solve falls back to a transient operating point without an error. Only the
+    # solve after the marker counts where a deck makes a first solve as a starting point.
+    final = log.split(FINAL_MARK, 1)[-1]
+    if "source stepping failed" in final and "Transient op" in final:
+        raise SimulationError(f"the operating point of {path} did not converge; ngspice fell back to a transient one")
 
 
 def figures(log, names):

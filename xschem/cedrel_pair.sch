@@ -151,21 +151,3 @@ C {devices/lab_pin.sym} 180 860 0 0 {name=l66 lab=settle_b}
 C {devices/lab_pin.sym} 220 890 0 1 {name=l67 lab=vb}
 C {devices/lab_pin.sym} 220 860 0 1 {name=l68 lab=vdd}
 T {pfet half of the gn switch} 260 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 980 0 0 {name=M14 W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -180 950 0 1 {name=lr1 lab=gp}
-C {devices/lab_pin.sym} -220 980 0 0 {name=lr2 lab=vb}
-C {devices/lab_pin.sym} -180 1010 0 1 {name=lr3 lab=vb}
-C {devices/lab_pin.sym} -180 980 0 1 {name=lr4 lab=vss}
-T {nfet beside the gp pseudo-resistor, gate at vb, kept for symmetry with gn} -140 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 980 0 0 {name=M15 W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 950 0 1 {name=lr5 lab=gn}
-C {devices/lab_pin.sym} 180 980 0 0 {name=lr6 lab=vb}
-C {devices/lab_pin.sym} 220 1010 0 1 {name=lr7 lab=rfb}
-C {devices/lab_pin.sym} 220 980 0 1 {name=lr8 lab=vss}
-T {nfet beside the servo pfet, gate at vb: off near the operating point, it pulls gn down fast when out sits at the low rail, where the pfet only carries its weak-inversion current} 260 970 0 0 0.2 0.2 {}
