@@ -29,12 +29,12 @@ Findings of the plan's review
      - An 80 MOhm servo resistor at 125 C lets the servo loop cross at 126 kHz with 12 degrees of margin and shunts gn through the Miller effect.
      - blocks servo_stability
      - The servo resistor is a pfet held in weak inversion by the replica bias vbr.
-     - servo bench, servo_stability: 51.8 degrees worst (tt), met at all five corners.
+     - servo bench, servo_stability: 53.3 degrees worst (tt), met at all five corners.
    * - 4
      - Settle once pulled the pseudo-resistor gates low, which dropped gn's resistor to out into the kOhm range and put a pole inside the amplifier's loop.
      - blocks startup
      - Settle ties gp, gn and both X nodes to vb and the averager gate to vf, and never closes a loop around the amplifier.
-     - startup bench, 47 us worst (ff_hot), met at all five corners. With mismatch the row misses, see case B below.
+     - startup bench, 47.5 us worst (ff_hot), met at all five corners. With mismatch it misses, see case B below.
    * - 5
      - A 200 us start-up limit closes the servo window near A0 = 4,500 and leaves it only 1.5 times wide at A0 = 3,000.
      - blocks startup or servo_stability
@@ -44,7 +44,7 @@ Findings of the plan's review
      - The averager's driver rests vf at its Vgs, 0.63 V at ss_cold, so the trim switches barely conduct at the tone's peak and the 64 mid-scale units lag.
      - degrades CMRR margin at ss_cold
      - An nfet_01v8_lvt driver at low current density keeps vf at 0.49 V at ss_cold. The vf switches scale at 0.84 um per unit, under 30 kOhm per unit at vf = 0.7 V there, and the gn replica uses the same switches.
-     - cmrr at ss_cold, 79.0 dB worst of ten samples. The crossing run that reports the switch overdrive is open.
+     - cmrr at ss_cold, 78.9 dB worst of ten samples. The crossing run that reports the switch overdrive is open.
    * - 7
      - Faults aimed at the cmrr bench would rerun 50 long runs each and push CI past 30 minutes.
      - degrades CI margin
@@ -77,7 +77,7 @@ Cases of the second reading
      - A pair offset rails the output while settle holds both gates at vb. From the low rail the fixed-gate servo pfet carries only its weak-inversion current, so gn moves by millivolts per millisecond.
      - blocks start-up with mismatch
      - Not fixed. Tying gn low during settle made gn overshoot. An nfet beside the servo pfet, with stage 2 held off during settle, fixed both configurations but made the servo oscillate at ff_cold, and was withdrawn (see the notes).
-     - own rows startup_mismatch and startup_buffer, five samples at tt each: 2 of 5 open-loop samples and 4 of 5 buffer samples still off at 800 us. Listed in ``signoff/pending``.
+     - own rows startup_mismatch and startup_buffer, five samples at tt each: 3 of 5 open-loop samples and 4 of 5 buffer samples over the 500 us limit. Listed in ``signoff/pending``.
    * - C
      - With out swinging 0.8 Vpp in the buffer, the fixed-gate servo pfet conducts exponentially while out is above gn and saturates below it, so the output's mean falls until the average current is zero.
      - blocks large swings in the buffer

@@ -22,24 +22,25 @@ All figures come from `signoff run signoff/cedrel.toml` on the schematic (no lay
 |---|---|---|---|
 | CMRR at 20 kHz after trim | at least 66 dB | 77.7 dB | ss_hot, sample 2 |
 | CMRR before trim (reported) | none | 68.0 dB | least of 50 samples |
-| CMRR after trim, stretch | at least 76 dB at tt | 79.1 dB | tt, sample 2 |
+| CMRR after trim, stretch | at least 76 dB at tt | 78.9 dB | tt, sample 2 |
 | Rejection in a transient, typical | at least 66 dB | 85.5 dB | tt |
 | Rejection in a transient | at least 66 dB | 76.0 dB | ff_hot |
 | DC gain from the gates | at least 60 dB | 66.8 dB | ff_hot |
 | Buffer GBW into 2 pF | at least 8 MHz | 11.4 MHz | ss_hot |
-| Buffer phase margin | at least 55 deg | 59.0 deg | ff_hot |
-| Buffer lower corner at 125 C | at most 2 kHz | 9.5 Hz | ff_hot |
+| Buffer phase margin | at least 55 deg | 58.9 deg | ff_hot |
+| Buffer lower corner at 125 C | at most 2 kHz | 9.4 Hz | ff_hot |
 | Input noise at 100 kHz, 125 C | at most 80 nV/rtHz | 73.9 nV/rtHz | ff_hot |
-| Input noise, stretch | at most 50 nV/rtHz | 73.9 nV/rtHz | missed |
+| Input noise, stretch | at most 50 nV/rtHz | 73.9 nV/rtHz | ff_hot, missed |
 | Supply current | at most 330 uA at tt | 206 uA | tt |
 | Averager phase margin | at least 45 deg | 90.8 deg | tt |
-| Servo phase margin | at least 45 deg | 51.8 deg | tt |
-| Start-up | at most 500 us | 47 us | ff_hot |
+| Servo phase margin | at least 45 deg | 53.3 deg | tt |
+| Start-up | at most 500 us | 47.5 us | ff_hot |
 | Trim range | at least 1.575 % | 1.78 % | ff_hot |
 | Trim monotonic | yes | yes | all corners |
 | Trim coverage, model agreement | | not measured | model not built |
-| Start-up with mismatch (own row) | at most 500 us | 800 us | tt, 2 of 5 samples missed |
-| Buffer output mean at 0.8 Vpp (own row) | within 20 mV | -337 mV | ff_hot, missed |
+| Start-up with mismatch (own row) | at most 500 us | 800 us | tt, 3 of 5 samples missed |
+| Start-up in the buffer with mismatch (own row) | at most 500 us | 800 us | tt, 4 of 5 samples missed |
+| Buffer output mean at 0.8 Vpp (own row) | within 20 mV | -336 mV | ff_hot, missed |
 
 Every figure not met, and every part not built yet, is listed in `signoff/pending`.
 
