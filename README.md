@@ -53,7 +53,7 @@ On a fresh machine, from the checkout:
 | Main job: netlist the schematics and run the sign-off | `make signoff` |
 | Tests | `make test` |
 
-On this eight-core machine `.ci/run` took 4 min 4 s of wall time on a clean clone (about 24 CPU-minutes), most of it in the 50 cmrr runs.
+On this eight-core machine `.ci/run` took 3 min 48 s of wall time on a clean clone (about 26 CPU-minutes), most of it in the 50 cmrr runs.
 
 `make trim` runs the production trim on ten mismatch samples at tt and prints CMRR before and after trim for each. `.ci/run` installs what it needs, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
