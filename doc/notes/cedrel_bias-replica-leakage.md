@@ -7,3 +7,4 @@ The first cut adds 40 off nfet drains (MNL and MNS) on vbr, whose n+ leakage can
 This cancellation is a fit to the models: n+ and p+ leakage do not scale together from ss to ff, so tt cannot be raised to 30 GOhm without ss_hot going above 60 GOhm.
 A replica at about 75 pA per unit with a PTAT shift of n UT ln(N) between replica and strings (`/tmp/cedrel_runs/bias/gen_bias_shift.py`) holds both hot corners at 25 GOhm.
 That version still fails at ff_cold, where the replica needs the whole of vb as Vsg and its sink goes into triode.
+The sign-off configuration now uses `gmin=1e-13`, where the gmin current into the replica is about 5 % of its 150 pA; the decks under `/tmp/cedrel_runs/bias/` were block benches run outside the repository.

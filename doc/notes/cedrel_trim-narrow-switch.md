@@ -5,3 +5,4 @@ At ss_cold with the source at 0.7 V this device measures 233 kOhm, above the 150
 The threshold rise of the 0.42 um bin and the body effect leave only about 0.2 V of overdrive from a 1.62 V gate.
 Doubling the width to 0.84 um lowers it to 30 kOhm at 0.7 V and 87 kOhm at 0.75 V, so the vf switches now scale at 0.84 um per unit.
 The vss switches see the full gate drive and keep 0.42 um per unit.
+The decks under `/tmp/cedrel_runs/trim/` were block benches run outside the repository.

@@ -6,3 +6,4 @@ The X level is then set by the balance of junction leakage on the node, and at t
 The capacitors are linear, so the AC figures do not depend on this level, and xp and xn drift together.
 After settle is released at ff_hot the drift is 25 mV in 3 ms, identical on both sides (`tran_drift.cir`), which reaches the gates as common mode through Cs.
 We kept the topology for the first cut. A string with its wells on the middle node, or a vbr-biased string, would hold X at vb if the drift turns out to matter at the top level.
+The decks under `/tmp/cedrel_runs/trim/` were block benches run outside the repository.
