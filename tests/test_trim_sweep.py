@@ -62,7 +62,7 @@ def test_missing_code_fails():
 def test_truncated_simulator_output_fails():
     log = open("tests/cases/truncated_trim.log").read()
     with pytest.raises(ngspice.SimulationError, match="lacks"):
-        ngspice.figures(log, ["cp_p0", "cp_p1", "ctwo_p0"])
+        ngspice.figures(log, ["cp_p0", "cp_p1", "ctwo"])
 
 
 def test_duplicate_figure_fails():

@@ -10,19 +10,16 @@ import sys
 from pathlib import Path
 
 from tools import ngspice, tone
-from tools.trim_search import TrimError, bits, search
+from tools.trim_search import PINS, TrimError, bits, search
 
 FREQUENCY = 20e3
 CM_AMPLITUDE = 0.4        # 0.8 Vpp
 TRIM_AMPLITUDE = 0.04     # search tone, small enough that the probe codes keep out linear
-TRIM_PROBE = 16
 DM_AMPLITUDE = 0.2e-3
 EDGE = 0.05               # inputs stay 50 mV inside the rails
 START = 200e-6
 PERIODS = 4
 SOURCE_OHMS = 1e3
-
-PINS = ["trim_sign", "trim_mag5", "trim_mag4", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
 
 
 def deck(header, netlist, root, code, mode, level, amplitude=CM_AMPLITUDE):
@@ -105,7 +102,7 @@ def main():
     trim_header = ngspice.corner_header(os.environ["SIGNOFF_HEADER"], temp=27, vdd=1.8)
     trim = Bench(folder / "trim", trim_header, netlist, root, amplitude=TRIM_AMPLITUDE)
     reference = trim.gain(0, "dm", 0.9)
-    result = search(lambda code: trim.gain(code, "cm", 0.9), reference, probe=TRIM_PROBE)
+    result = search(lambda code: trim.gain(code, "cm", 0.9), reference)
     print(f"trim code {result.code} after {len(result.readings)} readings", file=sys.stderr)
 
     # MEASURE AT THE CORNER

@@ -16,7 +16,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name, steps_limit=None):
+def run(deck, folder, name):
     """Write deck as folder/name.sp, run ngspice in batch mode and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

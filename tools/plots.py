@@ -21,13 +21,13 @@ SOURCE = "signoff run signoff/cedrel.toml, tt, schematic"
 
 def trim_plot():
     log = (RUNS / "trim" / "tt" / "trim.log").read_text()
-    names = [f"cp_{label(s, m)}" for s, m in CODES] + ["ctwo_p0"]
+    names = [f"cp_{label(s, m)}" for s, m in CODES] + ["ctwo"]
     values = ngspice.figures(log, names)
     codes, shares = [], []
     for sign, magnitude in CODES:
         code = -magnitude if sign else magnitude
         codes.append(code)
-        shares.append(100 * (values[f"cp_{label(sign, magnitude)}"] - values["cp_p0"]) / values["ctwo_p0"])
+        shares.append(100 * (values[f"cp_{label(sign, magnitude)}"] - values["cp_p0"]) / values["ctwo"])
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(codes, shares, ".", markersize=3)
     axis.set_xlabel("signed code t")

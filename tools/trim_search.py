@@ -3,20 +3,24 @@
 from dataclasses import dataclass, field
 
 FULL_SCALE = 63
-PROBE = 32
+PROBE = 16                # small enough that the probe codes keep out linear
+PINS = ["trim_sign", "trim_mag5", "trim_mag4", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
 
 
 class TrimError(RuntimeError):
     pass
 
 
+def levels(sign, magnitude):
+    """Pin levels in the order of PINS; sign 1 with magnitude 0 is the negative zero."""
+    return [sign] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
+
+
 def bits(code):
-    """Pin levels (sign, mag5..mag0) for a signed code."""
+    """Pin levels for a signed code."""
     if not -FULL_SCALE <= code <= FULL_SCALE or int(code) != code:
         raise ValueError(f"code {code} is outside -63..63")
-    sign = 1 if code < 0 else 0
-    magnitude = abs(int(code))
-    return [sign] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
+    return levels(1 if code < 0 else 0, abs(int(code)))
 
 
 def gate_residue(c, c2, ct, eps, code, lsb):

@@ -11,15 +11,10 @@ import sys
 from pathlib import Path
 
 from tools import ngspice
-from tools.trim_search import FULL_SCALE
+from tools.trim_search import FULL_SCALE, PINS, levels
 
 FREQUENCY = 20e3
-PINS = ["trim_sign", "trim_mag5", "trim_mag4", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
 CODES = [(sign, magnitude) for sign in (0, 1) for magnitude in range(FULL_SCALE + 1)]
-
-
-def pin_levels(sign, magnitude):
-    return [sign] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
 
 
 def label(sign, magnitude):
@@ -50,20 +45,17 @@ def deck(header, netlist, vdd):
         ".control",
         "set num_threads=1",
         f"let w = 2 * pi * {FREQUENCY:g}",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        "let ctwo = imag(i(vg2)) / w / 2",
+        "echo \"ctwo = $&ctwo\"",
     ]
     for sign, magnitude in CODES:
-        for pin, level in zip(PINS, pin_levels(sign, magnitude)):
+        for pin, level in zip(PINS, levels(sign, magnitude)):
             lines.append(f"alter v{pin} dc = {level * vdd:g}")
         lines += [
             f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
             "let cp = imag(i(vgp)) / w",
-            "let gq = real(i(vgp))",
-            "let cn = imag(i(vgn)) / w",
-            "let ctwo = imag(i(vg2)) / w / 2",
             f"echo \"cp_{label(sign, magnitude)} = $&cp\"",
-            f"echo \"gq_{label(sign, magnitude)} = $&gq\"",
-            f"echo \"cn_{label(sign, magnitude)} = $&cn\"",
-            f"echo \"ctwo_{label(sign, magnitude)} = $&ctwo\"",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -108,9 +100,9 @@ def main():
     header = ngspice.corner_header(os.environ["SIGNOFF_HEADER"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     log = ngspice.run(deck(header, os.environ["SIGNOFF_NETLIST"], vdd), folder, "trim")
-    names = [f"{prefix}_{label(sign, magnitude)}" for prefix in ("cp", "ctwo") for sign, magnitude in CODES]
+    names = [f"cp_{label(sign, magnitude)}" for sign, magnitude in CODES] + ["ctwo"]
     values = ngspice.figures(log, names)
-    two_c = values["ctwo_p0"]
+    two_c = values["ctwo"]
     result = analyse(signed(values, "cp"), two_c)
     print(f"step {result['lsb_pct']:.4f} % of 2C, positive {result['positive_pct']:.3f} %, "
           f"negative {result['negative_pct']:.3f} %, 2C {two_c * 1e12:.4f} pF", file=sys.stderr)
