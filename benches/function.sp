@@ -42,27 +42,7 @@ cldm outdm 0 2p
 set num_threads=1
 save outcm outdm cm dm
 tran 0.1u 440u 0 0.2u
-linearize outcm outdm cm dm
-let w = 2 * pi * 20e3
-let ccm = outcm * cos(w * time)
-let scm = outcm * sin(w * time)
-let cdm = outdm * cos(w * time)
-let sdm = outdm * sin(w * time)
-let cin = cm * cos(w * time)
-let sin_cm = cm * sin(w * time)
-let cd = dm * cos(w * time)
-let sd = dm * sin(w * time)
-meas tran a1 integ ccm from=240u to=440u
-meas tran a2 integ scm from=240u to=440u
-meas tran a3 integ cdm from=240u to=440u
-meas tran a4 integ sdm from=240u to=440u
-meas tran a5 integ cin from=240u to=440u
-meas tran a6 integ sin_cm from=240u to=440u
-meas tran a7 integ cd from=240u to=440u
-meas tran a8 integ sd from=240u to=440u
-let gain_cm = sqrt(a1^2 + a2^2) / sqrt(a5^2 + a6^2)
-let gain_dm = sqrt(a3^2 + a4^2) / sqrt(a7^2 + a8^2)
-let rejection = 20 * log10(gain_dm / gain_cm)
-echo "rejection_db = $&rejection"
+* tools.rejection reads the tones over whole periods from 240 us
+wrdata function_tones.txt outcm cm outdm dm
 .endc
 .end

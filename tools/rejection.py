@@ -1,0 +1,37 @@
+"""Common-mode rejection of the function bench, from the tones that its deck wrote.
+
+The deck runs a common-mode copy and a differential copy of the macro side by side and
+writes both outputs and both stimuli to function_tones.txt in its run folder.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from tools import tone
+
+FREQUENCY = 20e3
+START = 240e-6
+PERIODS = 4
+
+
+def rejection_db(path):
+    time, (out_cm, cm, out_dm, dm) = tone.read_wrdata(path, 4)
+    def gain(out, source):
+        return abs(tone.phasor(time, out, FREQUENCY, START, PERIODS) /
+                   tone.phasor(time, source, FREQUENCY, START, PERIODS))
+    return 20 * math.log10(gain(out_dm, dm) / gain(out_cm, cm))
+
+
+def main():
+    path = Path(os.environ["SIGNOFF_DIR"]) / "function_tones.txt"
+    print(f"rejection_db = {rejection_db(path):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, KeyError, ZeroDivisionError) as error:
+        print(f"rejection: {error}", file=sys.stderr)
+        sys.exit(1)
