@@ -1,6 +1,6 @@
 # Start-up in the buffer: input capacitor charged to the rail
 
-With out tied to inn, the start-up bench with five mismatch samples at tt (`signoff sim signoff/cedrel.toml startup_buffer --corner tt --samples 5`) read 800 us in four samples, with out still drifting at the end of the run.
+With out tied to inn, the start-up bench with five mismatch samples at tt (`signoff sim signoff/cedrel.toml startup --corner tt --samples 5`, figure buffer_settle_us) read 800 us in four samples, with out still drifting at the end of the run.
 While settle held gn at vb the amplifier ran open loop and its offset sent out to a rail, so the input capacitor between out and gn stored the rail voltage.
 In the buffer that charge can only leave through the servo resistor, with a time constant R·C of several milliseconds, whatever the amplifier does.
 We tried turning stage 2 off and holding out at vb through a transmission gate while settle is high. The buffer samples then settled in 10 to 20 us.
