@@ -41,7 +41,7 @@ Start-up
 
 The receiver raises VDD and ibias, holds settle high for 20 us after both are valid, and then releases it. While settle is high, gp, gn and both trim X nodes are tied to vb and the averager gate to vf. Both inputs must be held at their mean level until settle has fallen. A tone that is already running when settle falls leaves the averager off-centre by up to half its swing, and only its pseudo-resistor recovers it, over seconds.
 
-See the results table in the README for the start-up times. Without mismatch the output settles within 50 us in open-loop use at every corner. With pair mismatch the output can stay at the lower rail for milliseconds after settle falls, in open-loop use and in the buffer (own rows startup_mismatch and startup_buffer, open).
+See the results table in the README for the start-up times. Without mismatch the output settles within 50 us in open-loop use at every corner (``signoff run signoff/cedrel.toml``, startup bench, schematic). With pair mismatch the output can stay at the lower rail for milliseconds after settle falls, in open-loop use and in the buffer (own rows startup_mismatch and startup_buffer, open).
 
 Trim procedure
 --------------
@@ -53,7 +53,7 @@ The trim is made once at 27 C and 1.8 V with ``make trim`` on the schematic, or 
 3. The residue is linear in the code, so the two readings give the null. Read the rounded null and both neighbours, and step on while a neighbour reads lower.
 4. Store the lowest code. A residue that grows with a positive code means the sign bit acts reversed, and the search stops with an error.
 
-A positive code adds capacitance to the gp side's 2C and lowers the gp residue. The step is about 0.029 % of 2C at tt and the range at least 1.78 % for each sign at every corner (trim bench, schematic).
+A positive code adds capacitance to the gp side's 2C and lowers the gp residue. The step is about 0.029 % of 2C at tt and the range at least 1.78 % for each sign at every corner (``signoff run signoff/cedrel.toml``, trim bench, schematic).
 
 .. figure:: plots/trim_tt.png
 
@@ -73,4 +73,4 @@ The plots are made by ``make plots`` from the last sign-off run.
 Known limits
 ------------
 
-- In the buffer with a large swing, the output's mean falls below the input's, by 99 to 337 mV at 0.8 Vpp (swing bench, five corners, schematic), because the servo pfet conducts more strongly with out above gn than below it.
+- In the buffer with a large swing, the output's mean falls below the input's, by 99 to 336 mV at 0.8 Vpp (``signoff run signoff/cedrel.toml``, swing bench, five corners, schematic), because the servo pfet conducts more strongly with out above gn than below it.

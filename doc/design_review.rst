@@ -69,7 +69,7 @@ Cases of the second reading
      - Fix
      - Covered by
    * - A
-     - Settle released at the trough of the 0.8 Vpp tone leaves vf about 0.19 V below its rest level, and only the averager's pseudo-resistor brings it back, over seconds.
+     - Settle released at the trough of the 0.8 Vpp tone leaves vf about 0.19 V below its rest level (averager block bench on the schematic at tt, outside CI), and only the averager's pseudo-resistor brings it back, over seconds.
      - degrades CMRR after start-up
      - The receiver holds both inputs at their mean level until settle has fallen. The datasheet states the rule.
      - function bench, which starts the full tone 20 us after settle falls: 76.0 dB worst (ff_hot), met.
@@ -82,9 +82,9 @@ Cases of the second reading
      - With out swinging 0.8 Vpp in the buffer, the fixed-gate servo pfet conducts exponentially while out is above gn and saturates below it, so the output's mean falls until the average current is zero.
      - blocks large swings in the buffer
      - Not fixed. An nfet beside the servo pfet with its gate balanced against the pfet removed the shift with an ideal bias source, but its pA replica failed at ff_hot (see the notes).
-     - own row buffer_swing_mean, swing bench: -99 mV (ss_cold) to -337 mV (ff_hot). Listed in ``signoff/pending``.
+     - own row buffer_swing_mean, swing bench: -99 mV (ss_cold) to -336 mV (ff_hot). Listed in ``signoff/pending``.
 
-The fourth case claimed that no averager Vgs fits both the trim switches at ss_cold and the swing at ff_hot. In the supply bench, 40 us after settle falls, vf rests at 0.49 V at ss_cold and 0.34 V at ff_hot, not 0.23 V, because the lvt driver runs at about 2 uA. The averager's own block bench, run once outside CI with the first pair's loads, left the driver 0.11 V above its saturation voltage at the trough of a 0.8 Vpp tone at ff_hot. The case did not hold and is not in the table. That bench also showed vf's mean creeping up by about 0.14 V over 10 ms under the tone at 125 C, which is in the notes.
+The fourth case claimed that no averager Vgs fits both the trim switches at ss_cold and the swing at ff_hot. In a copy of the supply bench with vf probed, run by hand at ss_cold and ff_hot on the schematic, vf rests 40 us after settle falls at 0.49 V at ss_cold and 0.34 V at ff_hot, not 0.23 V, because the lvt driver runs at about 2 uA. The averager's own block bench on the schematic, run once outside CI with the first pair's loads, left the driver 0.11 V above its saturation voltage at the trough of a 0.8 Vpp tone at ff_hot. The case did not hold and is not in the table. That bench also showed vf's mean creeping up by about 0.14 V over 10 ms under the tone at 125 C, which is in the notes.
 
 Changes since the plan
 ----------------------
