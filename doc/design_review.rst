@@ -34,7 +34,7 @@ Findings of the plan's review
      - Settle once pulled the pseudo-resistor gates low, which dropped gn's resistor to out into the kOhm range and put a pole inside the amplifier's loop.
      - blocks startup
      - Settle ties gp, gn and both X nodes to vb and the averager gate to vf, and never closes a loop around the amplifier.
-     - startup bench, 47.5 us worst (ff_hot), met at all five corners. With mismatch it misses, see case B below.
+     - startup bench, 47.0 us worst (ff_hot), met at all five corners. With mismatch it misses, see case B below.
    * - 5
      - A 200 us start-up limit closes the servo window near A0 = 4,500 and leaves it only 1.5 times wide at A0 = 3,000.
      - blocks startup or servo_stability

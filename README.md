@@ -34,7 +34,7 @@ All figures come from `signoff run signoff/cedrel.toml` on the schematic (no lay
 | Supply current | at most 330 uA at tt | 206 uA | tt |
 | Averager phase margin | at least 45 deg | 90.8 deg | tt |
 | Servo phase margin | at least 45 deg | 53.3 deg | tt |
-| Start-up | at most 500 us | 47.5 us | ff_hot |
+| Start-up | at most 500 us | 47.0 us | ff_hot |
 | Trim range | at least 1.575 % | 1.78 % | ff_hot |
 | Trim monotonic | yes | yes | all corners |
 | Trim coverage, model agreement | | not measured | model not built |
@@ -53,7 +53,7 @@ On a fresh machine, from the checkout:
 | Main job: netlist the schematics and run the sign-off | `make signoff` |
 | Tests | `make test` |
 
-On this eight-core machine `.ci/run` took 3 min 48 s of wall time on a clean clone (about 26 CPU-minutes), most of it in the 50 cmrr runs.
+On this eight-core machine `.ci/run` took 3 min 51 s of wall time on a clean clone (about 27 CPU-minutes), most of it in the 50 cmrr runs.
 
 `make trim` runs the production trim on ten mismatch samples at tt and prints CMRR before and after trim for each. `.ci/run` installs what it needs, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
