@@ -6,6 +6,7 @@ Cedrel function: common-mode rejection of the whole circuit in a transient, defa
 vdd vdd 0 {vdd}
 vbias rail 0 {vdd}
 ib rail ibias 1u
+ibd rail ibiasd 1u
 
 * INPUTS
 * Both inputs sit at their mean level until settle has fallen; the tones start at 40 us
@@ -21,20 +22,12 @@ rdp dmp_s dmp 1k
 rdn dmn_s dmn 1k
 
 * SETTLE AND TRIM PINS
-vsettle settle_s 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
-rsettle settle_s settle 1k
-vcode code 0 0
-rsign code trim_sign 1k
-rmag5 code trim_mag5 1k
-rmag4 code trim_mag4 1k
-rmag3 code trim_mag3 1k
-rmag2 code trim_mag2 1k
-rmag1 code trim_mag1 1k
-rmag0 code trim_mag0 1k
+.param settle_high=1
+.include benches/pins.inc
 
 * COMMON-MODE AND DIFFERENTIAL COPIES
 xcm vdd 0 cmp cmn outcm ibias settle trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 cedrel
-xdm vdd 0 dmp dmn outdm ibias settle trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 cedrel
+xdm vdd 0 dmp dmn outdm ibiasd settle trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 cedrel
 clcm outcm 0 2p
 cldm outdm 0 2p
 

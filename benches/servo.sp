@@ -5,16 +5,8 @@ Cedrel servo: DC loop through the servo resistor, opened at rfb, open-loop use
 vdd vdd 0 {vdd}
 vbias rail 0 {vdd}
 ib rail ibias 1u
-vsettle settle_s 0 0
-rsettle settle_s settle 1k
-vcode code 0 0
-rsign code trim_sign 1k
-rmag5 code trim_mag5 1k
-rmag4 code trim_mag4 1k
-rmag3 code trim_mag3 1k
-rmag2 code trim_mag2 1k
-rmag1 code trim_mag1 1k
-rmag0 code trim_mag0 1k
+.param settle_high=0
+.include benches/pins.inc
 xbias ibias settle vb vbn vbp vbr settle_b vdd 0 cedrel_bias
 
 * INPUTS

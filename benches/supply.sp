@@ -12,16 +12,8 @@ ib rail ibias 1u
 vin in_s 0 0.9
 rinp in_s inp 1k
 rinn in_s inn 1k
-vsettle settle_s 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
-rsettle settle_s settle 1k
-vcode code 0 0
-rsign code trim_sign 1k
-rmag5 code trim_mag5 1k
-rmag4 code trim_mag4 1k
-rmag3 code trim_mag3 1k
-rmag2 code trim_mag2 1k
-rmag1 code trim_mag1 1k
-rmag0 code trim_mag0 1k
+.param settle_high=1
+.include benches/pins.inc
 xdut vdd 0 inp inn out ibias settle trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 cedrel
 cl out 0 2p
 

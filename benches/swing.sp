@@ -6,16 +6,8 @@ Cedrel swing: unity-gain buffer with a 0.8 Vpp 20 kHz input, mean and clipping o
 vdd vdd 0 {vdd}
 vbias rail 0 {vdd}
 ib rail ibias 1u
-vsettle settle_s 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
-rsettle settle_s settle 1k
-vcode code 0 0
-rsign code trim_sign 1k
-rmag5 code trim_mag5 1k
-rmag4 code trim_mag4 1k
-rmag3 code trim_mag3 1k
-rmag2 code trim_mag2 1k
-rmag1 code trim_mag1 1k
-rmag0 code trim_mag0 1k
+.param settle_high=1
+.include benches/pins.inc
 
 * INPUT
 * The tone starts after settle has fallen, around the mean level of 0.9 V
