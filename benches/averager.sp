@@ -20,7 +20,7 @@ rinn in_s inn 1k
 xpair inp inn vf gp gn out1 vb vbn vbr out settle settle_b vdd 0 cedrel_pair
 xtrim gp gn vf vb trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
 + settle settle_b vdd 0 cedrel_trim
-xstage2 out1 out vbn vdd 0 cedrel_stage2
+xstage2 out1 out vbn settle_b vdd 0 cedrel_stage2
 cl out 0 2p
 xavg inp inn vf vfb vbp settle settle_b vdd 0 cedrel_avg
 lbreak vf vfb 1e12

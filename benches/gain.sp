@@ -16,7 +16,7 @@ vdrive drive 0 dc 0 ac 1
 lgn out gn 1e9
 cgn gn 0 1
 xpair in in vf gp gn out1 vb vbn vbr out settle settle_b vdd 0 cedrel_pair
-xstage2 out1 out vbn vdd 0 cedrel_stage2
+xstage2 out1 out vbn settle_b vdd 0 cedrel_stage2
 cl out 0 2p
 
 .control

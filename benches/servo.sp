@@ -18,7 +18,7 @@ rinn in_s inn 1k
 * rfb sees GOhm, so a large inductor keeps the DC loop and the test source drives rfb
 xcore inp inn out1 rfb vb vbn vbp vbr settle settle_b
 + trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 vdd 0 cedrel_core
-xstage2 out1 out vbn vdd 0 cedrel_stage2
+xstage2 out1 out vbn settle_b vdd 0 cedrel_stage2
 cl out 0 2p
 lbreak out rfb 1e12
 cbreak rfb drive 1

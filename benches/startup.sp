@@ -33,34 +33,37 @@ clb outb 0 2p
 
 .control
 set num_threads=1
-save out xdut.vb outb xbuf.vb
+save out outb vdd
 tran 0.1u 800u 0 0.5u uic
-linearize out xdut.vb outb xbuf.vb
+linearize out outb vdd
+set transient = $curplot
 
-* A DC solve of this circuit does not converge at every corner, so the operating point is
-* the end of the run. It counts only if the output is flat to 1 mV over the last 100 us and
-* sits within 0.1 V of vb, where the servo puts it; otherwise it never settled.
+* OPERATING POINT AT THE FINAL SOURCE VALUES
+* Mismatch stays across alter, so this is the same sample's own operating point with settle low
+let supply = v(vdd)[length(time) - 1]
+alter @vsupply[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vone[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vsettle[pwl] = [ 0 0 1 0 ]
+alter @vin[pwl] = [ 0 0.9 1 0.9 ]
+alter @ib[pwl] = [ 0 1u 1 1u ]
+alter @ibb[pwl] = [ 0 1u 1 1u ]
+echo final-operating-point
+op
+set target_out = $&out
+set target_outb = $&outb
+setplot $transient
+let target_out = $target_out
+let target_outb = $target_outb
+
+* Settle time: the last time that out lies more than 10 mV from its operating point
 foreach node out outb
-  let target = v($node)[length(time) - 1]
-  meas tran earlier_$node find v($node) at=700u
-  let drift = abs(target - earlier_$node)
-  let beyond = floor(abs(v($node) - target) / 0.01)
+  let beyond = floor(abs(v($node) - target_$node) / 0.01)
   let outside = beyond / (beyond + 1e-30)
   let settle_$node = vecmax(time * outside) * 1e6
-  if drift > 1e-3
-    let settle_$node = 800
-  end
-  echo "startup: $node at the end $&target, drift over the last 100 us $&drift"
+  let level = target_$node
+  let final = v($node)[length(time) - 1]
+  echo "startup: $node operating point $&level, at the end $&final"
 end
-let distance_out = abs(out[length(time) - 1] - xdut.vb[length(time) - 1])
-let distance_outb = abs(outb[length(time) - 1] - xbuf.vb[length(time) - 1])
-if distance_out > 0.1
-  let settle_out = 800
-end
-if distance_outb > 0.1
-  let settle_outb = 800
-end
-echo "startup: distance from vb $&distance_out open loop, $&distance_outb in the buffer"
 echo "settle_us = $&settle_out"
 echo "buffer_settle_us = $&settle_outb"
 .endc

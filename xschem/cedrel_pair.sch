@@ -115,39 +115,24 @@ C {devices/lab_pin.sym} 220 450 0 1 {name=l47 lab=rfb}
 C {devices/lab_pin.sym} 220 420 0 1 {name=l48 lab=vdd}
 T {servo resistor gn to rfb, the same device as on gp; L=6 keeps its own capacitance small enough for the servo margin} 260 410 0 0 0.2 0.2 {}
 T {SETTLE SWITCHES} -200 660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 740 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {pfet only: vb is at least 0.8 V at every corner, and an nfet's drain in the substrate leaks tens of pA into the gate at 125 C} -200 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 860 0 0 {name=M11 W=40 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -180 710 0 1 {name=l53 lab=gp}
-C {devices/lab_pin.sym} -220 740 0 0 {name=l54 lab=settle}
-C {devices/lab_pin.sym} -180 770 0 1 {name=l55 lab=vb}
-C {devices/lab_pin.sym} -180 740 0 1 {name=l56 lab=vss}
-T {minimum switch, ties gp to vb while settle is high} -140 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 860 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -180 830 0 1 {name=l57 lab=gp}
+C {devices/lab_pin.sym} -180 830 0 1 {name=l57 lab=vb}
 C {devices/lab_pin.sym} -220 860 0 0 {name=l58 lab=settle_b}
-C {devices/lab_pin.sym} -180 890 0 1 {name=l59 lab=vb}
-C {devices/lab_pin.sym} -180 860 0 1 {name=l60 lab=vdd}
-T {pfet half of the gp switch, cancels part of the charge} -140 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 740 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} -180 890 0 1 {name=l59 lab=gp}
+C {devices/lab_pin.sym} -180 860 0 1 {name=l60 lab=vb}
+T {ties gp to vb while settle is high; lvt, 40 um for about 240 Ohm at ss_cold, which puts the pole with the gate near 100 MHz.
+The well is at vb, so that no junction on gp is biased and the switch adds no leakage at 125 C} -140 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 860 0 0 {name=M13 W=40 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 710 0 1 {name=l61 lab=gn}
-C {devices/lab_pin.sym} 180 740 0 0 {name=l62 lab=settle}
-C {devices/lab_pin.sym} 220 770 0 1 {name=l63 lab=vb}
-C {devices/lab_pin.sym} 220 740 0 1 {name=l64 lab=vss}
-T {ties gn to vb while settle is high} 260 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 860 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 830 0 1 {name=l65 lab=gn}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l65 lab=rfb}
 C {devices/lab_pin.sym} 180 860 0 0 {name=l66 lab=settle_b}
-C {devices/lab_pin.sym} 220 890 0 1 {name=l67 lab=vb}
-C {devices/lab_pin.sym} 220 860 0 1 {name=l68 lab=vdd}
-T {pfet half of the gn switch} 260 850 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 890 0 1 {name=l67 lab=gn}
+C {devices/lab_pin.sym} 220 860 0 1 {name=l68 lab=vb}
+T {ties gn to rfb while settle is high, so the amplifier settles as a follower and the input capacitors store its offset.
+The same device as on gp, so that their injected charges cancel; well at vb for the same reason} 260 850 0 0 0.2 0.2 {}

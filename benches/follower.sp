@@ -1,0 +1,37 @@
+Cedrel settle follower: loop gain with settle held high, broken between out and rfb
+.include spice/cedrel_core.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vbias rail 0 {vdd}
+ib rail ibias 1u
+.param settle_high=1
+.include benches/pins.inc
+xbias ibias settle vb vbn vbp vbr settle_b vdd 0 cedrel_bias
+
+* INPUTS
+vin in_s 0 0.9
+rinp in_s inp 1k
+rinn in_s inn 1k
+
+* AMPLIFIER AS A FOLLOWER
+* The settle switch closes the loop from out through rfb to gn; the break sits in that path
+xcore inp inn out1 rfb vb vbn vbp vbr settle settle_b
++ trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 vdd 0 cedrel_core
+xstage2 out1 out vbn settle_b vdd 0 cedrel_stage2
+cl out 0 2p
+vinject rfb out dc 0 ac 1
+iinject 0 rfb dc 0 ac 0
+
+.control
+set num_threads=1
+ac dec 40 1 1e9
+let vx = v(rfb)
+let vy = v(out)
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 1 1e9
+let iy = -i(vinject)
+wrdata loop.txt ac1.vx ac1.vy iy
+.endc
+.end
