@@ -9,13 +9,19 @@ ib rail ibias 1u
 ibd rail ibiasd 1u
 
 * INPUTS
-* Both inputs sit at their mean level until settle has fallen; the tones start at 40 us
-vcm cm 0 dc 0.9 sin(0.9 0.4 20k 40u 0 0)
-vdm dm 0 dc 0 sin(0 0.2m 20k 40u 0 0)
+* Both inputs sit at their level until settle has fallen; the tones start at 40 us. With
+* move = 1 they settle at 0.45 V and move to VDD - 0.45 V between 25 and 35 us, with move = -1
+* the other way, so the 0.8 Vpp tone then spans the whole input range
+.param move=0
+.param level_start={move > 0 ? 0.45 : (move < 0 ? vdd - 0.45 : 0.9)}
+.param level_end={move > 0 ? vdd - 0.45 : (move < 0 ? 0.45 : 0.9)}
+vlevel level 0 pwl(0 {level_start} 25u {level_start} 35u {level_end})
+vcm cm level dc 0 sin(0 0.4 20k 40u 0 0)
+vdm dm 0 dc 0 sin(0 5u 20k 40u 0 0)
 ecp cmp_s 0 vol='v(cm)'
 ecn cmn_s 0 vol='v(cm)'
-edp dmp_s 0 vol='0.9 + 0.5 * v(dm)'
-edn dmn_s 0 vol='0.9 - 0.5 * v(dm)'
+edp dmp_s 0 vol='v(level) + 0.5 * v(dm)'
+edn dmn_s 0 vol='v(level) - 0.5 * v(dm)'
 rcp cmp_s cmp 1k
 rcn cmn_s cmn 1k
 rdp dmp_s dmp 1k
@@ -33,7 +39,7 @@ cldm outdm 0 2p
 
 .control
 set num_threads=1
-save outcm outdm cm dm
+save outcm outdm cm dm level
 tran 0.1u 440u 0 0.2u
 * tools.rejection reads the tones over whole periods from 240 us
 wrdata function_tones.txt outcm cm outdm dm

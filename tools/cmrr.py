@@ -15,7 +15,7 @@ from tools.trim_search import PINS, TrimError, bits, search
 FREQUENCY = 20e3
 CM_AMPLITUDE = 0.4        # 0.8 Vpp
 TRIM_AMPLITUDE = 0.04     # search tone, small enough that the probe codes keep out linear
-DM_AMPLITUDE = 0.2e-3
+DM_AMPLITUDE = 5e-6        # keeps out under 20 mVpp at the open-loop gain's 20 kHz peak
 EDGE = 0.05               # inputs stay 50 mV inside the rails
 START = 200e-6
 PERIODS = 4
@@ -85,7 +85,10 @@ class Bench:
         time, (out, cm, dm) = tone.read_wrdata(self.folder / "tone.txt", 3)
         (self.folder / "tone.txt").rename(self.folder / f"{name}.txt")
         source = cm if mode == "cm" else dm
-        return tone.phasor(time, out, FREQUENCY, START, PERIODS) / tone.phasor(time, source, FREQUENCY, START, PERIODS)
+        output = tone.phasor(time, out, FREQUENCY, START, PERIODS)
+        if mode == "dm":
+            tone.check_linear(output, f"out in {name}")
+        return output / tone.phasor(time, source, FREQUENCY, START, PERIODS)
 
 
 def cmrr_db(differential, common):

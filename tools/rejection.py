@@ -18,10 +18,12 @@ PERIODS = 4
 
 def rejection_db(path):
     time, (out_cm, cm, out_dm, dm) = tone.read_wrdata(path, 4)
-    def gain(out, source):
-        return abs(tone.phasor(time, out, FREQUENCY, START, PERIODS) /
-                   tone.phasor(time, source, FREQUENCY, START, PERIODS))
-    return 20 * math.log10(gain(out_dm, dm) / gain(out_cm, cm))
+
+    def phasor(value):
+        return tone.phasor(time, value, FREQUENCY, START, PERIODS)
+
+    tone.check_linear(phasor(out_dm), "the differential copy's output")
+    return 20 * math.log10(abs(phasor(out_dm) / phasor(dm)) / abs(phasor(out_cm) / phasor(cm)))
 
 
 def main():

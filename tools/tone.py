@@ -5,6 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+# The servo rectifies larger swings and bends a differential reference
+LINEAR_SWING = 20e-3
+
 
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file holding `columns` vectors as (time, value) pairs."""
@@ -49,3 +52,10 @@ def phasor(time, value, frequency, start, periods):
     sample = np.interp(grid, time, value)
     turn = np.exp(-2j * math.pi * frequency * grid)
     return 2.0 * np.mean(sample * turn)
+
+
+def check_linear(amplitude, what):
+    """Raise when a tone of complex `amplitude` swings more than LINEAR_SWING peak to peak."""
+    swing = 2 * abs(amplitude)
+    if swing > LINEAR_SWING:
+        raise ValueError(f"{what} swings {swing * 1e3:.1f} mVpp, above {LINEAR_SWING * 1e3:.0f} mVpp")
