@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := cedrel_pair cedrel_avg cedrel_trim cedrel_stage2 cedrel_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test signoff trim plots clean
+.PHONY: all netlist test signoff trim plots crossings clean
 
 all: netlist
 
@@ -24,6 +24,20 @@ signoff: netlist
 # Production trim on the schematic: ten fixed-seed mismatch samples at tt, CMRR before and after
 trim: netlist
 	signoff sim signoff/cedrel.toml cmrr --corner tt --samples 10
+
+# Each block's shortest bench once at the crossings of the ranges, outside CI; doc/crossings.rst
+# keeps the results
+CROSSING_CORNERS := ff_lowv_hot ss_rclow_cold ff_rchigh_hot sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := gain buffer averager servo trim supply startup function
+
+crossings: netlist
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	    echo "== $$bench $$corner"; \
+	    signoff sim crossings/cedrel.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 \
+	        || echo "   $$bench at $$corner did not run, see build/crossings/$$bench.$$corner.txt"; \
+	    grep -E '^row ' build/crossings/$$bench.$$corner.txt; \
+	done; done
 
 # Datasheet curves, from the last sign-off run
 plots:
