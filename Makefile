@@ -9,11 +9,12 @@ all: netlist
 
 netlist: $(NETLISTS)
 
-# xschem writes the top level with its .subckt lines commented out
+# xschem writes the top level with its .subckt line, and any continuation of it, commented out
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem/$* $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem/$* $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice > $@
+	sed -e '/^\*\*\.subckt /,/^\*\.[a-z]*pin /s/^\*+ /+ /' -e 's/^\*\*\.subckt /.subckt /' \
+		-e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice > $@
 
 test:
 	python3 -m pytest -q tests

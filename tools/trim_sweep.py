@@ -2,7 +2,8 @@
 
 The array is driven from an ideal vf source and both gates are held, so the AC current
 into each gate holder gives the capacitance that vf sees into that gate. A pair cell with
-both gates held gives 2C at the same corner.
+both gates held gives 2C at the same corner. A bias cell supplies vb and vbr, so the X
+pseudo-resistors sit at the corner's own bias.
 """
 
 import math
@@ -29,7 +30,8 @@ def deck(header, netlist, vdd):
         "vdd vdd 0 {vdd}",
         "vvf vf_s 0 dc 0.5 ac 1",
         "rvf vf_s vf 100",
-        "vb vb 0 0.9",
+        "ib vdd ibias 1u",
+        "xbias ibias settle vb vbn vbp vbr bias_settle_b vdd 0 cedrel_bias",
         "vgp gp 0 0.9",
         "vgn gn 0 0.9",
         "vg2 g2 0 0.9",
@@ -40,7 +42,7 @@ def deck(header, netlist, vdd):
     for pin in PINS:
         lines.append(f"v{pin} {pin} 0 0")
     lines += [
-        "xtrim gp gn vf vb " + " ".join(PINS) + " settle settle_b vdd 0 cedrel_trim",
+        "xtrim gp gn vf vb vbr " + " ".join(PINS) + " settle settle_b vdd 0 cedrel_trim",
         "xbare in in vf g2 g2 o2 vb 0 vdd o2 settle settle_b vdd 0 cedrel_pair",
         ".control",
         "set num_threads=1",

@@ -10,8 +10,9 @@ C {devices/opin.sym} -400 -420 0 0 {name=p3 lab=vf}
 C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=vfb}
 T {feedback return, tied to vf above; its own pin so that a bench can open the loop} -380 -245 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -390 0 0 {name=p4 lab=vbp}
-C {devices/ipin.sym} -400 -360 0 0 {name=p5 lab=settle}
-C {devices/ipin.sym} -400 -330 0 0 {name=p6 lab=settle_b}
+C {devices/ipin.sym} -400 -360 0 0 {name=p5 lab=vb}
+C {devices/ipin.sym} -400 -330 0 0 {name=p6 lab=vbr}
+C {devices/ipin.sym} -400 -210 0 0 {name=p10 lab=settle}
 C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -270 0 0 {name=p8 lab=vss}
 T {INPUT AND FEEDBACK CAPACITORS} -200 -220 0 0 0.2 0.2 {}
@@ -62,26 +63,47 @@ C {devices/lab_pin.sym} -180 300 0 1 {name=l_MP1_w lab=vdd}
 T {W=1 at vbp gives about 2 uA (narrow-width gain on 1 uA per um),
 enough for the 0.4 Vpp tone into 3 pF. More current needs a wider driver
 for the same Vgs, and its Cgd costs gain accuracy} -200 350 0 0 0.2 0.2 {}
-T {PSEUDO-RESISTOR} 100 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPR1 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {PSEUDO-RESISTOR AND ITS REPLICA} 100 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPQ1 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 70 0 1 {name=l_MPR1_t lab=vfb}
-C {devices/lab_pin.sym} 80 100 0 0 {name=l_MPR1_g lab=pr}
-C {devices/lab_pin.sym} 120 130 0 1 {name=l_MPR1_b2 lab=pr}
-C {devices/lab_pin.sym} 120 100 0 1 {name=l_MPR1_w lab=vfb}
-C {sky130_fd_pr/pfet_01v8.sym} 100 250 0 0 {name=MPR2 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 120 70 0 1 {name=l_MPQ1_t lab=vb}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l_MPQ1_g lab=vbr}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l_MPQ1_b2 lab=gr}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l_MPQ1_w lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 250 0 0 {name=MPQ2 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 220 0 1 {name=l_MPR2_t lab=ga}
-C {devices/lab_pin.sym} 80 250 0 0 {name=l_MPR2_g lab=pr}
-C {devices/lab_pin.sym} 120 280 0 1 {name=l_MPR2_b2 lab=pr}
-C {devices/lab_pin.sym} 120 250 0 1 {name=l_MPR2_w lab=vfb}
-T {minimum W, long L for a very high resistance.
-Wells go to vf, not vdd: a well at vdd leaks into ga
-through the p+ junctions and pulls ga up by volts} 100 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 220 0 1 {name=l_MPQ2_t lab=vb}
+C {devices/lab_pin.sym} 80 250 0 0 {name=l_MPQ2_g lab=vbr}
+C {devices/lab_pin.sym} 120 280 0 1 {name=l_MPQ2_b2 lab=gr}
+C {devices/lab_pin.sym} 120 250 0 1 {name=l_MPQ2_w lab=vdd}
+T {the gp pseudo-resistor's device at vbr, twice over:
+about twice the bias replica's current, some 10 to 30 pA} 160 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 450 0 0 {name=MNQ W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 420 0 1 {name=l_MNQ_t lab=gr}
+C {devices/lab_pin.sym} 80 450 0 0 {name=l_MNQ_g lab=gr}
+C {devices/lab_pin.sym} 120 480 0 1 {name=l_MNQ_b2 lab=vfb}
+C {devices/lab_pin.sym} 120 450 0 1 {name=l_MNQ_w lab=vss}
+T {replica: holds gr one weak-inversion Vgs above vf.
+lvt keeps gr 0.2 V below vb at ss_cold, so MPQ stays saturated} 160 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 600 0 0 {name=MNR W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l_MNR_t lab=ga}
+C {devices/lab_pin.sym} 80 600 0 0 {name=l_MNR_g lab=gr}
+C {devices/lab_pin.sym} 120 630 0 1 {name=l_MNR_b2 lab=vfb}
+C {devices/lab_pin.sym} 120 600 0 1 {name=l_MNR_w lab=vss}
+T {pseudo-resistor ga to vf, the replica's device at Vds = 0,
+about 1 to 3 GOhm. Small, because its gate follows vf and
+its Cgd adds to Cf. Only nfet junctions touch ga, so none
+is forward biased when vf swings below ga} 160 590 0 0 0.2 0.2 {}
 T {SETTLE SWITCH} 400 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MS1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,16 +113,7 @@ C {devices/lab_pin.sym} 420 70 0 1 {name=l_MS1_t lab=vfb}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l_MS1_g lab=settle}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l_MS1_b2 lab=ga}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l_MS1_w lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 220 0 1 {name=l_MS2_t lab=ga}
-C {devices/lab_pin.sym} 380 250 0 0 {name=l_MS2_g lab=settle_b}
-C {devices/lab_pin.sym} 420 280 0 1 {name=l_MS2_b2 lab=vfb}
-C {devices/lab_pin.sym} 420 250 0 1 {name=l_MS2_w lab=vfb}
-T {minimum transmission gate, closed while settle is high.
-The pfet well is at vf so its junction on ga has no bias} 400 320 0 0 0.2 0.2 {}
+T {nfet alone: ga rests near vf (0.34 to 0.49 V), where a pfet never turns on} 400 150 0 0 0.2 0.2 {}
 T {WIRE LOADS} 700 40 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 100 0 0 {name=Cwga m=1 value=20f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 700 70 0 0 {name=l_Cwga_p lab=ga}

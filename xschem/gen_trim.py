@@ -17,7 +17,7 @@ WIDE_FINGER = 13.44     # the kit bins on total W, so a finger must stay in the 
 GROUPS = [("64", 64, None), ("32", 32, 5), ("16", 16, 4), ("8", 8, 3),
           ("4", 4, 2), ("2", 2, 1), ("1", 1, 0), ("x", 1, None)]
 
-PORTS = [("iopin", "gp"), ("iopin", "gn"), ("ipin", "vf"), ("ipin", "vb"),
+PORTS = [("iopin", "gp"), ("iopin", "gn"), ("ipin", "vf"), ("ipin", "vb"), ("ipin", "vbr"),
          ("ipin", "trim_sign")] + [("ipin", f"trim_mag{i}") for i in range(5, -1, -1)] + \
         [("ipin", "settle"), ("ipin", "settle_b"), ("iopin", "vdd"), ("iopin", "vss")]
 
@@ -153,9 +153,8 @@ xb = -1400
 for prefix, x_net in (("P", "xp"), ("N", "xn")):
     yb = 400 if prefix == "P" else y_dummy + 400
     text(f"BIAS {x_net.upper()}", xb, yb - 100, 0.3)
-    mos("pfet_01v8", f"MPR{prefix}1", xb, yb, f"pr{x_net}", f"pr{x_net}", x_net, "vdd", 0.42, 8)
-    mos("pfet_01v8", f"MPR{prefix}2", xb, yb + 150, f"pr{x_net}", f"pr{x_net}", "vb", "vdd", 0.42, 8)
-    text("pseudo-resistor: back-to-back diodes, minimum W, L=8, wells at vdd", xb + 60, yb + 40)
+    mos("pfet_01v8", f"MPR{prefix}", xb, yb, "vb", "vbr", x_net, "vdd", 0.42, 6)
+    text("pseudo-resistor: the gp device at vbr, 5 to 7 GOhm at every corner", xb + 60, yb + 40)
     mos("nfet_01v8", f"MSN{prefix}", xb + 300, yb, x_net, "settle", "vb", "vss", 0.42, 0.15)
     mos("pfet_01v8", f"MSP{prefix}", xb + 300, yb + 150, "vb", "settle_b", x_net, "vdd", 0.42, 0.15)
     text("settle gate: minimum transmission gate", xb + 360, yb + 40)
