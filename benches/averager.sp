@@ -22,11 +22,11 @@ xtrim gp gn vf vb vbr trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag
 + settle settle_b vdd 0 cedrel_trim
 xstage2 out1 out vbn vdd 0 cedrel_stage2
 cl out 0 2p
-xavg inp inn vf vfb vbp vb vbr settle vdd 0 cedrel_avg
+xavg inp inn vf vfb vbp vb vbr settle settle_b vdd 0 cedrel_avg
 lbreak vf vfb 1e12
 cbreak vfb drive 1
 vdrive drive 0 dc 0 ac 1
-xload inp inn held vf vbp vb vbr settle vdd 0 cedrel_avg
+xload inp inn held vf vbp vb vbr settle settle_b vdd 0 cedrel_avg
 lhold vf held 1e12
 chold held 0 1
 

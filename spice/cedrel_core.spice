@@ -8,7 +8,7 @@ xpair inp inn vf gp gn out1 vb vbn vbr rfb settle settle_b vdd vss cedrel_pair
 
 * AVERAGER
 * The feedback return vfb is a pin of its own so that the averager bench can open the loop
-xavg inp inn vf vf vbp vb vbr settle vdd vss cedrel_avg
+xavg inp inn vf vf vbp vb vbr settle settle_b vdd vss cedrel_avg
 
 * TRIM
 xtrim gp gn vf vb vbr trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0

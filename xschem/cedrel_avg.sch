@@ -13,6 +13,7 @@ C {devices/ipin.sym} -400 -390 0 0 {name=p4 lab=vbp}
 C {devices/ipin.sym} -400 -360 0 0 {name=p5 lab=vb}
 C {devices/ipin.sym} -400 -330 0 0 {name=p6 lab=vbr}
 C {devices/ipin.sym} -400 -210 0 0 {name=p10 lab=settle}
+C {devices/ipin.sym} -400 -180 0 0 {name=p11 lab=settle_b}
 C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -270 0 0 {name=p8 lab=vss}
 T {INPUT AND FEEDBACK CAPACITORS} -200 -220 0 0 0.2 0.2 {}
@@ -81,7 +82,7 @@ C {devices/lab_pin.sym} 80 250 0 0 {name=l_MPQ2_g lab=vbr}
 C {devices/lab_pin.sym} 120 280 0 1 {name=l_MPQ2_b2 lab=gr}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l_MPQ2_w lab=vdd}
 T {the gp pseudo-resistor's device at vbr, twice over:
-about twice the bias replica's current, some 10 to 30 pA} 160 150 0 0 0.2 0.2 {}
+about 7 pA at -40 C and 27 C, 40 pA at 125 C} 160 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 450 0 0 {name=MNQ W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -101,9 +102,41 @@ C {devices/lab_pin.sym} 80 600 0 0 {name=l_MNR_g lab=gr}
 C {devices/lab_pin.sym} 120 630 0 1 {name=l_MNR_b2 lab=vfb}
 C {devices/lab_pin.sym} 120 600 0 1 {name=l_MNR_w lab=vss}
 T {pseudo-resistor ga to vf, the replica's device at Vds = 0,
-about 1 to 3 GOhm. Small, because its gate follows vf and
-its Cgd adds to Cf. Only nfet junctions touch ga, so none
-is forward biased when vf swings below ga} 160 590 0 0 0.2 0.2 {}
+0.6 GOhm at 125 C to 4 GOhm at -40 C. Small, because its gate
+follows vf in part and its Cgd then adds to Cf. Only nfet junctions
+touch ga, so none is forward biased when vf swings below ga} 160 590 0 0 0.2 0.2 {}
+T {GATE DIVIDER} 100 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=Cg1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 870 0 0 {name=l_Cg1_t lab=gr}
+C {devices/lab_pin.sym} 100 930 0 0 {name=l_Cg1_b lab=vfb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=Cg2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 870 0 0 {name=l_Cg2_t lab=gr}
+C {devices/lab_pin.sym} 200 930 0 0 {name=l_Cg2_b lab=vss}
+T {gr follows 0.54 of vf's swing, about n/2, so the pseudo-resistor conducts
+alike on both half waves and a large tone does not pump ga.
+A gate that followed vf fully moved vf's mean by -36 mV at ff_hot,
+one held still by +53 mV at tt, after ms of a 0.8 Vpp tone} 260 890 0 0 0.2 0.2 {}
+T {GATE PRECHARGE} 100 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MPP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 1070 0 1 {name=l_MPP2_t lab=vdd}
+C {devices/lab_pin.sym} 80 1100 0 0 {name=l_MPP2_g lab=settle_b}
+C {devices/lab_pin.sym} 120 1130 0 1 {name=l_MPP2_b2 lab=pc}
+C {devices/lab_pin.sym} 120 1100 0 1 {name=l_MPP2_w lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1250 0 0 {name=MPP1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 1220 0 1 {name=l_MPP1_t lab=pc}
+C {devices/lab_pin.sym} 80 1250 0 0 {name=l_MPP1_g lab=vbp}
+C {devices/lab_pin.sym} 120 1280 0 1 {name=l_MPP1_b2 lab=gr}
+C {devices/lab_pin.sym} 120 1250 0 1 {name=l_MPP1_w lab=vdd}
+T {while settle is high, about 130 nA lifts gr above its level,
+so the divider is charged and MNR conducts when settle falls.
+L=1 on the switch keeps its off current at 125 C well under
+the replica's} 160 1140 0 0 0.2 0.2 {}
 T {SETTLE SWITCH} 400 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MS1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
