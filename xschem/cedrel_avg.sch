@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 200 870 0 0 {name=l_Cg2_t lab=gr}
 C {devices/lab_pin.sym} 200 930 0 0 {name=l_Cg2_b lab=vss}
 T {gr follows 0.54 of vf's swing, about n/2, so the pseudo-resistor conducts
 alike on both half waves and a large tone does not pump ga.
-A gate that followed vf fully moved vf's mean by -36 mV at ff_hot,
-one held still by +53 mV at tt, after ms of a 0.8 Vpp tone} 260 890 0 0 0.2 0.2 {}
+Without it gr followed 0.38 (tt) to 0.79 (ff_hot) of the swing,
+and a 0.8 Vpp tone moved vf's mean by +53 to -36 mV within 10 ms} 260 890 0 0 0.2 0.2 {}
 T {GATE PRECHARGE} 100 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MPP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -135,8 +135,8 @@ C {devices/lab_pin.sym} 120 1280 0 1 {name=l_MPP1_b2 lab=gr}
 C {devices/lab_pin.sym} 120 1250 0 1 {name=l_MPP1_w lab=vdd}
 T {while settle is high, about 130 nA lifts gr above its level,
 so the divider is charged and MNR conducts when settle falls.
-L=1 on the switch keeps its off current at 125 C well under
-the replica's} 160 1140 0 0 0.2 0.2 {}
+L=1 on the switch: at minimum length its off current reached
+3.5 nA at ff_hot and swamped the replica} 160 1140 0 0 0.2 0.2 {}
 T {SETTLE SWITCH} 400 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MS1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
