@@ -10,8 +10,10 @@ C {devices/opin.sym} -400 -420 0 0 {name=p3 lab=vf}
 C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=vfb}
 T {feedback return, tied to vf above; its own pin so that a bench can open the loop} -380 -245 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -390 0 0 {name=p4 lab=vbp}
-C {devices/ipin.sym} -400 -360 0 0 {name=p5 lab=settle}
-C {devices/ipin.sym} -400 -330 0 0 {name=p6 lab=settle_b}
+C {devices/ipin.sym} -400 -360 0 0 {name=p5 lab=vb}
+C {devices/ipin.sym} -400 -330 0 0 {name=p6 lab=vbr}
+C {devices/ipin.sym} -400 -210 0 0 {name=p10 lab=settle}
+C {devices/ipin.sym} -400 -180 0 0 {name=p11 lab=settle_b}
 C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -270 0 0 {name=p8 lab=vss}
 T {INPUT AND FEEDBACK CAPACITORS} -200 -220 0 0 0.2 0.2 {}
@@ -62,26 +64,79 @@ C {devices/lab_pin.sym} -180 300 0 1 {name=l_MP1_w lab=vdd}
 T {W=1 at vbp gives about 2 uA (narrow-width gain on 1 uA per um),
 enough for the 0.4 Vpp tone into 3 pF. More current needs a wider driver
 for the same Vgs, and its Cgd costs gain accuracy} -200 350 0 0 0.2 0.2 {}
-T {PSEUDO-RESISTOR} 100 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPR1 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {PSEUDO-RESISTOR AND ITS REPLICA} 100 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPQ1 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 70 0 1 {name=l_MPR1_t lab=vfb}
-C {devices/lab_pin.sym} 80 100 0 0 {name=l_MPR1_g lab=pr}
-C {devices/lab_pin.sym} 120 130 0 1 {name=l_MPR1_b2 lab=pr}
-C {devices/lab_pin.sym} 120 100 0 1 {name=l_MPR1_w lab=vfb}
-C {sky130_fd_pr/pfet_01v8.sym} 100 250 0 0 {name=MPR2 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 120 70 0 1 {name=l_MPQ1_t lab=vb}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l_MPQ1_g lab=vbr}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l_MPQ1_b2 lab=gr}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l_MPQ1_w lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 250 0 0 {name=MPQ2 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 220 0 1 {name=l_MPR2_t lab=ga}
-C {devices/lab_pin.sym} 80 250 0 0 {name=l_MPR2_g lab=pr}
-C {devices/lab_pin.sym} 120 280 0 1 {name=l_MPR2_b2 lab=pr}
-C {devices/lab_pin.sym} 120 250 0 1 {name=l_MPR2_w lab=vfb}
-T {minimum W, long L for a very high resistance.
-Wells go to vf, not vdd: a well at vdd leaks into ga
-through the p+ junctions and pulls ga up by volts} 100 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 220 0 1 {name=l_MPQ2_t lab=vb}
+C {devices/lab_pin.sym} 80 250 0 0 {name=l_MPQ2_g lab=vbr}
+C {devices/lab_pin.sym} 120 280 0 1 {name=l_MPQ2_b2 lab=gr}
+C {devices/lab_pin.sym} 120 250 0 1 {name=l_MPQ2_w lab=vdd}
+T {the gp pseudo-resistor's device at vbr, twice over:
+about 7 pA at -40 C and 27 C, 40 pA at 125 C} 160 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 450 0 0 {name=MNQ W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 420 0 1 {name=l_MNQ_t lab=gr}
+C {devices/lab_pin.sym} 80 450 0 0 {name=l_MNQ_g lab=gr}
+C {devices/lab_pin.sym} 120 480 0 1 {name=l_MNQ_b2 lab=vfb}
+C {devices/lab_pin.sym} 120 450 0 1 {name=l_MNQ_w lab=vss}
+T {replica: holds gr one weak-inversion Vgs above vf.
+lvt keeps gr 0.2 V below vb at ss_cold, so MPQ stays saturated} 160 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 600 0 0 {name=MNR W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l_MNR_t lab=ga}
+C {devices/lab_pin.sym} 80 600 0 0 {name=l_MNR_g lab=gr}
+C {devices/lab_pin.sym} 120 630 0 1 {name=l_MNR_b2 lab=vfb}
+C {devices/lab_pin.sym} 120 600 0 1 {name=l_MNR_w lab=vss}
+T {pseudo-resistor ga to vf, the replica's device at Vds = 0,
+0.6 GOhm at 125 C to 4 GOhm at -40 C. Small, because its gate
+follows vf in part and its Cgd then adds to Cf. Only nfet junctions
+touch ga, so none is forward biased when vf swings below ga} 160 590 0 0 0.2 0.2 {}
+T {GATE DIVIDER} 100 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=Cg1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 870 0 0 {name=l_Cg1_t lab=gr}
+C {devices/lab_pin.sym} 100 930 0 0 {name=l_Cg1_b lab=vfb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=Cg2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 870 0 0 {name=l_Cg2_t lab=gr}
+C {devices/lab_pin.sym} 200 930 0 0 {name=l_Cg2_b lab=vss}
+T {gr follows 0.54 of vf's swing, about n/2, so the pseudo-resistor conducts
+alike on both half waves and a large tone does not pump ga.
+Without it gr followed 0.38 (tt) to 0.79 (ff_hot) of the swing,
+and a 0.8 Vpp tone moved vf's mean by +53 to -36 mV within 10 ms} 260 890 0 0 0.2 0.2 {}
+T {GATE PRECHARGE} 100 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MPP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 1070 0 1 {name=l_MPP2_t lab=vdd}
+C {devices/lab_pin.sym} 80 1100 0 0 {name=l_MPP2_g lab=settle_b}
+C {devices/lab_pin.sym} 120 1130 0 1 {name=l_MPP2_b2 lab=pc}
+C {devices/lab_pin.sym} 120 1100 0 1 {name=l_MPP2_w lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1250 0 0 {name=MPP1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 1220 0 1 {name=l_MPP1_t lab=pc}
+C {devices/lab_pin.sym} 80 1250 0 0 {name=l_MPP1_g lab=vbp}
+C {devices/lab_pin.sym} 120 1280 0 1 {name=l_MPP1_b2 lab=gr}
+C {devices/lab_pin.sym} 120 1250 0 1 {name=l_MPP1_w lab=vdd}
+T {while settle is high, about 130 nA lifts gr above its level,
+so the divider is charged and MNR conducts when settle falls.
+L=1 on the switch: at minimum length its off current reached
+3.5 nA at ff_hot and swamped the replica} 160 1140 0 0 0.2 0.2 {}
 T {SETTLE SWITCH} 400 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MS1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,16 +146,7 @@ C {devices/lab_pin.sym} 420 70 0 1 {name=l_MS1_t lab=vfb}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l_MS1_g lab=settle}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l_MS1_b2 lab=ga}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l_MS1_w lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 220 0 1 {name=l_MS2_t lab=ga}
-C {devices/lab_pin.sym} 380 250 0 0 {name=l_MS2_g lab=settle_b}
-C {devices/lab_pin.sym} 420 280 0 1 {name=l_MS2_b2 lab=vfb}
-C {devices/lab_pin.sym} 420 250 0 1 {name=l_MS2_w lab=vfb}
-T {minimum transmission gate, closed while settle is high.
-The pfet well is at vf so its junction on ga has no bias} 400 320 0 0 0.2 0.2 {}
+T {nfet alone: ga rests near vf (0.34 to 0.49 V), where a pfet never turns on} 400 150 0 0 0.2 0.2 {}
 T {WIRE LOADS} 700 40 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 100 0 0 {name=Cwga m=1 value=20f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 700 70 0 0 {name=l_Cwga_p lab=ga}
