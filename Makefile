@@ -3,17 +3,18 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := cedrel_pair cedrel_avg cedrel_trim cedrel_stage2 cedrel_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test signoff trim plots clean
+.PHONY: all netlist test signoff trim plots crossings clean
 
 all: netlist
 
 netlist: $(NETLISTS)
 
-# xschem writes the top level with its .subckt lines commented out
+# xschem writes the top level with its .subckt line, and any continuation of it, commented out
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem/$* $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem/$* $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice > $@
+	sed -e '/^\*\*\.subckt /,/^\*\.[a-z]*pin /s/^\*+ /+ /' -e 's/^\*\*\.subckt /.subckt /' \
+		-e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice > $@
 
 test:
 	python3 -m pytest -q tests
@@ -24,6 +25,20 @@ signoff: netlist
 # Production trim on the schematic: ten fixed-seed mismatch samples at tt, CMRR before and after
 trim: netlist
 	signoff sim signoff/cedrel.toml cmrr --corner tt --samples 10
+
+# Each block's shortest bench once at the crossings of the ranges, outside CI; doc/crossings.rst
+# keeps the results
+CROSSING_CORNERS := ff_lowv_hot ss_rclow_cold ff_rchigh_hot sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := gain buffer averager servo trim supply startup function
+
+crossings: netlist
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	    echo "== $$bench $$corner"; \
+	    signoff sim crossings/cedrel.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 \
+	        || echo "   $$bench at $$corner did not run, see build/crossings/$$bench.$$corner.txt"; \
+	    grep -E '^row ' build/crossings/$$bench.$$corner.txt; \
+	done; done
 
 # Datasheet curves, from the last sign-off run
 plots:
