@@ -3,13 +3,16 @@ Cedrel start-up: supply ramp from zero with settle held for the first 20 us, ope
 .include spice/cedrel.spice
 
 * SUPPLY AND BIAS
-* Supply and bias current ramp together over 10 us; the trim code follows the supply
-vsupply vdd 0 pwl(0 0 10u {vdd})
-ib vdd ibias pwl(0 0 10u 1u)
-ibb vdd ibiasb pwl(0 0 10u 1u)
-vsettle settle_s 0 pwl(0 0 10u {vdd} 20u {vdd} 20.01u 0)
+* Supply and bias current ramp together over 10 us; the trim code follows the supply.
+* The dc values are the final ones, and only the operating point after the run uses them,
+* since the transient starts from zero with uic. ngspice's source stepping fails at ff_cold
+* on pwl sources altered to flat values, but converges on these.
+vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+ib vdd ibias dc 1u pwl(0 0 10u 1u)
+ibb vdd ibiasb dc 1u pwl(0 0 10u 1u)
+vsettle settle_s 0 dc 0 pwl(0 0 10u {vdd} 20u {vdd} 20.01u 0)
 rsettle settle_s settle 1k
-vone one 0 pwl(0 0 10u {vdd})
+vone one 0 dc {vdd} pwl(0 0 10u {vdd})
 vzero zero 0 0
 rsign zero trim_sign 1k
 rmag5 one trim_mag5 1k
@@ -20,7 +23,7 @@ rmag1 one trim_mag1 1k
 rmag0 zero trim_mag0 1k
 
 * INPUTS
-vin in_s 0 pwl(0 0 10u 0.9)
+vin in_s 0 dc 0.9 pwl(0 0 10u 0.9)
 rinp in_s inp 1k
 rinn in_s inn 1k
 rinb in_s inb 1k
@@ -33,20 +36,13 @@ clb outb 0 2p
 
 .control
 set num_threads=1
-save out outb vdd
+save out outb
 tran 0.1u 800u 0 0.5u uic
-linearize out outb vdd
+linearize out outb
 set transient = $curplot
 
 * OPERATING POINT AT THE FINAL SOURCE VALUES
-* Mismatch stays across alter, so this is the same sample's own operating point with settle low
-let supply = v(vdd)[length(time) - 1]
-alter @vsupply[pwl] = [ 0 $&supply 1 $&supply ]
-alter @vone[pwl] = [ 0 $&supply 1 $&supply ]
-alter @vsettle[pwl] = [ 0 0 1 0 ]
-alter @vin[pwl] = [ 0 0.9 1 0.9 ]
-alter @ib[pwl] = [ 0 1u 1 1u ]
-alter @ibb[pwl] = [ 0 1u 1 1u ]
+* The same sample's own operating point, with settle low
 echo final-operating-point
 op
 set target_out = $&out

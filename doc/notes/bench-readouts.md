@@ -4,3 +4,4 @@
 - The buffer bench's lower-corner measure found no crossing at ff_cold (`signoff sim signoff/cedrel.toml buffer --corner ff_cold`), where the cold pseudo-resistors put the corner below the sweep, and the failed measure voided the GBW and margin of that run too. The bench now takes the highest frequency under 1 kHz that is 3 dB down, one sweep step higher so the figure bounds the corner from above, and prints the sweep's first frequency when no point is that low.
 - When the two start-up decks were merged into one with an open-loop and a buffer copy, both copies first hung on one 1 uA bias source, so each got half. Out ended 0.14 V lower at tt and the figure looked plausible. Each copy now has its own ibias source.
 - The command benches first kept ngspice's warnings and echoed lines in two separate streams. A marker echoed before the final solve then appeared ahead of the warnings it should follow. ngspice's output is now read as one stream.
+- The start-up bench first moved its pwl sources to flat values with `alter` before its final operating point. At ff_cold (`signoff sim signoff/cedrel.toml startup --corner ff_cold`) source stepping then failed and ngspice fell back to a transient operating point with out near 0 V, while the same circuit with plain dc sources converged at 0.938 V. The sources now carry their final values as dc values beside the ramp.

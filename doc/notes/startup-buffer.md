@@ -6,3 +6,5 @@ In the buffer that charge can only leave through the servo resistor, with a time
 We tried turning stage 2 off and holding out at vb through a transmission gate while settle is high. The buffer samples then settled in 10 to 20 us.
 In open-loop use, though, out then left vb after release and reached the lower rail in every corner, because nothing held it, and the nominal start-up row failed without the nfet of the start-up note.
 Both changes were withdrawn together, and the row stays open in signoff/pending.
+
+With the settle follower the input capacitor stores out at its own operating point, so nothing is left for the servo to discharge. With five samples at tt, ss_cold and ff_hot the buffer copy stays within 10 mV of its operating point from 10 us on (`signoff sim signoff/cedrel.toml startup`, schematic).

@@ -8,3 +8,5 @@ An nfet_01v8 W=0.42 L=6 beside the servo pfet, gate at vb, then let all five sam
 The full sign-off run showed its cost: at ff_cold one cmrr sample oscillated rail to rail at about 1.3 MHz after settle, the nfet and the pfet taking turns to throw gn past its balance point, and the DC solves at ff_cold failed more often.
 A longer nfet (L=20) did not settle either. The nfet was withdrawn, and the row stays open in signoff/pending.
 A servo whose current is limited to some tens of nA in both directions would recover in microseconds without overshoot; that is the next candidate.
+
+The plan then changed settle itself: gn is now tied to out while settle is high, so the amplifier settles as a follower and each sample stores its own offset. With five samples at tt, ss_cold and ff_hot every sample is back within 10 mV of its operating point after 10 to 52 us (`signoff sim signoff/cedrel.toml startup`, schematic). The release itself is covered in the note on charge injected when settle falls.
