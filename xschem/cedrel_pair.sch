@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} -220 860 0 0 {name=l58 lab=settle_b}
 C {devices/lab_pin.sym} -180 890 0 1 {name=l59 lab=gp}
 C {devices/lab_pin.sym} -180 860 0 1 {name=l60 lab=vb}
 T {ties gp to vb while settle is high; lvt, 40 um for about 240 Ohm at ss_cold, which puts the pole with the gate near 100 MHz.
-The well is at vb, so that no junction on gp is biased and the switch adds no leakage at 125 C} -140 850 0 0 0.2 0.2 {}
+The well is at vb, so no junction on gp is reverse biased, and at 125 C the switch only pulls gp towards vb} -140 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 860 0 0 {name=M13 W=40 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,4 +135,4 @@ C {devices/lab_pin.sym} 180 860 0 0 {name=l66 lab=settle_b}
 C {devices/lab_pin.sym} 220 890 0 1 {name=l67 lab=gn}
 C {devices/lab_pin.sym} 220 860 0 1 {name=l68 lab=vb}
 T {ties gn to rfb while settle is high, so the amplifier settles as a follower and the input capacitors store its offset.
-The same device as on gp, so that their injected charges cancel; well at vb for the same reason} 260 850 0 0 0.2 0.2 {}
+The same device as on gp, so that their injected charges cancel. Its well is at vb as well} 260 850 0 0 0.2 0.2 {}

@@ -122,7 +122,7 @@ mos("nfet_01v8", "MNL", 600, 200, 0.42, 4, "vbr", "vss", "vss", "vss", mult=P["d
 
 # SETTLE_B DRIVER
 text("SETTLE_B DRIVER", 1000, -80, 0.3)
-mos("pfet_01v8", "MPS", 1000, -60, 0.5, 4, "settle_pull", "vbp", "vdd", "vdd",
+mos("pfet_01v8", "MPS", 1400, 40, 0.5, 4, "settle_pull", "vbp", "vdd", "vdd",
     note="starves the pull-up near 1 uA, so settle_b rises over about 0.6 us")
 mos("pfet_01v8", "MPI", 1000, 40, 1, 0.15, "settle_b", "settle", "settle_pull", "vdd",
     note="inverter pull-up")
