@@ -4,7 +4,7 @@ import sys
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "xschem/cedrel_bias.sch"
 
-P = dict(rep_mult=50, r_len=85.0, stack=10, ratio_p=24, ratio_n=24, dummy=40, mp3w=2.5, fl=1.0)
+P = dict(rep_mult=50, r_len=65.0, stack=10, ratio_p=24, ratio_n=24, dummy=40, fl=1.0)
 for arg in sys.argv[2:]:
     k, v = arg.split("=")
     P[k] = type(P[k])(v)
@@ -82,20 +82,20 @@ mos("nfet_01v8", "MN2", 400, -560, 8, 1, "vbn", "vbn", "vss", "vss",
 
 # VB REPLICA AND FOLLOWER
 text("VB REPLICA AND FOLLOWER", -400, -380, 0.3)
-mos("pfet_01v8", "MP3", -400, -260, P["mp3w"], 1, "vbref", "vbp", "vdd", "vdd",
-    note="3 uA: 2 uA replica plus 1 uA shifter")
-mos("nfet_01v8", "MR", -200, -260, 2, 1, "vbref", "vbref", "vtail", "vss",
-    note="pair replica at the pair density (1 uA per um, L=1), source at the tail drain level")
+mos("pfet_01v8", "MP3", -400, -260, 12, 1, "vbref", "vbp", "vdd", "vdd",
+    note="12 uA: 4 uA replica plus 8 uA shifter, W in the bin of MP1")
+mos("nfet_01v8", "MR", -200, -260, 10, 2, "vbref", "vbref", "vtail", "vss",
+    note="pair replica: one 10 um finger at L=2 and 4 uA, the pair's 0.4 uA per um")
 res("R1", 0, -260, P["r_len"], "vtail", "vss", "vss",
-    note="tail drain margin, 0.2 V at 2.4 uA")
-mos("pfet_01v8_lvt", "MPD", 200, -260, 4, P["fl"], "vbshift", "vbshift", "vbref", "vbref",
-    note="level shifter, own well")
-mos("nfet_01v8", "MN3", 400, -260, 1, 1, "vbshift", "vbn", "vss", "vss",
-    note="1 uA shifter sink")
-mos("pfet_01v8_lvt", "MPF", 600, -260, 4, P["fl"], "vss", "vbshift", "vb", "vb", mult=6,
-    note="vb follower, 6 units of MPD so vb = vbref; sinks hard, pulls up with the 6 uA of MP4")
-mos("pfet_01v8", "MP4", 800, -260, 6, 1, "vb", "vbp", "vdd", "vdd",
-    note="6 uA follower bias")
+    note="tail drain margin, about 0.25 V at 4 uA")
+mos("pfet_01v8_lvt", "MPD", 200, -260, 8, P["fl"], "vbshift", "vbshift", "vbref", "vbref",
+    note="level shifter, own well, 1 uA per um")
+mos("nfet_01v8", "MN3", 400, -260, 8, 1, "vbshift", "vbn", "vss", "vss",
+    note="8 uA shifter sink, a copy of the vbn diode MN2 so that it sits in the same bin")
+mos("pfet_01v8_lvt", "MPF", 600, -260, 8, P["fl"], "vss", "vbshift", "vb", "vb",
+    note="vb follower, a copy of MPD at the same 8 uA, so vb = vbref; sinks hard, pulls up with MP4")
+mos("pfet_01v8", "MP4", 800, -260, 8, 1, "vb", "vbp", "vdd", "vdd",
+    note="8 uA follower bias, a copy of MP1")
 
 # VBR REPLICA
 text("VBR REPLICA", -400, -80, 0.3)
