@@ -7,7 +7,7 @@ vbias rail 0 {vdd}
 ib rail ibias 1u
 .param settle_high=0
 .include benches/pins.inc
-xbias ibias settle vb vbn vbp vbr settle_b vdd 0 cedrel_bias
+xbias ibias settle vb vbn vbp vbr vbrn settle_b vdd 0 cedrel_bias
 
 * INPUTS
 vin in_s 0 0.9
@@ -17,7 +17,7 @@ rinn in_s inn 1k
 * INPUT NETWORK WITH THE AVERAGER LOOP BROKEN AT ITS FEEDBACK RETURN
 * vf carries 16 pF of 2C and the trim array, and vfb about 1 pF of feedback capacitors,
 * so the two sides are close and the loop gain is read by double injection
-xpair inp inn vf gp gn out1 vb vbn vbr out settle settle_b vdd 0 cedrel_pair
+xpair inp inn vf gp gn out1 vb vbn vbr vbrn out settle settle_b vdd 0 cedrel_pair
 xtrim gp gn vf vb trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
 + settle settle_b vdd 0 cedrel_trim
 xstage2 out1 out vbn vdd 0 cedrel_stage2

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vbias rail 0 {vdd}
 ib rail ibias 1u
 vsettle settle 0 0
-xbias ibias settle vb vbn vbp vbr settle_b vdd 0 cedrel_bias
+xbias ibias settle vb vbn vbp vbr vbrn settle_b vdd 0 cedrel_bias
 
 * PAIR AND SECOND STAGE
 * gp rests at vb and takes the test signal; gn follows out at DC and is held at AC
@@ -15,7 +15,7 @@ cgp gp drive 1
 vdrive drive 0 dc 0 ac 1
 lgn out gn 1e9
 cgn gn 0 1
-xpair in in vf gp gn out1 vb vbn vbr out settle settle_b vdd 0 cedrel_pair
+xpair in in vf gp gn out1 vb vbn vbr vbrn out settle settle_b vdd 0 cedrel_pair
 xstage2 out1 out vbn vdd 0 cedrel_stage2
 cl out 0 2p
 

@@ -41,7 +41,7 @@ def deck(header, netlist, vdd):
         lines.append(f"v{pin} {pin} 0 0")
     lines += [
         "xtrim gp gn vf vb " + " ".join(PINS) + " settle settle_b vdd 0 cedrel_trim",
-        "xbare in in vf g2 g2 o2 vb 0 vdd o2 settle settle_b vdd 0 cedrel_pair",
+        "xbare in in vf g2 g2 o2 vb 0 vdd 0 o2 settle settle_b vdd 0 cedrel_pair",
         ".control",
         "set num_threads=1",
         f"let w = 2 * pi * {FREQUENCY:g}",

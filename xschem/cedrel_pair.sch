@@ -13,6 +13,7 @@ C {devices/opin.sym} -600 -450 0 0 {name=p6 lab=out1}
 C {devices/ipin.sym} -600 -420 0 0 {name=p7 lab=vb}
 C {devices/ipin.sym} -600 -390 0 0 {name=p8 lab=vbn}
 C {devices/ipin.sym} -600 -360 0 0 {name=p9 lab=vbr}
+C {devices/ipin.sym} -600 -345 0 0 {name=p15 lab=vbrn}
 C {devices/ipin.sym} -600 -330 0 0 {name=p10 lab=rfb}
 C {devices/ipin.sym} -600 -300 0 0 {name=p11 lab=settle}
 C {devices/ipin.sym} -600 -270 0 0 {name=p12 lab=settle_b}
@@ -96,7 +97,7 @@ C {devices/lab_pin.sym} 20 250 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l36 lab=vss}
 T {tail, 80 uA by the vbn contract, for gm and GBW} 60 210 0 0 0.2 0.2 {}
 T {GATE BIAS AND SERVO RESISTOR} -200 340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 420 0 0 {name=M6 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 420 0 0 {name=M6 W=0.42 L=0.7 nf=1 mult=3 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -104,8 +105,8 @@ C {devices/lab_pin.sym} -180 390 0 1 {name=l37 lab=gp}
 C {devices/lab_pin.sym} -220 420 0 0 {name=l38 lab=vbr}
 C {devices/lab_pin.sym} -180 450 0 1 {name=l39 lab=vb}
 C {devices/lab_pin.sym} -180 420 0 1 {name=l40 lab=vdd}
-T {gp pseudo-resistor to vb, biased by vbr, several GOhm; one device, since the middle node of a two-device string adds a pole near the servo crossover} -140 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 420 0 0 {name=M8 W=0.42 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {pfet half of the gp pseudo-resistor to vb, three in parallel at 2 pA each from vbr; short and parallel so that their strong-inversion branch keeps up with M7 at the peaks of a 0.8 Vpp swing} -140 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 420 0 0 {name=M8 W=0.42 L=0.7 nf=1 mult=3 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -113,7 +114,43 @@ C {devices/lab_pin.sym} 220 390 0 1 {name=l45 lab=gn}
 C {devices/lab_pin.sym} 180 420 0 0 {name=l46 lab=vbr}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l47 lab=rfb}
 C {devices/lab_pin.sym} 220 420 0 1 {name=l48 lab=vdd}
-T {servo resistor gn to rfb, the same device as on gp; L=6 keeps its own capacitance small enough for the servo margin} 260 410 0 0 0.2 0.2 {}
+T {pfet half of the servo resistor gn to rfb, the same as M6; single devices, since the middle node of a string adds a pole near the servo crossover} 260 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 540 0 0 {name=M7 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -180 510 0 1 {name=l41 lab=gp}
+C {devices/lab_pin.sym} -220 540 0 0 {name=l42 lab=vbrn}
+C {devices/lab_pin.sym} -180 570 0 1 {name=l43 lab=vb}
+C {devices/lab_pin.sym} -180 540 0 1 {name=l44 lab=vss}
+T {nfet half of the gp pseudo-resistor, the same as M9, so both gates see the same leakage and noise} -140 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 540 0 0 {name=M9 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 510 0 1 {name=l49 lab=gn}
+C {devices/lab_pin.sym} 180 540 0 0 {name=l50 lab=vbrn}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l51 lab=rfb}
+C {devices/lab_pin.sym} 220 540 0 1 {name=l52 lab=vss}
+T {nfet half of the servo resistor; vbrn sets its weak-inversion current equal to M8's, so the pair conducts alike for out above and below gn. L=4 at most: the kit's charge model couples a longer device's drain into its source at Vds near zero, which feeds out into gn} 260 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 620 0 0 {name=M14 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -180 590 0 1 {name=l69 lab=gp}
+C {devices/lab_pin.sym} -220 620 0 0 {name=l70 lab=vss}
+C {devices/lab_pin.sym} -180 650 0 1 {name=l71 lab=vb}
+C {devices/lab_pin.sym} -180 620 0 1 {name=l72 lab=vss}
+T {junction dummy, off, source at vb: with M7 it puts two n+ junctions on gp against the three p+ ones of M6, which halves the leakage gp gets at 125 C. A second dummy made the operating point at ff_cold fail to converge} -140 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 620 0 0 {name=M15 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 590 0 1 {name=l73 lab=gn}
+C {devices/lab_pin.sym} 180 620 0 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 220 650 0 1 {name=l75 lab=vb}
+C {devices/lab_pin.sym} 220 620 0 1 {name=l76 lab=vss}
+T {junction dummy for gn, the same as M14} 260 610 0 0 0.2 0.2 {}
 T {SETTLE SWITCHES} -200 660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 740 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -4,7 +4,8 @@ import sys
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "xschem/cedrel_bias.sch"
 
-P = dict(rep_mult=50, r_len=65.0, stack=10, ratio_p=24, ratio_n=24, dummy=40, fl=1.0)
+P = dict(rep_mult=49, r_len=65.0, stack=10, ratio_p=24, ratio_n=36, fl=1.0, balance_cap=7.0,
+         group=3, pfet_len=0.7, nfet_len=4)
 for arg in sys.argv[2:]:
     k, v = arg.split("=")
     P[k] = type(P[k])(v)
@@ -60,9 +61,18 @@ def cap(name, x, y, value, p, m, note=""):
         text(note, x - 20, y + 45, 0.15)
 
 
+def mim(name, x, y, side, p, m, note=""):
+    lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
+                 f"W={side} L={side} MF=1 spiceprefix=X}}")
+    lab(p, x, y - 30, True)
+    lab(m, x, y + 30, True)
+    if note:
+        text(note, x - 20, y + 45, 0.15)
+
+
 # PORTS
 ports = [("ipin", "ibias"), ("ipin", "settle"), ("opin", "vb"), ("opin", "vbn"), ("opin", "vbp"),
-         ("opin", "vbr"), ("opin", "settle_b"), ("iopin", "vdd"), ("iopin", "vss")]
+         ("opin", "vbr"), ("opin", "vbrn"), ("opin", "settle_b"), ("iopin", "vdd"), ("iopin", "vss")]
 for i, (kind, net) in enumerate(ports):
     lines.append(f"C {{devices/{kind}.sym}} -600 {-600 + 30 * i} 0 0 {{name=p{i + 1} lab={net}}}")
 
@@ -112,13 +122,35 @@ mos("pfet_01v8", "MP6", -200, 200, 1, 2, "vr2", "vr1", "vdd", "vdd",
 mos("nfet_01v8", "MN5", 0, 200, 0.42, 4, "vr2", "vr2", "vss", "vss", mult=P["ratio_n"],
     note="nfet ratio diode")
 mos("nfet_01v8", "MN6", 200, 200, 0.42, 4, "vbr", "vr2", "vss", "vss",
-    note="one unit of MN5, replica sink")
-mos("pfet_01v8", "MPR", 400, 200, 0.42, 8, "vbr", "vbr", "vb", "vdd", mult=P["rep_mult"],
-    note="string replica, 3 pA per unit: same W, L, source level and well as the string devices")
+    note="one unit of MN5, replica sink, about 100 pA")
+mos("pfet_01v8_hvt", "MPR", 400, 200, 0.42, P["pfet_len"], "vbr", "vbr", "vb", "vdd", mult=P["rep_mult"],
+    note="servo pfet replica, 2 pA per unit: the same device, source level and well as each of the three in M6 and M8 of the pair")
 mos("nfet_01v8", "MNS", 800, 200, 0.42, 4, "vbr", "settle", "vss", "vss",
-    note="pulls vbr low while settle is high, because the 150 pA sink alone needs milliseconds to bring it down from vdd; one of the junction dummies when off")
-mos("nfet_01v8", "MNL", 600, 200, 0.42, 4, "vbr", "vss", "vss", "vss", mult=P["dummy"] - 1,
-    note="junction dummy: its n+ drain leakage takes out the p+ drain leakage of MPR at 125 C")
+    note="pulls vbr low while settle is high, because the 100 pA sink alone needs milliseconds to bring it down from vdd")
+mos("nfet_01v8", "MNL", 600, 200, 0.42, 4, "vbr", "vss", "vb", "vss", mult=P["rep_mult"] - 2,
+    note="junction dummies, off, source at vb: with MN6 and MNS, one n+ drain for each p+ drain of MPR, so their leakage cancels at 125 C")
+
+# VBRN LOOP
+text("VBRN LOOP", -400, 440, 0.3)
+text("MPB and MNB meet at balance; the amplifier holds balance at vb by moving vbrn, so that the nfet carries the pfet group's current there", -400, 470, 0.2)
+mos("pfet_01v8_hvt", "MPB", -400, 560, 0.42, P["pfet_len"], "vss", "vbr", "balance", "vdd", mult=P["group"],
+    note="copies of the servo pfet group, sources at balance")
+mos("nfet_01v8_lvt", "MNB", -200, 560, 0.42, P["nfet_len"], "vdd", "vbrn", "balance", "vss",
+    note="copy of the servo nfet, source at balance")
+mos("nfet_01v8_lvt", "MNBD", -200, 680, 0.42, P["nfet_len"], "balance", "vss", "vb", "vss", mult=P["group"] - 1,
+    note="junction dummies as in the pair, so balance carries one n+ junction for each p+ one")
+mim("CB", 0, 560, P["balance_cap"], "balance", "vss",
+    note="about 100 fF: makes balance the loop's dominant pole, well below the amplifier's output pole")
+mos("nfet_01v8", "MA1", 200, 560, 2, 4, "vbrn", "balance", "loop_tail", "vss",
+    note="input pair, 0.5 uA each; balance on the output side, so a rising balance lowers vbrn")
+mos("nfet_01v8", "MA2", 400, 560, 2, 4, "loop_mirror", "vb", "loop_tail", "vss",
+    note="input pair, reference side at vb")
+mos("pfet_01v8_lvt", "MA3", 600, 560, 8, 4, "loop_mirror", "loop_mirror", "vdd", "vdd",
+    note="mirror diode, lvt and weak inversion so that vbrn reaches vdd - 0.15 V at ss_cold")
+mos("pfet_01v8_lvt", "MA4", 800, 560, 8, 4, "vbrn", "loop_mirror", "vdd", "vdd",
+    note="mirror output")
+mos("nfet_01v8", "MA5", 1000, 560, 1, 1, "loop_tail", "ibias", "vss", "vss",
+    note="1 uA tail, a copy of MN0")
 
 # SETTLE_B DRIVER
 text("SETTLE_B DRIVER", 1000, -80, 0.3)
