@@ -138,7 +138,7 @@ mos("pfet_01v8_hvt", "MPB", -400, 560, 0.42, P["pfet_len"], "vss", "vbr", "balan
 mos("nfet_01v8_lvt", "MNB", -200, 560, 0.42, P["nfet_len"], "vdd", "vbrn", "balance", "vss",
     note="copy of the servo nfet, source at balance")
 mos("nfet_01v8_lvt", "MNBD", -200, 680, 0.42, P["nfet_len"], "balance", "vss", "vb", "vss", mult=P["group"] - 1,
-    note="junction dummies as in the pair, so balance carries one n+ junction for each p+ one")
+    note="junction dummies, off, source at vb, so balance carries one n+ junction for each p+ one")
 mim("CB", 0, 560, P["balance_cap"], "balance", "vss",
     note="about 100 fF: makes balance the loop's dominant pole, well below the amplifier's output pole")
 mos("nfet_01v8", "MA1", 200, 560, 2, 4, "vbrn", "balance", "loop_tail", "vss",
