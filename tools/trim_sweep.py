@@ -31,7 +31,7 @@ def deck(header, netlist, vdd):
         "vvf vf_s 0 dc 0.5 ac 1",
         "rvf vf_s vf 100",
         "ib vdd ibias 1u",
-        "xbias ibias settle vb vbn vbp vbr bias_settle_b vdd 0 cedrel_bias",
+        "xbias ibias settle vb vbn vbp vbr vbrn bias_settle_b vdd 0 cedrel_bias",
         "vgp gp 0 0.9",
         "vgn gn 0 0.9",
         "vg2 g2 0 0.9",
@@ -43,7 +43,7 @@ def deck(header, netlist, vdd):
         lines.append(f"v{pin} {pin} 0 0")
     lines += [
         "xtrim gp gn vf vb vbr " + " ".join(PINS) + " settle settle_b vdd 0 cedrel_trim",
-        "xbare in in vf g2 g2 o2 vb 0 vdd o2 settle settle_b vdd 0 cedrel_pair",
+        "xbare in in vf g2 g2 o2 vb 0 vdd 0 o2 settle settle_b vdd 0 cedrel_pair",
         ".control",
         "set num_threads=1",
         f"let w = 2 * pi * {FREQUENCY:g}",
