@@ -148,10 +148,3 @@ C {devices/lab_pin.sym} 420 130 0 1 {name=l_MS1_b2 lab=ga}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l_MS1_w lab=vss}
 T {nfet alone: ga rests near vf (0.34 to 0.49 V), where a pfet never turns on} 400 150 0 0 0.2 0.2 {}
 T {WIRE LOADS} 700 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 100 0 0 {name=Cwga m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 70 0 0 {name=l_Cwga_p lab=ga}
-C {devices/lab_pin.sym} 700 130 0 0 {name=l_Cwga_m lab=vss}
-C {devices/capa.sym} 800 100 0 0 {name=Cwvf m=1 value=50f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 70 0 0 {name=l_Cwvf_p lab=vf}
-C {devices/lab_pin.sym} 800 130 0 0 {name=l_Cwvf_m lab=vss}
-T {wire load estimate} 700 150 0 0 0.2 0.2 {}

@@ -20,36 +20,43 @@ C {devices/ipin.sym} -600 -270 0 0 {name=p12 lab=settle_b}
 C {devices/iopin.sym} -600 -240 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -600 -210 0 0 {name=p14 lab=vss}
 T {INPUT CAPACITORS} -200 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -600 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -200 -630 0 0 {name=l1 lab=gp}
-C {devices/lab_pin.sym} -200 -570 0 0 {name=l2 lab=inp}
-T {C = 2 pF, top plate on the gate} -160 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -600 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -630 0 0 {name=l3 lab=gn}
-C {devices/lab_pin.sym} 200 -570 0 0 {name=l4 lab=inn}
-T {C = 2 pF, top plate on the gate} 240 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -480 0 0 {name=C3 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -200 -510 0 0 {name=l5 lab=gp}
-C {devices/lab_pin.sym} -200 -450 0 0 {name=l6 lab=vf}
-T {2C as two units of C, so C:2C matches by unit} -160 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -380 0 0 {name=C4 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -200 -410 0 0 {name=l7 lab=gp}
-C {devices/lab_pin.sym} -200 -350 0 0 {name=l8 lab=vf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -480 0 0 {name=C5 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -510 0 0 {name=l9 lab=gn}
-C {devices/lab_pin.sym} 200 -450 0 0 {name=l10 lab=vf}
-T {2C as two units of C} 240 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -380 0 0 {name=C6 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -410 0 0 {name=l11 lab=gn}
-C {devices/lab_pin.sym} 200 -350 0 0 {name=l12 lab=vf}
-C {devices/capa.sym} -200 -260 0 0 {name=C7 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -200 -290 0 0 {name=l13 lab=gp}
-C {devices/lab_pin.sym} -200 -230 0 0 {name=l14 lab=vss}
-T {wire load estimate, gp} -160 -270 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 -260 0 0 {name=C8 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 -290 0 0 {name=l15 lab=gn}
-C {devices/lab_pin.sym} 200 -230 0 0 {name=l16 lab=vss}
-T {wire load estimate, gn} 240 -270 0 0 0.2 0.2 {}
+T {1 pF units of 22.2 x 22.2 um, the largest square the kit's MIM generator draws; C is two units and 2C four, so C:2C matches by unit} -200 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -600 0 0 {name=CP1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -630 0 0 {name=lc1 lab=gp}
+C {devices/lab_pin.sym} -200 -570 0 0 {name=lc2 lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -480 0 0 {name=CP2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -510 0 0 {name=lc3 lab=gp}
+C {devices/lab_pin.sym} -200 -450 0 0 {name=lc4 lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -600 0 0 {name=CN1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -60 -630 0 0 {name=lc5 lab=gn}
+C {devices/lab_pin.sym} -60 -570 0 0 {name=lc6 lab=inn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -480 0 0 {name=CN2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -60 -510 0 0 {name=lc7 lab=gn}
+C {devices/lab_pin.sym} -60 -450 0 0 {name=lc8 lab=inn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -600 0 0 {name=CPF1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -630 0 0 {name=lc9 lab=gp}
+C {devices/lab_pin.sym} 80 -570 0 0 {name=lc10 lab=vf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -480 0 0 {name=CPF2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -510 0 0 {name=lc11 lab=gp}
+C {devices/lab_pin.sym} 80 -450 0 0 {name=lc12 lab=vf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -360 0 0 {name=CPF3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -390 0 0 {name=lc13 lab=gp}
+C {devices/lab_pin.sym} 80 -330 0 0 {name=lc14 lab=vf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -240 0 0 {name=CPF4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -270 0 0 {name=lc15 lab=gp}
+C {devices/lab_pin.sym} 80 -210 0 0 {name=lc16 lab=vf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -600 0 0 {name=CNF1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -630 0 0 {name=lc17 lab=gn}
+C {devices/lab_pin.sym} 220 -570 0 0 {name=lc18 lab=vf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -480 0 0 {name=CNF2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -510 0 0 {name=lc19 lab=gn}
+C {devices/lab_pin.sym} 220 -450 0 0 {name=lc20 lab=vf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -360 0 0 {name=CNF3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -390 0 0 {name=lc21 lab=gn}
+C {devices/lab_pin.sym} 220 -330 0 0 {name=lc22 lab=vf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -240 0 0 {name=CNF4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -270 0 0 {name=lc23 lab=gn}
+C {devices/lab_pin.sym} 220 -210 0 0 {name=lc24 lab=vf}
 T {PAIR, MIRROR AND TAIL} -200 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -60 0 0 {name=M3 W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -61,11 +61,6 @@ def mim(name, x, y, top, bottom, size):
     label(bottom, x, y + 30, 0)
 
 
-def wire_load(name, x, y, net, value):
-    lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
-    label(net, x, y - 30, 0)
-    label("vss", x, y + 30, 0)
-
 
 def inverter(tag, x, y, inp, out):
     mos("pfet_01v8", f"MP{tag}", x, y, out, inp, "vdd", "vdd", 0.84, 0.15)
@@ -158,14 +153,7 @@ for prefix, x_net in (("P", "xp"), ("N", "xn")):
     mos("nfet_01v8", f"MSN{prefix}", xb + 300, yb, x_net, "settle", "vb", "vss", 0.42, 0.15)
     mos("pfet_01v8", f"MSP{prefix}", xb + 300, yb + 150, "vb", "settle_b", x_net, "vdd", 0.42, 0.15)
     text("settle gate: minimum transmission gate", xb + 360, yb + 40)
-    wire_load(f"CWX{prefix}", xb + 600, yb, x_net, "20f")
-    text("wire load estimate", xb + 620, yb)
 
-# WIRE LOADS
-wire_load("CWGP", -1400, 200, "gp", "3f")
-wire_load("CWGN", -1300, 200, "gn", "3f")
-wire_load("CWVF", -1200, 200, "vf", "10f")
-text("wire load estimate", -1400, 250)
 
 with open(OUT, "w") as handle:
     handle.write("\n".join(lines) + "\n")
