@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := cedrel_pair cedrel_avg cedrel_trim cedrel_stage2 cedrel_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test signoff trim plots crossings clean
+.PHONY: all netlist layout test signoff trim plots crossings clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -15,6 +15,17 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem/$* $<
 	sed -e '/^\*\*\.subckt /,/^\*\.[a-z]*pin /s/^\*+ /+ /' -e 's/^\*\*\.subckt /.subckt /' \
 		-e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice > $@
+
+# Magic draws the input network into build/layout; each generated device is a subcell there
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cedrel_core.mag
+
+build/layout/cedrel_core.mag: layout/cedrel_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cedrel_core.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -f $@ || { echo "magic wrote no cedrel_core.mag; see build/layout/magic.log"; exit 1; }
 
 test:
 	python3 -m pytest -q tests
