@@ -18,6 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tools import ngspice
+
 
 def read_complex(path, columns):
     """Read a wrdata file of `columns` complex vectors: (scale, real, imaginary) for each."""
@@ -105,6 +107,7 @@ def main():
     parser.add_argument("--reference", type=float, default=100e3, help="mid-band frequency of the closed loop")
     arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
+    ngspice.check((folder / "run.log").read_text(), folder / "run.log")
 
     frequency, (vx, vy, iy) = read_complex(folder / arguments.file, 3)
     crossings = margins(frequency, loop_gain(vx, vy, iy))
@@ -129,6 +132,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ValueError, KeyError, ZeroDivisionError) as error:
+    except (ValueError, KeyError, ZeroDivisionError, OSError, ngspice.SimulationError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

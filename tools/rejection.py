@@ -9,7 +9,7 @@ import os
 import sys
 from pathlib import Path
 
-from tools import tone
+from tools import ngspice, tone
 
 FREQUENCY = 20e3
 START = 240e-6
@@ -27,13 +27,15 @@ def rejection_db(path):
 
 
 def main():
-    path = Path(os.environ["SIGNOFF_DIR"]) / "function_tones.txt"
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    ngspice.check((folder / "run.log").read_text(), folder / "run.log")
+    path = folder / "function_tones.txt"
     print(f"rejection_db = {rejection_db(path):.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ValueError, KeyError, ZeroDivisionError) as error:
+    except (ValueError, KeyError, ZeroDivisionError, OSError, ngspice.SimulationError) as error:
         print(f"rejection: {error}", file=sys.stderr)
         sys.exit(1)

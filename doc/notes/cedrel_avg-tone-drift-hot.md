@@ -6,4 +6,4 @@ Wells at vdd drift the other way (vf mean 0.23 V after 10 ms at ff_hot, the driv
 The upward drift keeps the driver saturated but raises the peak of vf to about 0.71 V at ss_hot, which the trim array's nfet switches must still pass. This is open.
 
 Since the pseudo-resistor became an nfet and the settle pfet was removed, only nfet junctions touch ga and none is forward biased on a trough.
-After 3 ms of the 0.8 Vpp tone the mean of vf less ga is within 3.3 mV of its level without a tone at ss_hot and ff_hot, where that level is 10 mV (`/tmp/helper-floating/drift2.py`, run outside the repository).
+After 3 ms of the 0.8 Vpp tone the mean of vf less ga is within 3.3 mV of its level without a tone at ss_hot and ff_hot, where that level is 10 mV (`drift2.py`, run outside the repository).

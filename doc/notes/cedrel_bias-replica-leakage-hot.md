@@ -1,7 +1,7 @@
 # cedrel_bias: pA replicas against junction leakage at 125 C
 
 Each W=0.42 junction of the servo devices leaks 7 to 8 pA at 125 C, p+ and n+ within about 10 % of each other, against 1 to 2 pA of channel current per device.
-With three pfets per gate at 0.7 pA each, the vbr replica needed 146 units on a 100 pA sink; the 10 % excess of their p+ drain leakage over the n+ dummies held vbr above vb at ss_hot and ff_hot, and the servo pfets were off (operating point of the bias block, `/tmp/helper-servo/explore/biasop2.py`, run outside the repository).
+With three pfets per gate at 0.7 pA each, the vbr replica needed 146 units on a 100 pA sink; the 10 % excess of their p+ drain leakage over the n+ dummies held vbr above vb at ss_hot and ff_hot, and the servo pfets were off (operating point of the bias block, `biasop2.py`, run outside the repository).
 At 1.4 pA per pfet the balance node of the vbrn loop rose 22 mV above vb at ss_hot with vbrn at its lower limit, and the swing bench printed no figure at the hot corners because the mean had not settled.
 Adding n+ dummies on vbr so that leakage raises the replica current at 125 C fixed the hot corners, but the servo bench's operating point then failed at ff_cold.
 We keep 2 pA per servo pfet (49 replica units on about 100 pA), which holds every replica at all five corners.

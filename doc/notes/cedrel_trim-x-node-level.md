@@ -9,7 +9,7 @@ We kept the topology for the first cut. A string with its wells on the middle no
 The decks under `/tmp/cedrel_runs/trim/` were block benches run outside the repository.
 
 The X nodes now have a pseudo-resistor of their own, the gp device (pfet_01v8 W=0.42 L=6) with its gate at vbr and its well at vdd, replacing the diode strings.
-It reads 5.2 to 6.6 GOhm at the five corners in a block bench run outside the repository (`/tmp/helper-floating/xr.sp`, X held at vb ± 1 mV).
+It reads 5.2 to 6.6 GOhm at the five corners in a block bench run outside the repository (`xr.sp`, X held at vb ± 1 mV).
 `signoff sim signoff/cedrel.toml levels` on the schematic then puts xp and xn at the same level as gp (0.926 V at tt, 1.039 V at ss_cold, 0.826 V at ff_hot), and they move by 0.8 mV at most when gmin goes from 1e-13 to 1e-14.
 Note that the old levels at ss_cold and ff_cold (1.080 V and 1.320 V, two thirds of vdd) were a pure gmin divider across the junctions on X. Such a divider does not move when every gmin scales together, so the levels bench flagged the old X nodes at tt only (14.0 mV).
-At ss_cold the minimum settle gates follow vb with about 2 us of lag, since vb (1.03 V) leaves the nfet off and the pfet near its threshold. In the start-up deck at ss_cold xp and xn are within 1 mV of vb from 14.6 us, inside the 20 us of settle, with and without the bias block's pull-down of vbr (`/tmp/helper-floating/su/settle_check.py`, run outside the repository).
+At ss_cold the minimum settle gates follow vb with about 2 us of lag, since vb (1.03 V) leaves the nfet off and the pfet near its threshold. In the start-up deck at ss_cold xp and xn are within 1 mV of vb from 14.6 us, inside the 20 us of settle, with and without the bias block's pull-down of vbr (`settle_check.py`, run outside the repository).

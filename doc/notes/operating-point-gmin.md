@@ -9,5 +9,5 @@ The command benches now stop with an error when ngspice falls back to a transien
 The start-up bench takes its reference from a DC solve after the transient and voids the run if that solve falls back; see the start-up reference note.
 
 The levels bench (`signoff sim signoff/cedrel.toml levels`) now holds every floating node to a move under 10 mV between gmin 1e-13 and 1e-14. Since the X nodes and the averager gate got replica-biased pseudo-resistors, the largest move is vbr at ff_cold (2.2 mV).
-A plain `op` of one macro at ff_cold (`/tmp/helper-floating/opconv.py`, run outside the repository) still needs source stepping at gmin 1e-14 and at the default 1e-12, because dynamic and true gmin stepping fail there. It did so before the change as well, and neither solve falls back to a transient operating point. The bias block alone converges directly at ff_cold, so the hard node is elsewhere in the macro.
+A plain `op` of one macro at ff_cold (`opconv.py`, run outside the repository) still needs source stepping at gmin 1e-14 and at the default 1e-12, because dynamic and true gmin stepping fail there. It did so before the change as well, and neither solve falls back to a transient operating point. The bias block alone converges directly at ff_cold, so the hard node is elsewhere in the macro.
 The sign-off keeps `gmin=1e-13`.
