@@ -17,12 +17,10 @@ rinn in_s inn 1k
 * INPUT NETWORK WITH THE AVERAGER LOOP BROKEN AT ITS FEEDBACK RETURN
 * vf carries 16 pF of 2C and the trim array, and vfb about 1 pF of feedback capacitors,
 * so the two sides are close and the loop gain is read by double injection
-xpair inp inn vf gp gn out1 vb vbn vbr vbrn out settle settle_b vdd 0 cedrel_pair
-xtrim gp gn vf vb vbr trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0
-+ settle settle_b vdd 0 cedrel_trim
+xcore inp inn vf vfb gp gn out1 out vb vbn vbp vbr vbrn settle settle_b
++ trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 vdd 0 cedrel_core
 xstage2 out1 out vbn settle_b vdd 0 cedrel_stage2
 cl out 0 2p
-xavg inp inn vf vfb vbp vb vbr settle settle_b vdd 0 cedrel_avg
 vinject vfb vf dc 0 ac 1
 iinject 0 vfb dc 0 ac 0
 

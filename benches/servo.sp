@@ -15,7 +15,7 @@ rinp in_s inp 1k
 rinn in_s inn 1k
 
 * AMPLIFIER WITH THE SERVO BROKEN AT rfb
-xcore inp inn out1 rfb vb vbn vbp vbr vbrn settle settle_b
+xcore inp inn vf vf gp gn out1 rfb vb vbn vbp vbr vbrn settle settle_b
 + trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 vdd 0 cedrel_core
 xstage2 out1 out vbn settle_b vdd 0 cedrel_stage2
 cl out 0 2p

@@ -1,9 +1,9 @@
 """Trim array against all 127 signed codes: effective vf-to-gp capacitance at 20 kHz.
 
-The array is driven from an ideal vf source and both gates are held, so the AC current
-into each gate holder gives the capacitance that vf sees into that gate. A pair cell with
-both gates held gives 2C at the same corner. A bias cell supplies vb and vbr, so the X
-pseudo-resistors sit at the corner's own bias.
+The core's vf is driven from an ideal source and both gates are held, so the AC current
+into the gp holder gives the capacitance that vf sees into gp: 2C and the trim array. Driving
+inp instead gives C, and 2C is twice that, since both are built from the same unit. A bias cell
+supplies vb and vbr, so the X pseudo-resistors sit at the corner's own bias.
 """
 
 import math
@@ -22,34 +22,37 @@ def label(sign, magnitude):
     return f"{'m' if sign else 'p'}{magnitude}"
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, root):
     lines = [
         "cedrel trim array against code",
         header,
         f".include {netlist}",
+        f".include {root}/spice/cedrel_core.spice",
         "vdd vdd 0 {vdd}",
-        "vvf vf_s 0 dc 0.5 ac 1",
-        "rvf vf_s vf 100",
         "ib vdd ibias 1u",
-        "xbias ibias settle vb vbn vbp vbr vbrn bias_settle_b vdd 0 cedrel_bias",
+        "vsettle settle 0 0",
+        "xbias ibias settle vb vbn vbp vbr vbrn settle_b vdd 0 cedrel_bias",
+        "vvf vf_s 0 dc 0.5 ac 0",
+        "rvf vf_s vf 100",
+        "vinp inp 0 dc 0.9 ac 1",
+        "vinn inn 0 0.9",
         "vgp gp 0 0.9",
         "vgn gn 0 0.9",
-        "vg2 g2 0 0.9",
-        "vsettle settle 0 0",
-        "vsettle_b settle_b 0 {vdd}",
-        "vin in 0 0.9",
+        "vrfb rfb 0 0.9",
     ]
     for pin in PINS:
         lines.append(f"v{pin} {pin} 0 0")
     lines += [
-        "xtrim gp gn vf vb vbr " + " ".join(PINS) + " settle settle_b vdd 0 cedrel_trim",
-        "xbare in in vf g2 g2 o2 vb 0 vdd 0 o2 settle settle_b vdd 0 cedrel_pair",
+        "xcore inp inn vf vf gp gn out1 rfb vb vbn vbp vbr vbrn settle settle_b " + " ".join(PINS)
+        + " vdd 0 cedrel_core",
         ".control",
         "set num_threads=1",
         f"let w = 2 * pi * {FREQUENCY:g}",
         f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-        "let ctwo = imag(i(vg2)) / w / 2",
+        "let ctwo = 2 * imag(i(vgp)) / w",
         "echo \"ctwo = $&ctwo\"",
+        "alter @vinp[acmag] = 0",
+        "alter @vvf[acmag] = 1",
     ]
     for sign, magnitude in CODES:
         for pin, level in zip(PINS, levels(sign, magnitude)):
@@ -101,7 +104,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = ngspice.corner_header(os.environ["SIGNOFF_HEADER"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    log = ngspice.run(deck(header, os.environ["SIGNOFF_NETLIST"], vdd), folder, "trim")
+    log = ngspice.run(deck(header, os.environ["SIGNOFF_NETLIST"], vdd, Path.cwd()), folder, "trim")
     names = [f"cp_{label(sign, magnitude)}" for sign, magnitude in CODES] + ["ctwo"]
     values = ngspice.figures(log, names)
     two_c = values["ctwo"]
