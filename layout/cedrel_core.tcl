@@ -15,8 +15,8 @@ proc rect {layer x0 y0 x1 y1} {
 # Wire of a given width from (x0, y0) to (x1, y1), straight or as an L (horizontal first)
 proc wire {layer width x0 y0 x1 y1} {
     set h [expr {$width / 2.0}]
-    rect $layer [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x1 + $h}] [expr {$y0 + $h}]
-    rect $layer [expr {$x1 - $h}] [expr {$y0 - $h}] [expr {$x1 + $h}] [expr {$y1 + $h}]
+    rect $layer [expr {min($x0, $x1) - $h}] [expr {$y0 - $h}] [expr {max($x0, $x1) + $h}] [expr {$y0 + $h}]
+    rect $layer [expr {$x1 - $h}] [expr {min($y0, $y1) - $h}] [expr {$x1 + $h}] [expr {max($y0, $y1) + $h}]
 }
 
 # Via stack between two metals at a point, with the metals around each cut
@@ -109,7 +109,327 @@ proc pads {name} {
     return [list [lsort -real -index 0 $vertical] [lsort -real -index 1 $horizontal]]
 }
 
+proc cx {r} {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}
+proc cy {r} {expr {([lindex $r 1] + [lindex $r 3]) / 2.0}}
+
+# Metal2 track at height y over some strips of a device, with a via on each
+proc track {strips indices y} {
+    set xs {}
+    foreach k $indices {
+        set x [cx [lindex $strips $k]]
+        stack $x $y metal1 metal2
+        lappend xs $x
+    }
+    wire metal2 0.44 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+}
+
+# Metal1 bar over a row of pads
+proc join_pads {pads} {
+    set x0 [tcl::mathfunc::min {*}[lmap p $pads {lindex $p 0}]]
+    set x1 [tcl::mathfunc::max {*}[lmap p $pads {lindex $p 2}]]
+    rect metal1 $x0 [lindex [lindex $pads 0] 1] $x1 [lindex [lindex $pads 0] 3]
+}
+
 # PAIR
+# C and 2C: 1 pF units in a 6 x 5 grid, the outer ring dummies. Columns 1 and 4 are gp's, 2 and 3 gn's;
+# the middle row holds C (to inp, inn), the rows above and below 2C (to vf), so that every group
+# shares the array's centre
+set unit_pitch_x 25.3       ;# metal3 of one unit 1.34 um from the next unit's MIM
+set unit_pitch_y 23.8
+set array_y 44.0
+proc unit_centre {column row} {
+    list [expr {$column * $::unit_pitch_x + 12.03}] [expr {$::array_y + $row * $::unit_pitch_y + 11.3}]
+}
+
+proc pair_mos {name generator x y width length fingers gates} {
+    # gates on top with the guard's metal1 below, or the other way round
+    if {$gates eq "top"} {set sides {topc 1 botc 0 viagb 100}} else {set sides {topc 0 botc 1 viagt 100}}
+    device $name $generator $x $y w $width l $length nf $fingers guard 1 {*}$sides
+    return [pads $name]
+}
+
+# Metal4 from a shape to its net's bus, with vias at both ends
+proc drop {x y layer net} {
+    stack $x $y $layer metal4
+    wire metal4 0.5 $x $y $x $::bus($net)
+    stack $x $::bus($net) metal3 metal4
+}
+
+set centre 75.28            ;# the array's vertical centre line
+set gp_trunk 20.0
+set gn_trunk [expr {2 * $centre - $gp_trunk}]
+array set bus {vss 1.0 vdd 2.0 vb 3.0 vbr 4.0 vbrn 5.0 settle_b 6.0 rfb 7.0}
+
+
+# Gate resistors and settle switch of one side, in a row below the buses. Every terminal rises
+# on metal4 to its bus; the gate's own terminals go to a metal3 line that joins its trunk
+proc side {gate trunk mirror} {
+    if {$gate eq "gp"} {
+        set devices {m11 m6a m6b m6c m7 m14}
+        set far {vb vb vb vb vb vb}
+        set body_net vb
+    } else {
+        set devices {m13 m8a m8b m8c m9 m15}
+        set far {rfb rfb rfb rfb rfb vb}
+    }
+    set generators {sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8_hvt
+                    sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt}
+    set sizes {{10 0.35 4} {0.42 0.7 1} {0.42 0.7 1} {0.42 0.7 1} {0.42 4 1} {0.42 4 1}}
+    set offsets {2.0 8.0 12.0 16.0 19.5 27.0}
+    set widths {4.23 2.66 2.66 2.66 5.96 5.96}
+    set y0 -16.0
+    set gate_risers {}
+    set resistor_gates {}
+    set resistor_guards {}
+    foreach name $devices generator $generators size $sizes offset $offsets width $widths net $far {
+        lassign $size w l nf
+        set x [expr {$mirror ? 2 * $::centre - ($::gp_trunk + $offset) - ($width - 0.53) : $::gp_trunk + $offset}]
+        lassign [pair_mos $name $generator $x $y0 $w $l $nf bottom] strips bars
+        if {$mirror} {set strips [lreverse $strips]}
+        set pads [lrange $bars 0 end-1]
+        set guard [lindex $bars end]
+        if {[llength $strips] > 2} {
+            # settle switch: gate-side strips on a track that runs to the trunk, the others to the bus
+            track $strips {1 3} [expr {$y0 + 8.0}]
+            track $strips {0 2 4} [expr {$y0 + 2.0}]
+            wire metal2 0.44 [cx [lindex $strips 1]] [expr {$y0 + 8.0}] $trunk [expr {$y0 + 8.0}]
+            stack $trunk [expr {$y0 + 8.0}] metal2 metal4
+            set xf [cx [lindex $strips 4]]
+            stack $xf [expr {$y0 + 2.0}] metal2 metal4
+            wire metal4 0.5 $xf [expr {$y0 + 2.0}] $xf $::bus($net)
+            stack $xf $::bus($net) metal3 metal4
+            # well tie on vb
+            set xw [cx [lindex $strips 2]]
+            stack $xw [cy $guard] metal1 metal4
+            wire metal4 0.5 $xw [cy $guard] $xw $::bus(vb)
+            stack $xw $::bus(vb) metal3 metal4
+            join_pads $pads
+            set xs [expr {$mirror ? [lindex $guard 2] + 0.6 : [lindex $guard 0] - 0.6}]
+            rect metal1 [expr {min($xs, [lindex [lindex $pads 0] 0])}] [lindex [lindex $pads 0] 1] [expr {max($xs, [lindex [lindex $pads end] 2])}] [lindex [lindex $pads 0] 3]
+            stack $xs [cy [lindex $pads 0]] metal1 metal4
+            wire metal4 0.5 $xs [cy [lindex $pads 0]] $xs $::bus(settle_b)
+            stack $xs $::bus(settle_b) metal3 metal4
+            continue
+        }
+        foreach strip $strips terminal [list $gate $net] {
+            set xs [cx $strip]
+            set ys [cy $strip]
+            stack $xs $ys metal1 metal4
+            if {$terminal eq $gate} {
+                wire metal4 0.5 $xs $ys $xs -2.5
+                stack $xs -2.5 metal3 metal4
+            } else {
+                wire metal4 0.5 $xs $ys $xs $::bus($terminal)
+                stack $xs $::bus($terminal) metal3 metal4
+            }
+        }
+        if {[string match *hvt $generator]} {
+            lappend resistor_gates {*}$pads
+            lappend resistor_guards $guard
+        } else {
+            set xp [cx [lindex $pads 0]]
+            stack $xp [cy [lindex $pads 0]] metal1 metal4
+            set gate_net [expr {$name in {m7 m9} ? "vbrn" : "vss"}]
+            wire metal4 0.5 $xp [cy [lindex $pads 0]] $xp $::bus($gate_net)
+            stack $xp $::bus($gate_net) metal3 metal4
+            set xq [expr {$xp + ($mirror ? -1.1 : 1.1)}]
+            stack $xq [cy $guard] metal1 metal4
+            wire metal4 0.5 $xq [cy $guard] $xq $::bus(vss)
+            stack $xq $::bus(vss) metal3 metal4
+        }
+    }
+
+    # the three resistor pfets: gates joined on metal1, guards (their wells at vdd) on metal2
+    set xr [expr {$mirror ? 2 * $::centre - ($::gp_trunk + 18.9) : $::gp_trunk + 18.9}]
+    set g0 [lindex $resistor_gates 0]
+    set xa [tcl::mathfunc::min {*}[lmap p $resistor_gates {lindex $p 0}]]
+    set xb [tcl::mathfunc::max {*}[lmap p $resistor_gates {lindex $p 2}]]
+    rect metal1 [expr {min($xa, $xr - 0.2)}] [lindex $g0 1] [expr {max($xb, $xr + 0.2)}] [lindex $g0 3]
+    stack $xr [cy $g0] metal1 metal4
+    wire metal4 0.5 $xr [cy $g0] $xr $::bus(vbr)
+    stack $xr $::bus(vbr) metal3 metal4
+    set u0 [lindex $resistor_guards 0]
+    set yu [cy $u0]
+    foreach guard $resistor_guards {stack [cx $guard] $yu metal1 metal2}
+    set xv [expr {$mirror ? 2 * $::centre - ($::gp_trunk + 7.0) : $::gp_trunk + 7.0}]
+    wire metal2 0.44 $xv $yu [cx [lindex $resistor_guards end]] $yu
+    stack $xv $yu metal2 metal4
+    wire metal4 0.5 $xv $yu $xv $::bus(vdd)
+    stack $xv $::bus(vdd) metal3 metal4
+
+    # the gate's line and its trunk
+    wire metal3 0.5 $trunk -2.5 [expr {$mirror ? 2 * $::centre - ($::gp_trunk + 34.0) : $::gp_trunk + 34.0}] -2.5
+    stack $trunk -2.5 metal3 metal4
+}
+
+proc pair {} {
+    load cedrel_pair -force
+    set units {}
+
+    # CAPACITOR ARRAY
+    for {set row 0} {$row < 5} {incr row} {
+        for {set column 0} {$column < 6} {incr column} {
+            lassign [unit_centre $column $row] x y
+            device c${column}_$row sky130_fd_pr__cap_mim_m3_1 [expr {$x - 12.03}] [expr {$y - 11.3}] w 22.2 l 22.2
+        }
+    }
+
+    # dummies: both plates shorted on metal4 and tied to vss
+    foreach row {0 4} {
+        lassign [unit_centre 0 $row] x0 y
+        lassign [unit_centre 5 $row] x1 y
+        wire metal4 1.0 [expr {$x0 - 10}] $y [expr {$x1 + 11.9}] $y
+    }
+    foreach column {0 5} {
+        lassign [unit_centre $column 0] x y0
+        lassign [unit_centre $column 4] x y1
+        wire metal4 1.0 $x $y0 $x $y1
+        foreach row {1 2 3} {
+            lassign [unit_centre $column $row] x y
+            wire metal4 1.0 $x $y [expr {$x + 11.9}] $y
+        }
+    }
+
+    # top plates: one metal5 strap per column
+    foreach column {1 2 3 4} bottom {40.0 36.0 36.0 40.0} {
+        lassign [unit_centre $column 3] x ytop
+        foreach row {1 2 3} {
+            lassign [unit_centre $column $row] x y
+            stack $x $y metal4 metal5
+        }
+        wire metal5 2.0 $x $ytop $x $bottom
+    }
+
+    # bottom plates: a via2 in each unit's metal3 margin, metal2 and metal1 tracks under the array
+    foreach column {1 2 3 4} {
+        foreach row {1 2 3} {
+            lassign [unit_centre $column $row] x y
+            stack [expr {$x + 11.0}] $y metal2 metal3
+        }
+    }
+    lassign [unit_centre 1 1] x1 y1
+    lassign [unit_centre 5 1] x5 y1
+    lassign [unit_centre 1 3] x1 y3
+    lassign [unit_centre 1 2] x1 y2
+    lassign [unit_centre 2 2] x2 y2
+    lassign [unit_centre 3 2] x3 y2
+    lassign [unit_centre 4 2] x4 y2
+    foreach y [list $y1 $y3] {wire metal2 0.6 [expr {$x1 + 11.0}] $y $x5 $y}
+    wire metal2 0.6 $x5 $y1 $x5 $y3
+    wire metal2 0.6 [expr {$x2 + 11.0}] $y2 [expr {$x3 + 11.0}] $y2
+    foreach x [list $x1 $x4] {stack [expr {$x + 11.0}] $y2 metal1 metal2}
+    wire metal1 0.6 [expr {$x1 + 11.0}] $y2 [expr {$x4 + 11.0}] $y2
+
+    # gate straps: gp on metal4 from the outer columns, gn on metal5 from the inner ones
+    lassign [unit_centre 1 0] xgp1 y
+    lassign [unit_centre 4 0] xgp4 y
+    lassign [unit_centre 2 0] xgn2 y
+    foreach x [list $xgp1 $xgp4] {stack $x 40.0 metal4 metal5}
+    wire metal4 1.0 $::gp_trunk 40.0 $xgp4 40.0
+    wire metal5 2.0 $xgn2 36.0 $::gn_trunk 36.0
+    stack $::gn_trunk 36.0 metal4 metal5
+    wire metal4 1.0 $::gp_trunk 40.0 $::gp_trunk -8.0
+    wire metal4 1.0 $::gn_trunk 36.0 $::gn_trunk -8.0
+    side gp $::gp_trunk 0
+    side gn $::gn_trunk 1
+
+    # BUSES
+    foreach net {vss vdd vb vbr vbrn settle_b rfb} {
+        wire metal3 0.5 1.0 $::bus($net) 149.5 $::bus($net)
+    }
+
+    # INPUT PAIR, ABBA
+    set x [expr {$::centre - 2 * 14.12 + 0.5}]
+    foreach name {m1a m2a m2b m1b} gate {gp gn gn gp} drain {out1 dn dn out1} {
+        lassign [pair_mos $name sky130_fd_pr__nfet_01v8 $x 22.0 10 2 5 top] strips bars
+        track $strips {0 2 4} 24.5
+        track $strips {1 3 5} [expr {$drain eq "out1" ? 27.5 : 30.5}]
+        set pads [lrange $bars 1 end]
+        join_pads $pads
+        set xg [expr {([lindex [lindex $pads 0] 0] + [lindex [lindex $pads end] 2]) / 2.0}]
+        set yg [cy [lindex $pads 0]]
+        if {$gate eq "gp"} {
+            stack $xg $yg metal1 metal4
+            wire metal4 1.0 $xg $yg $xg 40.0
+        } else {
+            stack $xg $yg metal1 metal5
+            wire metal5 2.0 $xg $yg $xg 36.0
+        }
+        lappend ::pair_guards [lindex $bars 0]
+        lappend ::pair_x [cx [lindex $strips 0]] [cx [lindex $strips 5]]
+        set x [expr {$x + 14.12}]
+    }
+
+    set xa [tcl::mathfunc::min {*}$::pair_x]
+    set xb [tcl::mathfunc::max {*}$::pair_x]
+    foreach y {24.5 27.5} {wire metal2 0.44 $xa $y $xb $y}
+    wire metal2 0.44 [expr {$xa + 14.12}] 30.5 [expr {$xb - 14.12}] 30.5
+
+    # MIRROR, ABBA, AND TAIL
+    set x [expr {$::centre - 2 * 5.75 + 0.75}]
+    set gates {}
+    foreach name {m3a m4a m4b m3b} drain {dn out1 out1 dn} {
+        lassign [pair_mos $name sky130_fd_pr__pfet_01v8_lvt $x 9.0 10 1 2 bottom] strips bars
+        track $strips {0 2} 11.0
+        track $strips {1} [expr {$drain eq "dn" ? 14.0 : 17.0}]
+        lappend ::mirror($drain) [cx [lindex $strips 1]]
+        lappend gates {*}[lrange $bars 0 end-1]
+        drop [cx [lindex $strips 2]] 11.0 metal2 vdd
+        set guard [lindex $bars end]
+        drop [expr {[lindex $guard 2] - 0.4}] [cy $guard] metal1 vdd
+        set x [expr {$x + 5.75}]
+    }
+    join_pads $gates
+    set xd [cx [lindex $gates 0]]
+    set yg [cy [lindex $gates 0]]
+    stack $xd $yg metal1 metal3
+    stack $xd 14.0 metal2 metal3
+    wire metal3 0.5 $xd $yg $xd 14.0
+    wire metal2 0.44 $xd 14.0 [tcl::mathfunc::max {*}$::mirror(dn)] 14.0
+    wire metal2 0.44 [tcl::mathfunc::min {*}$::mirror(out1)] 17.0 [tcl::mathfunc::max {*}$::mirror(out1)] 17.0
+
+    lassign [pair_mos m5 sky130_fd_pr__nfet_01v8 90.0 9.0 10 1 8 top] strips bars
+    track $strips {0 2 4 6 8} 11.0
+    track $strips {1 3 5 7} 14.0
+    drop [cx [lindex $strips 8]] 11.0 metal2 vss
+    set guard [lindex $bars 0]
+    drop 95.0 [cy $guard] metal1 vss
+    set pads [lrange $bars 1 end]
+    join_pads $pads
+    set xn [expr {[lindex [lindex $pads 0] 0] + 0.3}]
+    stack $xn [cy [lindex $pads 0]] metal1 metal4
+    wire metal4 0.5 $xn [cy [lindex $pads 0]] $xn 8.0
+    pin vbn metal4 $xn 8.0
+
+    # rows joined on metal3: out1, dn and the tail
+    foreach x {75.0 82.0 96.0} y0 {17.0 14.0 14.0} y1 {27.5 30.5 24.5} {
+        stack $x $y0 metal2 metal3
+        stack $x $y1 metal2 metal3
+        wire metal3 0.5 $x $y0 $x $y1
+    }
+    stack 75.0 17.0 metal2 metal4
+    wire metal4 0.5 75.0 17.0 75.0 8.0
+    pin out1 metal4 75.0 8.0
+
+    # input pair's guards on one metal2 line to the vss bus
+    foreach guard $::pair_guards {stack [cx $guard] [cy $guard] metal1 metal2}
+    set yv [cy [lindex $::pair_guards 0]]
+    wire metal2 0.44 46.0 $yv [cx [lindex $::pair_guards end]] $yv
+    drop 46.0 $yv metal2 vss
+
+    # PINS
+    foreach net {vss vdd vb vbr vbrn settle_b rfb} {pin $net metal3 1.5 $::bus($net)}
+    pin gp metal4 $::gp_trunk -8.0
+    pin gn metal4 $::gn_trunk -8.0
+    lassign [unit_centre 1 2] x y
+    pin inp metal1 [expr {$x + 11.0}] $y
+    lassign [unit_centre 2 2] x y
+    pin inn metal2 [expr {$x + 11.0}] $y
+    lassign [unit_centre 5 2] x y
+    pin vf metal2 $x $y
+
+    save cedrel_pair
+}
 
 # AVERAGER
 

@@ -6,7 +6,7 @@
 + trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0 vdd vss
 
 * PAIR
-xpair inp inn vf gp gn out1 vb vbn vbr vbrn rfb settle settle_b vdd vss cedrel_pair
+xpair inp inn vf gp gn out1 vb vbn vbr vbrn rfb settle_b vdd vss cedrel_pair
 
 * AVERAGER
 xavg inp inn vf vfb vbp vb vbr settle settle_b vdd vss cedrel_avg

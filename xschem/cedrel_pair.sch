@@ -15,7 +15,6 @@ C {devices/ipin.sym} -600 -390 0 0 {name=p8 lab=vbn}
 C {devices/ipin.sym} -600 -360 0 0 {name=p9 lab=vbr}
 C {devices/ipin.sym} -600 -345 0 0 {name=p15 lab=vbrn}
 C {devices/ipin.sym} -600 -330 0 0 {name=p10 lab=rfb}
-C {devices/ipin.sym} -600 -300 0 0 {name=p11 lab=settle}
 C {devices/ipin.sym} -600 -270 0 0 {name=p12 lab=settle_b}
 C {devices/iopin.sym} -600 -240 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -600 -210 0 0 {name=p14 lab=vss}
