@@ -7,7 +7,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 all: netlist layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/xschem/cedrel_core.spice
+
+# The core's schematic for LVS and simulation: its three leaf cells and the level that joins them
+build/xschem/cedrel_core.spice: build/xschem/cedrel_pair.spice build/xschem/cedrel_avg.spice build/xschem/cedrel_trim.spice spice/cedrel_core.spice
+	cat $^ > $@
 
 # xschem writes the top level with its .subckt line, and any continuation of it, commented out
 build/xschem/%.spice: xschem/%.sch
