@@ -112,6 +112,316 @@ proc pads {name} {
 # PAIR
 
 # AVERAGER
+# Units of 11 um, listed column by column from the lower left. A ring of dummies surrounds
+# the rows Cf Cd Cf, Ca1 Ca3 Ca2 and Cf Cd Cf, which puts the centroid of the inputs and that
+# of the four Cf at the centre.
+set avg_grid {
+    {Cd1 Cd2 Cd3 Cd4 Cd5}
+    {Cd6 Cf1 Ca1 Cf3 Cd7}
+    {Cd8 Cd9 Ca3 Cd10 Cd11}
+    {Cd12 Cf2 Ca2 Cf4 Cd13}
+    {Cd14 Cd15 Cd16 Cd17 Cd18}
+}
+set avg_pitch_x 16.0
+set avg_pitch_y 15.0
+set avg_origin 3.0
+
+proc avg_unit_x {column} {expr {$::avg_origin + $column * $::avg_pitch_x}}
+proc avg_unit_y {row} {expr {$::avg_origin + $row * $::avg_pitch_y}}
+
+# Plates from a unit's lower left corner: metal3 0 to 12.86, top plate 0.395 to 11.005 and
+# the bottom plate's metal4 strip 12.36 to 12.84
+proc avg_jumper {plate column y0 y1} {
+    set x [avg_unit_x $column]
+    if {$plate eq "top"} {
+        rect metal4 [expr {$x + 5.2}] $y0 [expr {$x + 6.2}] $y1
+    } else {
+        rect metal4 [expr {$x + 12.36}] $y0 [expr {$x + 12.84}] $y1
+    }
+}
+proc avg_link {plates column row} {
+    foreach plate $plates {
+        avg_jumper $plate $column [expr {[avg_unit_y $row] + 10.5}] [expr {[avg_unit_y [expr {$row + 1}]] + 1.0}]
+    }
+}
+
+proc avg_centre {box} {
+    lassign $box x0 y0 x1 y1
+    list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+}
+
+# Metal1 bars of a device merged by height, from the bottom: a tapped guard side, the lower
+# gate pads, the upper gate pads, and so on
+proc avg_rows {bars} {
+    set rows {}
+    foreach bar $bars {
+        lassign $bar x0 y0 x1 y1
+        set last [lindex $rows end]
+        if {$last ne "" && abs([lindex $last 1] - $y0) < 0.01} {
+            lset rows end [list [expr {min([lindex $last 0], $x0)}] $y0 [expr {max([lindex $last 2], $x1)}] $y1]
+        } else {
+            lappend rows $bar
+        }
+    }
+    return $rows
+}
+
+# Vertical metal2 from a strip's via to another point on metal1
+proc avg_drop {x y0 y1} {
+    stack $x $y0 metal1 metal2
+    stack $x $y1 metal1 metal2
+    rect metal2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+}
+
+proc averager {} {
+    load cedrel_avg -force
+
+    # CAPACITOR ARRAY
+    foreach column {0 1 2 3 4} names $::avg_grid {
+        foreach row {0 1 2 3 4} name $names {
+            device $name sky130_fd_pr__cap_mim_m3_1 [avg_unit_x $column] [avg_unit_y $row] w 11 l 11
+        }
+    }
+    set left [avg_unit_x 0]
+    set bottom [avg_unit_y 0]
+    set top [expr {[avg_unit_y 4] + 11.4}]
+
+    # Dummy plates to vss through metal4 columns and a bus above and below
+    set vss_low [expr {$bottom - 1.8}]
+    set vss_high [expr {$top + 1.0}]
+    set ceiling [expr {$vss_high + 1.4}]
+    rect metal4 0 [expr {$vss_low - 0.5}] 101.5 [expr {$vss_low + 0.5}]
+    rect metal4 $left [expr {$vss_high - 0.5}] [expr {[avg_unit_x 4] + 13.0}] [expr {$vss_high + 0.5}]
+    foreach column {0 1 2 3 4} {
+        foreach plate {top strip} {
+            avg_jumper $plate $column $vss_low [expr {$bottom + 1.0}]
+            avg_jumper $plate $column [expr {$top - 0.9}] $vss_high
+        }
+    }
+    foreach column {0 4} {
+        foreach row {0 1 3} {avg_link {top strip} $column $row}
+    }
+    avg_link {top strip} 0 2
+    avg_link {top strip} 2 0
+    avg_link {top strip} 2 3
+    # Ca3's bottom plate joins the dummy below it
+    avg_link strip 2 1
+
+    # Gate node ga on metal4, in the channel above Ca1, Ca3 and Ca2
+    set ga_y [expr {[avg_unit_y 2] + 13.2}]
+    foreach column {1 3} {
+        avg_link top $column 1
+        avg_link top $column 2
+    }
+    set x [avg_unit_x 2]
+    rect metal4 [expr {$x + 5.2}] [expr {[avg_unit_y 2] + 10.5}] [expr {$x + 6.2}] $ga_y
+    wire metal4 1.0 [expr {[avg_unit_x 1] + 5.7}] $ga_y 87.5 $ga_y
+
+    # Bottom plates on metal3 in the channels: inputs down to the lower edge, the four Cf
+    # joined below and above the core
+    set channel [expr {$::avg_pitch_x - 1.94}]
+    set inp_x [expr {[avg_unit_x 0] + $channel}]
+    set inn_x [expr {[avg_unit_x 3] + $channel}]
+    set mid [expr {[avg_unit_y 2] + 5.7}]
+    rect metal3 [expr {$inp_x - 0.3}] 0 [expr {$inp_x + 0.3}] [expr {$mid + 0.5}]
+    rect metal3 [expr {$inp_x - 0.3}] [expr {$mid - 0.5}] [expr {[avg_unit_x 1] + 0.1}] [expr {$mid + 0.5}]
+    rect metal3 [expr {$inn_x - 0.3}] 0 [expr {$inn_x + 0.3}] [expr {$mid + 0.5}]
+    rect metal3 [expr {[avg_unit_x 3] + 12.76}] [expr {$mid - 0.5}] [expr {$inn_x + 0.3}] [expr {$mid + 0.5}]
+
+    set low [expr {[avg_unit_y 0] + 13.2}]
+    set high [expr {[avg_unit_y 3] + 13.2}]
+    foreach column {1 3} {
+        set x [expr {[avg_unit_x $column] + 5.7}]
+        rect metal3 [expr {$x - 0.5}] [expr {$low - 0.3}] [expr {$x + 0.5}] [expr {[avg_unit_y 1] + 0.1}]
+        rect metal3 [expr {$x - 0.5}] [expr {[avg_unit_y 3] + 11.3}] [expr {$x + 0.5}] [expr {$high + 0.3}]
+    }
+    set link_x [expr {[avg_unit_x 1] + $channel}]
+    rect metal3 [expr {[avg_unit_x 1] + 5.2}] [expr {$low - 0.3}] [expr {[avg_unit_x 3] + 6.2}] [expr {$low + 0.3}]
+    rect metal3 [expr {$link_x - 0.3}] [expr {$low - 0.3}] [expr {$link_x + 0.3}] [expr {$high + 0.3}]
+    rect metal3 [expr {[avg_unit_x 1] + 5.2}] [expr {$high - 0.3}] 82.0 [expr {$high + 0.3}]
+    rect metal3 [expr {$inn_x - 0.3}] [expr {$high - 0.3}] [expr {$inn_x + 0.3}] $ceiling
+
+    pin inp metal3 $inp_x 0.3
+    pin inn metal3 $inn_x 0.3
+    pin vfb metal3 $inn_x [expr {$ceiling - 0.3}]
+    pin vss metal4 0.3 $vss_low
+
+    # DRIVER, PSEUDO-RESISTOR AND DIVIDER
+    set spine_x 81.7
+    set edge 104.0
+
+    # MN1: W=30 L=3 as three 10 um fingers, gates joined below
+    device MN1 sky130_fd_pr__nfet_01v8_lvt 85.0 45.7 w 10 l 3 nf 3 guard 1 viagb 100
+    lassign [pads MN1] strips bars
+    lassign [avg_rows $bars] guard gates
+    rect metal1 {*}$gates
+    set guard_y [lindex [avg_centre $guard] 1]
+    foreach index {0 2} {
+        lassign [lindex $strips $index] x0 y0 x1 y1
+        avg_drop [expr {($x0 + $x1) / 2.0}] $guard_y [expr {$y0 + 0.5}]
+    }
+    set drain_y [expr {[lindex $strips 1 3] - 0.5}]
+    foreach index {1 3} {
+        lassign [avg_centre [lindex $strips $index]] x
+        stack $x $drain_y metal1 metal2
+    }
+    wire metal2 0.3 [lindex [avg_centre [lindex $strips 1]] 0] $drain_y [lindex [avg_centre [lindex $strips 3]] 0] $drain_y
+    set ga_x 87.5
+    lassign [avg_centre $gates] - ga_gate_y
+    stack $ga_x $ga_gate_y metal1 metal4
+    rect metal1 [lindex $guard 2] [lindex $guard 1] 101.0 [lindex $guard 3]
+
+    # MP1: vf load at vbp
+    device MP1 sky130_fd_pr__pfet_01v8 93.0 60.5 w 1 l 1 nf 1 guard 1 viagb 100
+    lassign [pads MP1] strips bars
+    lassign [avg_rows $bars] ring - gate
+    lassign [avg_centre [lindex $strips 0]] source_x source_y
+    lassign [avg_centre [lindex $strips 1]] vf_x vf_y
+    avg_drop $source_x [lindex [avg_centre $ring] 1] $source_y
+    stack $vf_x $vf_y metal1 metal2
+    rect metal2 [expr {$vf_x - 0.15}] $drain_y [expr {$vf_x + 0.15}] $ceiling
+    set vdd_y [lindex [avg_centre $ring] 1]
+    rect metal1 [lindex $ring 2] [lindex $ring 1] 103.4 [lindex $ring 3]
+    lassign [avg_centre $gate] vbp_gate_x vbp_gate_y
+    stack $vbp_gate_x $vbp_gate_y metal1 metal3
+
+    # MS1, MNR, MNQ in a row under MN1, taps on top
+    device MS1 sky130_fd_pr__nfet_01v8 85.0 42.0 w 0.42 l 0.15 nf 1 guard 1 viagt 100
+    device MNR sky130_fd_pr__nfet_01v8_lvt 88.5 42.0 w 0.42 l 1 nf 1 guard 1 viagt 100
+    device MNQ sky130_fd_pr__nfet_01v8_lvt 92.5 42.0 w 0.42 l 1 nf 1 guard 1 viagt 100
+    lassign [pads MS1] ms_strips ms_bars
+    lassign [pads MNR] mr_strips mr_bars
+    lassign [pads MNQ] mq_strips mq_bars
+    lassign [avg_rows $ms_bars] ms_settle ms_spare ms_tap
+    lassign [avg_rows $mr_bars] - mr_gate
+    lassign [avg_rows $mq_bars] - mq_gate
+    lassign [lindex $ms_strips 0] x0 y0 x1 y1
+    set strip_y0 $y0
+    set strip_y1 $y1
+    set row_y [expr {($y0 + $y1) / 2.0}]
+
+    # ga: MS1 source to MNR drain on metal1, up to the MN1 gates on metal2
+    rect metal1 [lindex $ms_strips 1 0] $strip_y0 [lindex $mr_strips 0 2] $strip_y1
+    avg_drop $ga_x $row_y $ga_gate_y
+
+    # vfb: MS1 drain out to the left, MNR and MNQ sources joined and taken down
+    rect metal1 83.9 $strip_y0 [lindex $ms_strips 0 2] $strip_y1
+    stack 84.1 $row_y metal1 metal3
+    rect metal1 [lindex $mr_strips 1 0] $strip_y0 [lindex $mq_strips 0 2] $strip_y1
+    rect metal1 91.55 41.7 91.85 $strip_y1
+    stack 91.7 41.9 metal1 metal3
+    rect metal3 [expr {$spine_x - 0.3}] 41.6 91.7 42.2
+    rect metal3 [expr {$spine_x - 0.3}] [expr {$row_y - 0.3}] 84.1 [expr {$row_y + 0.3}]
+
+    # gr: MNQ diode, MNR gate, up to metal4 right of the row
+    lassign $mq_gate - gate_y0 - gate_y1
+    rect metal1 [lindex $mr_gate 0] $gate_y0 96.2 $gate_y1
+    rect metal1 [lindex $mq_strips 1 0] $strip_y0 [lindex $mq_strips 1 2] $gate_y1
+    set gr_y [expr {($gate_y0 + $gate_y1) / 2.0}]
+    stack 96.0 $gr_y metal1 metal4
+
+    # Taps to the MN1 guard and the vss spine
+    rect metal1 [lindex $ms_tap 0] [lindex $ms_tap 1] 96.6 [lindex $ms_tap 3]
+    rect metal1 96.3 [lindex $ms_tap 1] 96.6 [lindex $guard 3]
+    stack 101.0 $guard_y metal1 metal4
+    rect metal4 100.5 0.7 101.5 [expr {$guard_y + 0.26}]
+
+    # settle: MS1 gate down to metal2, over to the right edge group. The upper pad of the
+    # short gate is widened to the metal1 minimum area.
+    rect metal1 85.3 [lindex $ms_spare 1] [lindex $ms_spare 2] [lindex $ms_spare 3]
+    lassign [avg_centre $ms_settle] settle_x
+    rect metal1 [lindex $ms_settle 0] 41.1 [lindex $ms_settle 2] [lindex $ms_settle 3]
+    stack $settle_x 41.3 metal1 metal2
+    rect metal2 $settle_x 41.15 99.65 41.45
+    rect metal2 99.35 22.35 99.65 41.45
+    rect metal2 99.35 22.35 $edge 22.65
+    pin settle metal2 [expr {$edge - 0.2}] 22.5
+
+    # Gate divider: Cg1 gr to vfb above Cg2 gr to vss
+    device Cg1 sky130_fd_pr__cap_mim_m3_1 86.0 31.0 w 7 l 7
+    device Cg2 sky130_fd_pr__cap_mim_m3_1 86.5 22.5 w 6 l 6
+    rect metal3 [expr {$spine_x - 0.3}] 34.4 86.1 35.0
+    rect metal3 [expr {$spine_x - 0.3}] 34.4 [expr {$spine_x + 0.3}] [expr {[avg_unit_y 3] + 13.5}]
+    rect metal4 95.5 39.5 96.5 $gr_y
+    rect metal4 89.2 39.5 96.5 40.5
+    rect metal4 89.2 37.5 90.2 40.5
+    rect metal4 89.2 28.0 90.2 32.0
+    rect metal4 [expr {86.5 + 7.36}] 23.0 101.5 24.0
+
+    # Pseudo-resistor replica and precharge pfets, each in its own well
+    device MPQ1 sky130_fd_pr__pfet_01v8 86.0 17.0 w 0.42 l 6 nf 1 guard 1 viagb 100
+    device MPQ2 sky130_fd_pr__pfet_01v8 86.0 13.0 w 0.42 l 6 nf 1 guard 1 viagb 100
+    device MPP1 sky130_fd_pr__pfet_01v8 84.0 9.0 w 0.42 l 8 nf 1 guard 1 viagb 100
+    device MPP2 sky130_fd_pr__pfet_01v8 96.0 9.0 w 0.42 l 1 nf 1 guard 1 viagb 100
+    foreach name {MPQ1 MPQ2 MPP1 MPP2} {
+        lassign [pads $name] strips bars
+        set strip($name) $strips
+        set bar($name) [avg_rows $bars]
+        lassign [lindex $bar($name) 0] x0 y0 x1 y1
+        rect metal1 $x0 $y0 100.2 $y1
+    }
+    rect metal1 99.8 [lindex $bar(MPP1) 0 1] 100.2 [lindex $bar(MPQ1) 0 3]
+
+    # gr to the drains
+    lassign [avg_centre [lindex $strip(MPQ1) 0]] x1 y1
+    lassign [avg_centre [lindex $strip(MPQ2) 0]] - y2
+    lassign [avg_centre [lindex $strip(MPP1) 0]] x3 y3
+    stack $x1 $y1 metal1 metal2
+    stack $x1 $y2 metal1 metal2
+    stack $x3 $y3 metal1 metal2
+    rect metal2 [expr {$x1 - 0.15}] $y2 [expr {$x1 + 0.15}] 20.65
+    rect metal2 [expr {$x1 - 0.15}] 20.35 88.0 20.65
+    rect metal2 [expr {$x3 - 0.15}] $y3 [expr {$x3 + 0.15}] 12.35
+    rect metal2 [expr {$x3 - 0.15}] 12.05 [expr {$x1 + 0.15}] 12.35
+    rect metal2 [expr {$x1 - 0.15}] 12.05 [expr {$x1 + 0.15}] $y2
+    stack 88.0 20.5 metal2 metal4
+    rect metal4 87.5 20.5 88.5 23.5
+
+    # vb and vbr
+    lassign [avg_centre [lindex $strip(MPQ1) 1]] x4
+    avg_drop $x4 $y2 $y1
+    rect metal2 $x4 15.85 $edge 16.15
+    pin vb metal2 [expr {$edge - 0.2}] 16.0
+    set gate_high [lindex [avg_centre [lindex $bar(MPQ1) 2]] 1]
+    set gate_low [lindex [avg_centre [lindex $bar(MPQ2) 2]] 1]
+    avg_drop 89.0 $gate_low $gate_high
+    rect metal2 88.85 $gate_high 89.15 19.95
+    rect metal2 88.85 19.65 $edge 19.95
+    pin vbr metal2 [expr {$edge - 0.2}] 19.8
+
+    # pc between the precharge pfets, vdd to the MPP2 source
+    lassign [lindex $strip(MPP1) 1] x0 y0
+    lassign [lindex $strip(MPP2) 0] - - x1 y1
+    rect metal1 $x0 $y0 $x1 $y1
+    lassign [lindex $strip(MPP2) 1] x0 y0 - y1
+    rect metal1 $x0 $y0 100.2 $y1
+
+    # settle_b and vbp
+    lassign [avg_centre [lindex $bar(MPP2) 2]] x y
+    stack $x $y metal1 metal2
+    rect metal2 $x [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
+    pin settle_b metal2 [expr {$edge - 0.2}] $y
+    lassign [avg_centre [lindex $bar(MPP1) 1]] - y
+    stack 90.0 $y metal1 metal2
+    rect metal2 89.85 7.65 90.15 $y
+    rect metal2 89.85 7.65 $edge 7.95
+    pin vbp metal2 [expr {$edge - 0.2}] 7.8
+    stack 102.0 7.8 metal2 metal3
+    rect metal3 101.7 7.8 102.3 [expr {$vbp_gate_y + 0.3}]
+    rect metal3 $vbp_gate_x [expr {$vbp_gate_y - 0.3}] 102.3 [expr {$vbp_gate_y + 0.3}]
+
+    # vdd up the right edge to MP1
+    stack 100.0 12.0 metal1 metal2
+    rect metal2 100.0 11.85 $edge 12.15
+    pin vdd metal2 [expr {$edge - 0.2}] 12.0
+    stack 103.2 12.0 metal2 metal3
+    stack 103.2 $vdd_y metal1 metal3
+    rect metal3 102.9 12.0 103.5 $vdd_y
+
+    pin vf metal2 $vf_x [expr {$ceiling - 0.3}]
+
+    save cedrel_avg
+}
 
 # TRIM
 
