@@ -114,6 +114,499 @@ proc pads {name} {
 # AVERAGER
 
 # TRIM
+# The gn half is the gp half reflected about the centre line, so every shape of a half passes through
+# trim_x. Each column of units belongs to one group, apart from the two middle columns, which share the
+# groups of 8 and fewer, and the columns of a group stand in pairs about the array's centre.
+
+set trim_mirror 0
+set trim_axis 0
+set trim_groups {64 32 16 8 4 2 1 x}
+set trim_column_groups {middle 64 32 64 16 64 32 64}
+set trim_middle_groups {{8 4 2 8 8 1 4 8} {8 4 x 8 8 2 4 8}}
+
+proc trim_x {x} {expr {$::trim_mirror ? 2 * $::trim_axis - $x : $x}}
+
+proc trim_rect {layer x0 y0 x1 y1} {rect $layer [trim_x $x0] $y0 [trim_x $x1] $y1}
+
+proc trim_wire {layer width x0 y0 x1 y1} {wire $layer $width [trim_x $x0] $y0 [trim_x $x1] $y1}
+
+proc trim_stack {x y from to} {stack [trim_x $x] $y $from $to}
+
+proc trim_pin {name layer x y} {pin $name $layer [trim_x $x] $y}
+
+# Narrow via1 that fits between strips on the 0.44 um pitch of a single finger
+proc trim_via {x y} {
+    trim_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    trim_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    trim_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Device placed in the half's own coordinates. On the gn half it is first set aside, since Magic refuses a
+# copy on top of its gp twin, then moved to its reflection, and a MIM is flipped.
+proc trim_device {name generator x y args} {
+    set aside [expr {$::trim_mirror ? 1000 : 0}]
+    lassign [device $name $generator [expr {$x + $aside}] $y {*}$args] x0 y0 x1 y1
+    if {$::trim_mirror} {
+        set shift [snapped [expr {2 * $::trim_axis - $x1 - $x0 + $aside}]]
+        select cell $name
+        if {$shift < 0} {move w [format %.3f [expr {-$shift}]]um} else {move e [format %.3f $shift]um}
+        if {[string match *cap_mim* $generator]} {sideways}
+    }
+    return [list [expr {$x0 - $aside}] $y0 [expr {$x1 - $aside}] $y1]
+}
+
+# pads in the half's own coordinates
+proc trim_pads {name} {
+    lassign [pads $name] vertical horizontal
+    if {!$::trim_mirror} {return [list $vertical $horizontal]}
+    set result {}
+    foreach boxes [list [lreverse $vertical] $horizontal] {
+        set flipped {}
+        foreach box $boxes {
+            lassign $box x0 y0 x1 y1
+            lappend flipped [list [trim_x $x1] $y0 [trim_x $x0] $y1]
+        }
+        lappend result $flipped
+    }
+    return $result
+}
+
+proc trim_middle {box} {expr {([lindex $box 0] + [lindex $box 2]) / 2.0}}
+
+proc trim_group {column row} {
+    if {$column < 1 || $column > 16 || $row < 1 || $row > 8} {return ""}
+    set group [lindex $::trim_column_groups [expr {$column <= 8 ? 8 - $column : $column - 9}]]
+    if {$group eq "middle"} {set group [lindex $::trim_middle_groups [expr {$column - 8}] [expr {$row - 1}]]}
+    return $group
+}
+
+# Groups whose lines run down the gap right of a column
+proc trim_lines {column} {
+    set lines {}
+    for {set row 1} {$row <= 8} {incr row} {
+        set group [trim_group $column $row]
+        if {$group ne "" && $group ni $lines} {lappend lines $group}
+    }
+    return $lines
+}
+
+# Left edges of the 18 columns, then the place of the last shield. Metal3 that is not a unit's own plate
+# keeps 1.34 um from its MIM (capm.11), which sets the gaps.
+proc trim_columns {} {
+    set columns {}
+    set x 2.5
+    for {set column 0} {$column < 18} {incr column} {
+        lappend columns $x
+        set x [expr {$x + 5.0 + 0.85 * [llength [trim_lines $column]]}]
+    }
+    lappend columns $x
+}
+
+# Switch strips split into those going up to the group's bus and those going down; returns the gate's x
+proc trim_switch {name fingers up down join} {
+    lassign [trim_pads $name] strips bars
+    set bottom [lindex $strips 0 1]
+    set top [lindex $strips 0 3]
+    set gate [expr {[lindex $strips 0 0] - 0.405}]
+
+    # gate pads, joined on metal1 below and above the strips
+    foreach end {below above} {
+        set pads {}
+        foreach bar $bars {
+            lassign $bar x0 y0 x1 y1
+            if {$x1 - $x0 > 0.5} continue
+            if {($end eq "below") == ($y1 < $bottom)} {lappend pads $bar}
+        }
+        lassign [lindex $pads 0] x0 y0 x1 y1
+        foreach pad $pads {set x1 [expr {max($x1, [lindex $pad 2])}]}
+        if {$end eq "above" && $fingers == 1} {
+            # the spare pad alone is under metal1's minimum area
+            trim_rect metal1 [expr {$x0 - 0.06}] $y0 [expr {$x1 + 0.06}] $y1
+            continue
+        }
+        trim_rect metal1 [expr {$gate - 0.16}] $y0 $x1 $y1
+        trim_via $gate [expr {($y0 + $y1) / 2.0}]
+        set level($end) [expr {($y0 + $y1) / 2.0}]
+    }
+    if {$fingers > 1} {trim_rect metal2 [expr {$gate - 0.07}] $level(below) [expr {$gate + 0.07}] $level(above)}
+
+    # source and drain strips
+    foreach index $up {
+        set x [trim_middle [lindex $strips $index]]
+        trim_via $x [expr {$top - 0.18}]
+    }
+    foreach index $down {
+        set x [trim_middle [lindex $strips $index]]
+        trim_via $x [expr {$bottom + 0.18}]
+    }
+    set rise [trim_middle [lindex $strips [lindex $up 0]]]
+    set last [trim_middle [lindex $strips [lindex $up end]]]
+    trim_rect metal2 [expr {$rise - 0.13}] [expr {$top - 0.34}] [expr {$last + 0.13}] [expr {$top - 0.02}]
+    trim_rect metal2 [expr {$rise - 0.07}] [expr {$top - 0.18}] [expr {$rise + 0.07}] $join
+    trim_stack $rise $join metal2 metal4
+    set fall [trim_middle [lindex $strips [lindex $down 0]]]
+    set last [trim_middle [lindex $strips [lindex $down end]]]
+    trim_rect metal2 [expr {$fall - 0.13}] [expr {$bottom + 0.02}] [expr {$last + 0.13}] [expr {$bottom + 0.34}]
+    return [list $gate $level(below) $fall [expr {$bottom + 0.18}] $rise]
+}
+
+proc trim_half {side switches} {
+    set columns [trim_columns]
+    set axis [expr {[lindex $columns end] - 0.165 + 2.0}]
+    set riser [expr {$axis - 1.2}]
+    set join [expr {$switches + 16.3}]
+    set base [expr {$join + 8.25}]
+    set top [expr {$base + 9 * 3.54 + 2.4}]
+
+    # ARRAY
+    # Rows 0 and 9 and columns 0 and 17 are dummy units with both plates on vss
+    array set count {}
+    set dummies 0
+    for {set column 0} {$column < 18} {incr column} {
+        set x [lindex $columns $column]
+        set lines [trim_lines $column]
+        for {set row 0} {$row < 10} {incr row} {
+            set y [expr {$base + 3.54 * $row}]
+            set middle [expr {$y + 1.2}]
+            set group [trim_group $column $row]
+            if {$group eq ""} {
+                trim_device CD$side[incr dummies] sky130_fd_pr__cap_mim_m3_1 $x $y w 2 l 2
+                set shield [expr {$x - 0.165}]
+                trim_rect metal3 [expr {$shield - 0.26}] [expr {$middle - 0.26}] [expr {$x + 0.2}] [expr {$middle + 0.26}]
+                trim_rect metal4 [expr {$shield - 0.26}] [expr {$middle - 0.26}] [expr {$x + 0.6}] [expr {$middle + 0.26}]
+                trim_stack $shield $middle metal3 metal4
+            } else {
+                trim_device CU$side${group}_[incr count($group)] sky130_fd_pr__cap_mim_m3_1 $x $y w 2 l 2
+                set line [expr {$x + 4.45 + 0.85 * [lsearch $lines $group]}]
+                trim_rect metal3 [expr {$x + 3.8}] [expr {$middle - 0.26}] $line [expr {$middle + 0.26}]
+                trim_stack $line $middle metal3 metal4
+                set reach($column,$group) [list $line $middle]
+            }
+        }
+    }
+
+    # shields between the columns and on the centre line, joined through the dummy rows; the outer one
+    # runs on down to the switches' vss rail
+    foreach x $columns {
+        set shield [expr {$x - 0.165}]
+        trim_rect metal4 [expr {$shield - 0.15}] $base [expr {$shield + 0.15}] $top
+    }
+    trim_rect metal4 [expr {$axis - 0.15}] $base [expr {$axis + 0.15}] $top
+    foreach row {0 9} {
+        set middle [expr {$base + 3.54 * $row + 1.2}]
+        trim_rect metal3 [lindex $columns 0] [expr {$middle - 0.26}] $axis [expr {$middle + 0.26}]
+        trim_stack [expr {[lindex $columns end] - 0.165}] $middle metal3 metal4
+        trim_stack $axis $middle metal3 metal4
+    }
+    set outer [expr {[lindex $columns 0] - 0.165}]
+    trim_rect metal4 [expr {$outer - 0.15}] $switches [expr {$outer + 0.15}] $base
+    trim_stack $outer $switches metal1 metal4
+
+    # XP
+    # Top plates join on metal4 down each column, then rise past the top dummy row to the bus
+    set bus [expr {$top + 0.4}]
+    for {set column 1} {$column <= 16} {incr column} {
+        set x [lindex $columns $column]
+        set high [expr {$base + 8 * 3.54 + 2.7}]
+        trim_rect metal4 [expr {$x + 0.395}] [expr {$base + 3.54 + 0.395}] [expr {$x + 2.005}] $high
+        trim_rect metal4 [expr {$x + 0.395}] [expr {$high - 0.3}] [expr {$x + 2.88}] $high
+        trim_rect metal4 [expr {$x + 2.48}] [expr {$high - 0.3}] [expr {$x + 2.88}] [expr {$bus + 0.6}]
+    }
+    trim_rect metal4 [expr {[lindex $columns 1] + 0.395}] $bus [expr {$riser + 0.2}] [expr {$bus + 0.6}]
+
+    # series capacitor, its bottom plate on the bus and its top plate out at the top edge
+    set series [expr {$riser + 0.2 - 10.99}]
+    set lift [expr {$bus + 1.1}]
+    trim_device CS$side sky130_fd_pr__cap_mim_m3_1 $series $lift w 9.15 l 9.15
+    trim_rect metal4 [expr {$riser - 0.28}] $bus [expr {$riser + 0.2}] [expr {$lift + 1.0}]
+    set edge [expr {$lift + 9.55 + 1.0}]
+    set plate [expr {$series + 4.775}]
+    trim_rect metal4 [expr {$plate - 0.5}] [expr {$lift + 8.0}] [expr {$plate + 0.5}] $edge
+    trim_pin [expr {$side eq "P" ? "gp" : "gn"}] metal4 $plate [expr {$edge - 0.3}]
+
+    # CHANNEL
+    # A metal3 bus per group under the array, and a drop from it in the first column of the group's slot
+    foreach group $::trim_groups {
+        set extent($group) {}
+    }
+    foreach key [array names reach] {
+        lassign [split $key ,] column group
+        lassign $reach($key) line middle
+        set level [expr {$base - 1.4 - 0.85 * [lsearch $::trim_groups $group]}]
+        trim_rect metal4 [expr {$line - 0.15}] $level [expr {$line + 0.15}] $middle
+        trim_stack $line $level metal3 metal4
+        lappend extent($group) $line
+    }
+
+    # SWITCHES
+    # MON to vf scales at 0.84 um a unit and MOFF to vss at 0.42 um, with no finger above 13.44 um.
+    # A gp switch's gate runs down to its track in the decode's channel; a gn switch's is tied.
+    set index 0
+    set first {}
+    foreach group $::trim_groups {
+        set level [expr {$base - 1.4 - 0.85 * $index}]
+        set drop [expr {[lindex $columns [expr {1 + 2 * $index}]] + 1.5}]
+        lappend extent($group) $drop
+        set extent($group) [lsort -real $extent($group)]
+        trim_rect metal3 [expr {[lindex $extent($group) 0] - 0.26}] [expr {$level - 0.15}] \
+            [expr {[lindex $extent($group) end] + 0.26}] [expr {$level + 0.15}]
+        trim_stack $drop $level metal3 metal4
+        trim_rect metal4 [expr {$drop - 0.15}] $join [expr {$drop + 0.15}] $level
+
+        set units [expr {$group eq "x" ? 1 : $group}]
+        set x [expr {$drop - 0.57}]
+        foreach kind {ON OFF} scale {0.84 0.42} {
+            set name M$kind$side$group
+            set width [expr {$scale * $units}]
+            set fingers [expr {max(1, round($width / 13.44))}]
+            lassign [trim_device $name sky130_fd_pr__nfet_01v8 $x $switches \
+                w [format %.2f [expr {$width / $fingers}]] l 0.15 nf $fingers guard 1 viagb 100] x0 y0 x1 y1
+            set even {}
+            set odd {}
+            for {set strip 0} {$strip <= $fingers} {incr strip} {
+                if {$strip % 2} {lappend odd $strip} else {lappend even $strip}
+            }
+            if {$kind eq "ON"} {
+                lassign [trim_switch $name $fingers $even $odd $join] gate level fall low rise
+                trim_rect metal2 [expr {$fall - 0.07}] [expr {$switches - 0.9}] [expr {$fall + 0.07}] $low
+                trim_stack $fall [expr {$switches - 0.9}] metal2 metal3
+                if {$first eq ""} {set first $fall}
+            } else {
+                if {$fingers == 1} {set strips {0 1}} else {set strips [list $odd $even]}
+                lassign [trim_switch $name $fingers {*}$strips $join] gate level fall low rise
+                trim_rect metal2 [expr {$fall - 0.07}] $switches [expr {$fall + 0.07}] $low
+                trim_via $fall $switches
+            }
+            if {$side eq "N"} {
+                set high [expr {($kind eq "ON") == ($group eq "64")}]
+                set tie [expr {$high ? $switches - 1.7 : $switches}]
+                trim_rect metal2 [expr {$gate - 0.07}] $tie [expr {$gate + 0.07}] $level
+                trim_via $gate $tie
+            } else {
+                # on metal4, clear of the decode's metal2 risers
+                set track [lsearch $::trim_gate_nets [dict get $::trim_gate_of $kind$group]]
+                set y [expr {$switches - 2.6 - 0.85 * $track}]
+                trim_stack $gate $level metal1 metal4
+                trim_rect metal4 [expr {$gate - 0.15}] $y [expr {$gate + 0.15}] $level
+                trim_stack $gate $y metal3 metal4
+                lappend ::trim_gate_track($track) $gate
+            }
+            set x [expr {$x1 + 1.265}]
+        }
+        trim_rect metal4 [expr {$drop - 0.15}] [expr {$join - 0.15}] [expr {$rise + 0.15}] [expr {$join + 0.15}]
+        incr index
+    }
+
+    # rails under the switches: vss on the guard rings, then vf, then vdd
+    trim_rect metal1 $outer [expr {$switches - 0.115}] $axis [expr {$switches + 0.115}]
+    trim_rect metal3 [expr {$first - 0.22}] [expr {$switches - 1.05}] $axis [expr {$switches - 0.75}]
+    trim_rect metal1 [expr {$side eq "P" ? 0.3 : $outer}] [expr {$switches - 1.9}] $axis [expr {$switches - 1.5}]
+
+    # X NODE
+    # Pseudo-resistor above the two settle switches, fed on metal3 tracks from the centre line
+    set block [expr {$riser - 9.7}]
+    set lower [expr {$switches + 4.4}]
+    set upper [expr {$lower + 4.0}]
+    set feed [expr {$switches + 0.8}]
+    set xp [expr {$upper + 2.6}]
+    trim_device MPR$side sky130_fd_pr__pfet_01v8 [expr {$block + 0.265}] $upper \
+        w 0.42 l 6 nf 1 guard 1 viagt 100 topc 0
+    trim_device MSP$side sky130_fd_pr__pfet_01v8 [expr {$block + 2.5}] $lower \
+        w 0.42 l 0.15 nf 1 guard 1 viagt 100 topc 0
+    trim_device MSN$side sky130_fd_pr__nfet_01v8 [expr {$block + 5.5}] $lower \
+        w 0.42 l 0.15 nf 1 guard 1 viagb 100 botc 0
+    foreach name [list MPR$side MSP$side MSN$side] gate_net {1 3 2} {
+        lassign [trim_pads $name] strips bars
+        lassign [lindex $strips 0] x0 floor x1 ceiling
+        set gate [expr {$x0 - 0.405}]
+        set right [trim_middle [lindex $strips 1]]
+        set left [trim_middle [lindex $strips 0]]
+        foreach bar $bars {
+            lassign $bar bx0 by0 bx1 by1
+            if {$bx0 > $gate + 0.3} {set pad $bar}
+            if {$bx0 < $gate + 0.3} {set ring $bar}
+        }
+        lassign $pad bx0 by0 bx1 by1
+        set y [expr {($by0 + $by1) / 2.0}]
+        trim_rect metal1 [expr {$gate - 0.13}] $by0 $bx1 $by1
+        trim_via $gate $y
+        foreach x [list $gate $left] net [list $gate_net 0] from [list $y [expr {$floor + 0.18}]] {
+            set y [expr {$feed + 0.85 * $net}]
+            if {$net == 0} {trim_via $x $from}
+            trim_rect metal2 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $from
+            trim_stack $x $y metal2 metal3
+            lappend reached($net) $x
+        }
+        trim_via $right [expr {$ceiling - 0.18}]
+        trim_rect metal2 [expr {$right - 0.07}] [expr {$ceiling - 0.18}] [expr {$right + 0.07}] $xp
+        trim_stack $right $xp metal2 metal3
+        lappend reached(xp) $right
+
+        # body: the pfets' rings to the vdd rail, the nfet's to the vss rail
+        lassign $ring rx0 ry0 rx1 ry1
+        set x [expr {$right + 0.44}]
+        set tie [expr {[string match MSN* $name] ? $switches : $switches - 1.7}]
+        trim_via $x [expr {($ry0 + $ry1) / 2.0}]
+        trim_rect metal2 [expr {$x - 0.07}] $tie [expr {$x + 0.07}] [expr {($ry0 + $ry1) / 2.0}]
+        trim_via $x $tie
+    }
+    foreach net {0 1 2 3} {
+        set y [expr {$feed + 0.85 * $net}]
+        trim_rect metal3 [expr {[lindex [lsort -real $reached($net)] 0] - 0.22}] [expr {$y - 0.22}] $axis [expr {$y + 0.22}]
+    }
+    set leftmost [lindex [lsort -real $reached(xp)] 0]
+    trim_rect metal3 [expr {$leftmost - 0.22}] [expr {$xp - 0.22}] [expr {$riser + 0.26}] [expr {$xp + 0.22}]
+    trim_stack $riser $xp metal3 metal4
+    trim_rect metal4 [expr {$riser - 0.2}] $xp [expr {$riser + 0.2}] [expr {$bus + 0.6}]
+}
+
+# Decode slice: pfets in a row above a channel of metal3 tracks, nfets below it. Each device is given as
+# its name, the net of its gate and the nets of its left and right strips. Returns the place of each
+# pin that leaves the slice, as net and x.
+proc trim_slice {x y upper lower} {
+    set tracks {tm n_a n_b mag_b p sign_b sign_buf off on}
+    set above [expr {$y + 9.65}]
+    set pins {}
+    set taken {}
+    foreach row [list $upper $lower] kind {pfet nfet} {
+        set index 0
+        foreach device $row {
+            lassign $device name gate_net left_net right_net
+            if {$kind eq "pfet"} {
+                set place [expr {$x + 2.8 * $index}]
+                device $name sky130_fd_pr__pfet_01v8 $place $above w 0.84 l 0.15 nf 1 guard 1 viagt 100 topc 0
+            } else {
+                set place [expr {$x + 1.4 + 2.8 * $index}]
+                device $name sky130_fd_pr__nfet_01v8 $place $y w 0.42 l 0.15 nf 1 guard 1 viagb 100 botc 0
+            }
+            incr index
+            lassign [pads $name] strips bars
+            lassign [lindex $strips 0] x0 bottom x1 top
+            set gate [expr {$x0 - 0.405}]
+            foreach bar $bars {
+                lassign $bar bx0 by0 bx1 by1
+                if {$bx1 - $bx0 < 0.5} {set pad $bar} else {set ring $bar}
+            }
+            lassign $pad bx0 by0 bx1 by1
+            set level [expr {($by0 + $by1) / 2.0}]
+            trim_rect metal1 [expr {$gate - 0.13}] $by0 $bx1 $by1
+            trim_via $gate $level
+            set ends [list $gate $level $gate_net]
+            foreach strip $strips net [list $left_net $right_net] {
+                lassign $strip sx0 sy0 sx1 sy1
+                if {$net in {vdd vss}} {
+                    lassign $ring rx0 ry0 rx1 ry1
+                    rect metal1 $sx0 [expr {min($sy0, $ry0)}] $sx1 [expr {max($sy1, $ry1)}]
+                    continue
+                }
+                set end [expr {$kind eq "pfet" ? $sy0 + 0.18 : $sy1 - 0.18}]
+                trim_via [expr {($sx0 + $sx1) / 2.0}] $end
+                lappend ends [expr {($sx0 + $sx1) / 2.0}] $end $net
+            }
+            foreach {pin level net} $ends {
+                set track [expr {$y + 2.1 + 0.85 * [lsearch $tracks $net]}]
+                rect metal2 [expr {$pin - 0.07}] [expr {min($level, $track)}] [expr {$pin + 0.07}] [expr {max($level, $track)}]
+                stack $pin $track metal2 metal3
+                lappend reached($net) $pin
+                if {$net ni $taken && (($kind eq "nfet" && $net eq "tm") || ($kind eq "pfet" && $net in {on off sign_b sign_buf}))} {
+                    lappend pins $net $pin $level
+                    lappend taken $net
+                }
+            }
+        }
+    }
+    foreach net [array names reached] {
+        set track [expr {$y + 2.1 + 0.85 * [lsearch $tracks $net]}]
+        set xs [lsort -real $reached($net)]
+        rect metal3 [expr {[lindex $xs 0] - 0.22}] [expr {$track - 0.22}] [expr {[lindex $xs end] + 0.22}] [expr {$track + 0.22}]
+    }
+    return $pins
+}
+
+proc trim {} {
+    load cedrel_trim -force
+    set columns [trim_columns]
+    set ::trim_axis [expr {[lindex $columns end] - 0.165 + 2.0}]
+    set switches 27.45
+    set ::trim_gate_nets {sign_b sign_buf on32 off32 on16 off16 on8 off8 on4 off4 on2 off2 on1 off1}
+    set ::trim_gate_of {ON64 sign_b OFF64 sign_buf ONx sign_buf OFFx sign_b}
+    foreach group {32 16 8 4 2 1} {
+        dict set ::trim_gate_of ON$group on$group
+        dict set ::trim_gate_of OFF$group off$group
+    }
+    array unset ::trim_gate_track
+    foreach side {P N} mirror {0 1} {
+        set ::trim_mirror $mirror
+        trim_half $side $switches
+    }
+    set ::trim_mirror 0
+
+    # DECODE
+    # The sign inverters, then one slice per magnitude bit: an inverter for the bit, an XNOR with the sign
+    # giving off, and an inverter giving on
+    set bottom [expr {$switches - 26.25}]
+    set x 1.5
+    set slices [list {} [list {MPS1 tm vdd sign_b} {MPS2 sign_b vdd sign_buf}] \
+        [list {MNS1 tm vss sign_b} {MNS2 sign_b vss sign_buf}] trim_sign]
+    foreach group {32 16 8 4 2 1} bit {5 4 3 2 1 0} {
+        lappend slices $group [list "MPI$group tm vdd mag_b" "MPX${group}a tm vdd p" "MPX${group}b sign_b p vdd" \
+            "MPX${group}c mag_b p off" "MPX${group}d sign_buf p off" "MPO$group off vdd on"] \
+            [list "MNI$group tm vss mag_b" "MNX${group}a tm n_a off" "MNX${group}b sign_b n_a vss" \
+            "MNX${group}c mag_b n_b off" "MNX${group}d sign_buf n_b vss" "MNO$group off vss on"] trim_mag$bit
+    }
+    foreach {group upper lower input} $slices {
+        set pins [trim_slice $x $bottom $upper $lower]
+        foreach {net pin level} $pins {
+            if {$net eq "tm"} {
+                rect metal2 [expr {$pin - 0.07}] [expr {$bottom - 1.2}] [expr {$pin + 0.07}] $level
+                pin $input metal2 $pin [expr {$bottom - 1.0}]
+                continue
+            }
+            if {$net in {on off}} {set net $net$group}
+            if {$group ne "" && $net in {sign_b sign_buf}} continue
+            set track [lsearch $::trim_gate_nets $net]
+            set y [expr {$switches - 2.6 - 0.85 * $track}]
+            rect metal2 [expr {$pin - 0.07}] $level [expr {$pin + 0.07}] $y
+            stack $pin $y metal2 metal3
+            lappend ::trim_gate_track($track) $pin
+        }
+        set x [expr {$x + 2.8 * [llength $upper]}]
+    }
+    foreach track [array names ::trim_gate_track] {
+        set y [expr {$switches - 2.6 - 0.85 * $track}]
+        set xs [lsort -real $::trim_gate_track($track)]
+        rect metal3 [expr {[lindex $xs 0] - 0.22}] [expr {$y - 0.22}] [expr {[lindex $xs end] + 0.22}] [expr {$y + 0.22}]
+    }
+
+    # the sign tracks run through every slice
+    foreach index {5 6} {
+        set y [expr {$bottom + 2.1 + 0.85 * $index}]
+        rect metal3 1.5 [expr {$y - 0.22}] $x [expr {$y + 0.22}]
+    }
+
+    # one well for all the decode's pfets, the decode's rails, and the supply trunks on the left edge
+    rect nwell 1.235 [expr {$bottom + 9.65 - 0.265}] [expr {$x - 0.69}] [expr {$bottom + 9.65 + 2.415}]
+    set outer [expr {[lindex $columns 0] - 0.165}]
+    rect metal1 0.3 [expr {$bottom + 9.65 + 2.035}] [expr {$x - 0.69}] [expr {$bottom + 9.65 + 2.265}]
+    rect metal1 $outer [expr {$bottom - 0.115}] [expr {$x + 0.71}] [expr {$bottom + 0.115}]
+    rect metal4 0.35 [expr {$bottom - 1.2}] 0.65 [expr {$switches - 1.7}]
+    foreach y [list [expr {$bottom + 9.65 + 2.15}] [expr {$switches - 1.7}]] {stack 0.5 $y metal1 metal4}
+    rect metal4 [expr {$outer - 0.15}] [expr {$bottom - 1.2}] [expr {$outer + 0.15}] $switches
+    stack $outer $bottom metal1 metal4
+    pin vdd metal4 0.5 [expr {$bottom - 1.0}]
+    pin vss metal4 $outer [expr {$bottom - 1.0}]
+
+    # CENTRE
+    # vf from the switches' rail, and the X nodes' feeds, run down to the lower edge beside the centre line
+    set axis $::trim_axis
+    foreach net {vf vbr settle settle_b vb} offset {-1.8 -0.9 0 0.9 1.8} feed {{} 1 2 3 0} {
+        set x [expr {$axis + $offset}]
+        set y [expr {$feed eq "" ? $switches - 0.9 : $switches + 0.8 + 0.85 * $feed}]
+        rect metal4 [expr {$x - 0.15}] [expr {$bottom - 1.2}] [expr {$x + 0.15}] $y
+        stack $x $y metal3 metal4
+        pin $net metal4 $x [expr {$bottom - 1.0}]
+    }
+}
 
 # CORE
 # Each block is drawn as a cell of its own, named as its schematic, with its ports labelled
