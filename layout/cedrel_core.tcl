@@ -114,35 +114,33 @@ proc pads {name} {
 # AVERAGER
 
 # TRIM
-# The gn half is the gp half reflected about the centre line, so every shape of a half passes through
-# trim_x. Each column of units belongs to one group, apart from the two middle columns, which share the
-# groups of 8 and fewer, and the columns of a group stand in pairs about the array's centre.
+# The gn half is the gp half reflected about the centre line, so every shape of a half goes through
+# trim_x. Each column of units holds one group, except the two middle columns, which share the groups of
+# 8 and fewer. The columns of a group stand in pairs about the array's centre.
 
 set trim_mirror 0
 set trim_axis 0
 set trim_groups {64 32 16 8 4 2 1 x}
-set trim_column_groups {middle 64 32 64 16 64 32 64}
-set trim_middle_groups {{8 4 2 8 8 1 4 8} {8 4 x 8 8 2 4 8}}
+set trim_column_groups {middle 64 32 64 16 64 32 64}    ;# by distance from the centre
+set trim_middle_groups {{8 4 2 8 8 1 4 8} {8 4 x 8 8 2 4 8}}    ;# rows 1 to 8 of columns 8 and 9
 
 proc trim_x {x} {expr {$::trim_mirror ? 2 * $::trim_axis - $x : $x}}
 
 proc trim_rect {layer x0 y0 x1 y1} {rect $layer [trim_x $x0] $y0 [trim_x $x1] $y1}
 
-proc trim_wire {layer width x0 y0 x1 y1} {wire $layer $width [trim_x $x0] $y0 [trim_x $x1] $y1}
-
 proc trim_stack {x y from to} {stack [trim_x $x] $y $from $to}
 
 proc trim_pin {name layer x y} {pin $name $layer [trim_x $x] $y}
 
-# Narrow via1 that fits between strips on the 0.44 um pitch of a single finger
+# Narrow via1, to fit the 0.44 um strip pitch of a single finger
 proc trim_via {x y} {
     trim_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     trim_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     trim_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Device placed in the half's own coordinates. On the gn half it is first set aside, since Magic refuses a
-# copy on top of its gp twin, then moved to its reflection, and a MIM is flipped.
+# A gn device is first placed aside and then moved to its reflection, because Magic refuses a cell on
+# top of its own copy. A MIM is also flipped.
 proc trim_device {name generator x y args} {
     set aside [expr {$::trim_mirror ? 1000 : 0}]
     lassign [device $name $generator [expr {$x + $aside}] $y {*}$args] x0 y0 x1 y1
@@ -155,7 +153,7 @@ proc trim_device {name generator x y args} {
     return [list [expr {$x0 - $aside}] $y0 [expr {$x1 - $aside}] $y1]
 }
 
-# pads in the half's own coordinates
+# pads in the half's coordinates
 proc trim_pads {name} {
     lassign [pads $name] vertical horizontal
     if {!$::trim_mirror} {return [list $vertical $horizontal]}
@@ -180,7 +178,7 @@ proc trim_group {column row} {
     return $group
 }
 
-# Groups whose lines run down the gap right of a column
+# groups of a column's lines
 proc trim_lines {column} {
     set lines {}
     for {set row 1} {$row <= 8} {incr row} {
@@ -190,8 +188,8 @@ proc trim_lines {column} {
     return $lines
 }
 
-# Left edges of the 18 columns, then the place of the last shield. Metal3 that is not a unit's own plate
-# keeps 1.34 um from its MIM (capm.11), which sets the gaps.
+# Left edges of the 18 columns and of the space after them. Metal3 other than a unit's own plate must
+# keep 1.34 um from its MIM (capm.11), and this sets the gaps between columns and rows.
 proc trim_columns {} {
     set columns {}
     set x 2.5
@@ -202,14 +200,15 @@ proc trim_columns {} {
     lappend columns $x
 }
 
-# Switch strips split into those going up to the group's bus and those going down; returns the gate's x
+# Switch with its gate pads joined, its up strips taken to the bus drop at join and its down strips
+# joined at their lower ends. Returns the gate's x and y, the first down strip's x and y, and the up x.
 proc trim_switch {name fingers up down join} {
     lassign [trim_pads $name] strips bars
     set bottom [lindex $strips 0 1]
     set top [lindex $strips 0 3]
     set gate [expr {[lindex $strips 0 0] - 0.405}]
 
-    # gate pads, joined on metal1 below and above the strips
+    # gate pads
     foreach end {below above} {
         set pads {}
         foreach bar $bars {
@@ -220,7 +219,7 @@ proc trim_switch {name fingers up down join} {
         lassign [lindex $pads 0] x0 y0 x1 y1
         foreach pad $pads {set x1 [expr {max($x1, [lindex $pad 2])}]}
         if {$end eq "above" && $fingers == 1} {
-            # the spare pad alone is under metal1's minimum area
+            # a lone pad is under metal1's minimum area
             trim_rect metal1 [expr {$x0 - 0.06}] $y0 [expr {$x1 + 0.06}] $y1
             continue
         }
@@ -230,7 +229,7 @@ proc trim_switch {name fingers up down join} {
     }
     if {$fingers > 1} {trim_rect metal2 [expr {$gate - 0.07}] $level(below) [expr {$gate + 0.07}] $level(above)}
 
-    # source and drain strips
+    # strips
     foreach index $up {
         set x [trim_middle [lindex $strips $index]]
         trim_via $x [expr {$top - 0.18}]
@@ -252,14 +251,14 @@ proc trim_switch {name fingers up down join} {
 
 proc trim_half {side switches} {
     set columns [trim_columns]
-    set axis [expr {[lindex $columns end] - 0.165 + 2.0}]
+    set axis [expr {[lindex $columns end] + 1.835}]
     set riser [expr {$axis - 1.2}]
     set join [expr {$switches + 16.3}]
     set base [expr {$join + 8.25}]
     set top [expr {$base + 9 * 3.54 + 2.4}]
 
     # ARRAY
-    # Rows 0 and 9 and columns 0 and 17 are dummy units with both plates on vss
+    # rows 0 and 9 and columns 0 and 17 are dummies
     array set count {}
     set dummies 0
     for {set column 0} {$column < 18} {incr column} {
@@ -271,7 +270,7 @@ proc trim_half {side switches} {
             set group [trim_group $column $row]
             if {$group eq ""} {
                 trim_device CD$side[incr dummies] sky130_fd_pr__cap_mim_m3_1 $x $y w 2 l 2
-                set shield [expr {$x - 0.165}]
+                set shield [expr {$x - 0.43}]
                 trim_rect metal3 [expr {$shield - 0.26}] [expr {$middle - 0.26}] [expr {$x + 0.2}] [expr {$middle + 0.26}]
                 trim_rect metal4 [expr {$shield - 0.26}] [expr {$middle - 0.26}] [expr {$x + 0.6}] [expr {$middle + 0.26}]
                 trim_stack $shield $middle metal3 metal4
@@ -285,25 +284,24 @@ proc trim_half {side switches} {
         }
     }
 
-    # shields between the columns and on the centre line, joined through the dummy rows; the outer one
-    # runs on down to the switches' vss rail
+    # shields, joined through the dummy rows
     foreach x $columns {
-        set shield [expr {$x - 0.165}]
+        set shield [expr {$x - 0.43}]
         trim_rect metal4 [expr {$shield - 0.15}] $base [expr {$shield + 0.15}] $top
     }
     trim_rect metal4 [expr {$axis - 0.15}] $base [expr {$axis + 0.15}] $top
     foreach row {0 9} {
         set middle [expr {$base + 3.54 * $row + 1.2}]
         trim_rect metal3 [lindex $columns 0] [expr {$middle - 0.26}] $axis [expr {$middle + 0.26}]
-        trim_stack [expr {[lindex $columns end] - 0.165}] $middle metal3 metal4
+        trim_stack [expr {[lindex $columns end] - 0.43}] $middle metal3 metal4
         trim_stack $axis $middle metal3 metal4
     }
-    set outer [expr {[lindex $columns 0] - 0.165}]
+    set outer [expr {[lindex $columns 0] - 0.43}]
     trim_rect metal4 [expr {$outer - 0.15}] $switches [expr {$outer + 0.15}] $base
     trim_stack $outer $switches metal1 metal4
 
     # XP
-    # Top plates join on metal4 down each column, then rise past the top dummy row to the bus
+    # top plates up each column to the bus
     set bus [expr {$top + 0.4}]
     for {set column 1} {$column <= 16} {incr column} {
         set x [lindex $columns $column]
@@ -314,7 +312,7 @@ proc trim_half {side switches} {
     }
     trim_rect metal4 [expr {[lindex $columns 1] + 0.395}] $bus [expr {$riser + 0.2}] [expr {$bus + 0.6}]
 
-    # series capacitor, its bottom plate on the bus and its top plate out at the top edge
+    # series capacitor
     set series [expr {$riser + 0.2 - 10.99}]
     set lift [expr {$bus + 1.1}]
     trim_device CS$side sky130_fd_pr__cap_mim_m3_1 $series $lift w 9.15 l 9.15
@@ -325,7 +323,7 @@ proc trim_half {side switches} {
     trim_pin [expr {$side eq "P" ? "gp" : "gn"}] metal4 $plate [expr {$edge - 0.3}]
 
     # CHANNEL
-    # A metal3 bus per group under the array, and a drop from it in the first column of the group's slot
+    # bus per group, below the array
     foreach group $::trim_groups {
         set extent($group) {}
     }
@@ -339,8 +337,8 @@ proc trim_half {side switches} {
     }
 
     # SWITCHES
-    # MON to vf scales at 0.84 um a unit and MOFF to vss at 0.42 um, with no finger above 13.44 um.
-    # A gp switch's gate runs down to its track in the decode's channel; a gn switch's is tied.
+    # MON scales at 0.84 um a unit and MOFF at 0.42 um, with no finger over 13.44 um. Each pair stands
+    # under the first of two columns, where its bus drop meets no line.
     set index 0
     set first {}
     foreach group $::trim_groups {
@@ -383,7 +381,7 @@ proc trim_half {side switches} {
                 trim_rect metal2 [expr {$gate - 0.07}] $tie [expr {$gate + 0.07}] $level
                 trim_via $gate $tie
             } else {
-                # on metal4, clear of the decode's metal2 risers
+                # Take the gate down on metal4, since the decode's outputs rise on metal2 at any x.
                 set track [lsearch $::trim_gate_nets [dict get $::trim_gate_of $kind$group]]
                 set y [expr {$switches - 2.6 - 0.85 * $track}]
                 trim_stack $gate $level metal1 metal4
@@ -397,13 +395,13 @@ proc trim_half {side switches} {
         incr index
     }
 
-    # rails under the switches: vss on the guard rings, then vf, then vdd
+    # vss, vf and vdd rails
     trim_rect metal1 $outer [expr {$switches - 0.115}] $axis [expr {$switches + 0.115}]
     trim_rect metal3 [expr {$first - 0.22}] [expr {$switches - 1.05}] $axis [expr {$switches - 0.75}]
-    trim_rect metal1 [expr {$side eq "P" ? 0.3 : $outer}] [expr {$switches - 1.9}] $axis [expr {$switches - 1.5}]
+    trim_rect metal1 [expr {$side eq "P" ? 0.0 : $outer}] [expr {$switches - 1.9}] $axis [expr {$switches - 1.5}]
 
     # X NODE
-    # Pseudo-resistor above the two settle switches, fed on metal3 tracks from the centre line
+    # pseudo-resistor and settle switches
     set block [expr {$riser - 9.7}]
     set lower [expr {$switches + 4.4}]
     set upper [expr {$lower + 4.0}]
@@ -442,7 +440,7 @@ proc trim_half {side switches} {
         trim_stack $right $xp metal2 metal3
         lappend reached(xp) $right
 
-        # body: the pfets' rings to the vdd rail, the nfet's to the vss rail
+        # body ties
         lassign $ring rx0 ry0 rx1 ry1
         set x [expr {$right + 0.44}]
         set tie [expr {[string match MSN* $name] ? $switches : $switches - 1.7}]
@@ -460,9 +458,8 @@ proc trim_half {side switches} {
     trim_rect metal4 [expr {$riser - 0.2}] $xp [expr {$riser + 0.2}] [expr {$bus + 0.6}]
 }
 
-# Decode slice: pfets in a row above a channel of metal3 tracks, nfets below it. Each device is given as
-# its name, the net of its gate and the nets of its left and right strips. Returns the place of each
-# pin that leaves the slice, as net and x.
+# Decode slice of pfets over a channel of tracks over nfets. A device is its name, its gate's net and its
+# strips' nets. Returns the net, x and y of each pin that leaves the slice.
 proc trim_slice {x y upper lower} {
     set tracks {tm n_a n_b mag_b p sign_b sign_buf off on}
     set above [expr {$y + 9.65}]
@@ -489,7 +486,7 @@ proc trim_slice {x y upper lower} {
             }
             lassign $pad bx0 by0 bx1 by1
             set level [expr {($by0 + $by1) / 2.0}]
-            trim_rect metal1 [expr {$gate - 0.13}] $by0 $bx1 $by1
+            rect metal1 [expr {$gate - 0.13}] $by0 $bx1 $by1
             trim_via $gate $level
             set ends [list $gate $level $gate_net]
             foreach strip $strips net [list $left_net $right_net] {
@@ -526,7 +523,7 @@ proc trim_slice {x y upper lower} {
 proc trim {} {
     load cedrel_trim -force
     set columns [trim_columns]
-    set ::trim_axis [expr {[lindex $columns end] - 0.165 + 2.0}]
+    set ::trim_axis [expr {[lindex $columns end] + 1.835}]
     set switches 27.45
     set ::trim_gate_nets {sign_b sign_buf on32 off32 on16 off16 on8 off8 on4 off4 on2 off2 on1 off1}
     set ::trim_gate_of {ON64 sign_b OFF64 sign_buf ONx sign_buf OFFx sign_b}
@@ -542,8 +539,7 @@ proc trim {} {
     set ::trim_mirror 0
 
     # DECODE
-    # The sign inverters, then one slice per magnitude bit: an inverter for the bit, an XNOR with the sign
-    # giving off, and an inverter giving on
+    # sign inverters, then a slice per bit
     set bottom [expr {$switches - 26.25}]
     set x 1.5
     set slices [list {} [list {MPS1 tm vdd sign_b} {MPS2 sign_b vdd sign_buf}] \
@@ -578,28 +574,29 @@ proc trim {} {
         rect metal3 [expr {[lindex $xs 0] - 0.22}] [expr {$y - 0.22}] [expr {[lindex $xs end] + 0.22}] [expr {$y + 0.22}]
     }
 
-    # the sign tracks run through every slice
+    # sign tracks through all slices
     foreach index {5 6} {
         set y [expr {$bottom + 2.1 + 0.85 * $index}]
         rect metal3 1.5 [expr {$y - 0.22}] $x [expr {$y + 0.22}]
     }
 
-    # one well for all the decode's pfets, the decode's rails, and the supply trunks on the left edge
+    # well, rails and supply trunks
     rect nwell 1.235 [expr {$bottom + 9.65 - 0.265}] [expr {$x - 0.69}] [expr {$bottom + 9.65 + 2.415}]
-    set outer [expr {[lindex $columns 0] - 0.165}]
-    rect metal1 0.3 [expr {$bottom + 9.65 + 2.035}] [expr {$x - 0.69}] [expr {$bottom + 9.65 + 2.265}]
+    set outer [expr {[lindex $columns 0] - 0.43}]
+    rect metal1 0.0 [expr {$bottom + 9.65 + 2.035}] [expr {$x - 0.69}] [expr {$bottom + 9.65 + 2.265}]
     rect metal1 $outer [expr {$bottom - 0.115}] [expr {$x + 0.71}] [expr {$bottom + 0.115}]
-    rect metal4 0.35 [expr {$bottom - 1.2}] 0.65 [expr {$switches - 1.7}]
-    foreach y [list [expr {$bottom + 9.65 + 2.15}] [expr {$switches - 1.7}]] {stack 0.5 $y metal1 metal4}
+    rect metal4 0.11 [expr {$bottom - 1.2}] 0.41 [expr {$switches - 1.7}]
+    foreach y [list [expr {$bottom + 9.65 + 2.15}] [expr {$switches - 1.7}]] {stack 0.26 $y metal1 metal4}
     rect metal4 [expr {$outer - 0.15}] [expr {$bottom - 1.2}] [expr {$outer + 0.15}] $switches
     stack $outer $bottom metal1 metal4
-    pin vdd metal4 0.5 [expr {$bottom - 1.0}]
+    pin vdd metal4 0.26 [expr {$bottom - 1.0}]
     pin vss metal4 $outer [expr {$bottom - 1.0}]
 
     # CENTRE
-    # vf from the switches' rail, and the X nodes' feeds, run down to the lower edge beside the centre line
+    # The X nodes' feeds run down beside the centre line. vf leaves under the gn half, which has no decode,
+    # to keep it off them.
     set axis $::trim_axis
-    foreach net {vf vbr settle settle_b vb} offset {-1.8 -0.9 0 0.9 1.8} feed {{} 1 2 3 0} {
+    foreach net {vbr settle settle_b vb vf} offset {-1.35 -0.45 0.45 1.35 6.0} feed {1 2 3 0 {}} {
         set x [expr {$axis + $offset}]
         set y [expr {$feed eq "" ? $switches - 0.9 : $switches + 0.8 + 0.85 * $feed}]
         rect metal4 [expr {$x - 0.15}] [expr {$bottom - 1.2}] [expr {$x + 0.15}] $y
