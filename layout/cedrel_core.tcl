@@ -296,9 +296,15 @@ proc trim_half {side switches} {
         trim_stack [expr {[lindex $columns end] - 0.43}] $middle metal3 metal4
         trim_stack $axis $middle metal3 metal4
     }
+
+    # supply trunks down the outer edge, the outer shield being the vss one
     set outer [expr {[lindex $columns 0] - 0.43}]
-    trim_rect metal4 [expr {$outer - 0.15}] $switches [expr {$outer + 0.15}] $base
+    trim_rect metal4 [expr {$outer - 0.15}] 0.0 [expr {$outer + 0.15}] $base
     trim_stack $outer $switches metal1 metal4
+    trim_rect metal4 0.11 0.0 0.41 [expr {$switches - 1.7}]
+    trim_stack 0.26 [expr {$switches - 1.7}] metal1 metal4
+    trim_pin vdd metal4 0.26 0.2
+    trim_pin vss metal4 $outer 0.2
 
     # XP
     # top plates up each column to the bus
@@ -398,7 +404,7 @@ proc trim_half {side switches} {
     # vss, vf and vdd rails
     trim_rect metal1 $outer [expr {$switches - 0.115}] $axis [expr {$switches + 0.115}]
     trim_rect metal3 [expr {$first - 0.22}] [expr {$switches - 1.05}] $axis [expr {$switches - 0.75}]
-    trim_rect metal1 [expr {$side eq "P" ? 0.0 : $outer}] [expr {$switches - 1.9}] $axis [expr {$switches - 1.5}]
+    trim_rect metal1 0.0 [expr {$switches - 1.9}] $axis [expr {$switches - 1.5}]
 
     # X NODE
     # pseudo-resistor and settle switches
@@ -580,17 +586,13 @@ proc trim {} {
         rect metal3 1.5 [expr {$y - 0.22}] $x [expr {$y + 0.22}]
     }
 
-    # well, rails and supply trunks
+    # well and rails
     rect nwell 1.235 [expr {$bottom + 9.65 - 0.265}] [expr {$x - 0.69}] [expr {$bottom + 9.65 + 2.415}]
     set outer [expr {[lindex $columns 0] - 0.43}]
     rect metal1 0.0 [expr {$bottom + 9.65 + 2.035}] [expr {$x - 0.69}] [expr {$bottom + 9.65 + 2.265}]
     rect metal1 $outer [expr {$bottom - 0.115}] [expr {$x + 0.71}] [expr {$bottom + 0.115}]
-    rect metal4 0.11 [expr {$bottom - 1.2}] 0.41 [expr {$switches - 1.7}]
-    foreach y [list [expr {$bottom + 9.65 + 2.15}] [expr {$switches - 1.7}]] {stack 0.26 $y metal1 metal4}
-    rect metal4 [expr {$outer - 0.15}] [expr {$bottom - 1.2}] [expr {$outer + 0.15}] $switches
+    stack 0.26 [expr {$bottom + 9.65 + 2.15}] metal1 metal4
     stack $outer $bottom metal1 metal4
-    pin vdd metal4 0.26 [expr {$bottom - 1.0}]
-    pin vss metal4 $outer [expr {$bottom - 1.0}]
 
     # CENTRE
     # The X nodes' feeds run down beside the centre line. vf leaves under the gn half, which has no decode,
