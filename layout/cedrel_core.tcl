@@ -122,7 +122,7 @@ set trim_mirror 0
 set trim_axis 0
 set trim_groups {64 32 16 8 4 2 1 x}
 set trim_column_groups {middle 64 32 64 16 64 32 64}    ;# by distance from the centre
-set trim_middle_groups {{8 4 2 8 8 1 4 8} {8 4 x 8 8 2 4 8}}    ;# rows 1 to 8 of columns 8 and 9
+set trim_centre_groups {{8 4 2 8 8 1 4 8} {8 4 x 8 8 2 4 8}}    ;# rows 1 to 8 of columns 8 and 9
 
 proc trim_x {x} {expr {$::trim_mirror ? 2 * $::trim_axis - $x : $x}}
 
@@ -169,12 +169,12 @@ proc trim_pads {name} {
     return $result
 }
 
-proc trim_middle {box} {expr {([lindex $box 0] + [lindex $box 2]) / 2.0}}
+proc trim_centre {box} {expr {([lindex $box 0] + [lindex $box 2]) / 2.0}}
 
 proc trim_group {column row} {
     if {$column < 1 || $column > 16 || $row < 1 || $row > 8} {return ""}
     set group [lindex $::trim_column_groups [expr {$column <= 8 ? 8 - $column : $column - 9}]]
-    if {$group eq "middle"} {set group [lindex $::trim_middle_groups [expr {$column - 8}] [expr {$row - 1}]]}
+    if {$group eq "middle"} {set group [lindex $::trim_centre_groups [expr {$column - 8}] [expr {$row - 1}]]}
     return $group
 }
 
@@ -231,20 +231,20 @@ proc trim_switch {name fingers up down join} {
 
     # strips
     foreach index $up {
-        set x [trim_middle [lindex $strips $index]]
+        set x [trim_centre [lindex $strips $index]]
         trim_via $x [expr {$top - 0.18}]
     }
     foreach index $down {
-        set x [trim_middle [lindex $strips $index]]
+        set x [trim_centre [lindex $strips $index]]
         trim_via $x [expr {$bottom + 0.18}]
     }
-    set rise [trim_middle [lindex $strips [lindex $up 0]]]
-    set last [trim_middle [lindex $strips [lindex $up end]]]
+    set rise [trim_centre [lindex $strips [lindex $up 0]]]
+    set last [trim_centre [lindex $strips [lindex $up end]]]
     trim_rect metal2 [expr {$rise - 0.13}] [expr {$top - 0.34}] [expr {$last + 0.13}] [expr {$top - 0.02}]
     trim_rect metal2 [expr {$rise - 0.07}] [expr {$top - 0.18}] [expr {$rise + 0.07}] $join
     trim_stack $rise $join metal2 metal4
-    set fall [trim_middle [lindex $strips [lindex $down 0]]]
-    set last [trim_middle [lindex $strips [lindex $down end]]]
+    set fall [trim_centre [lindex $strips [lindex $down 0]]]
+    set last [trim_centre [lindex $strips [lindex $down end]]]
     trim_rect metal2 [expr {$fall - 0.13}] [expr {$bottom + 0.02}] [expr {$last + 0.13}] [expr {$bottom + 0.34}]
     return [list $gate $level(below) $fall [expr {$bottom + 0.18}] $rise]
 }
@@ -423,8 +423,8 @@ proc trim_half {side switches} {
         lassign [trim_pads $name] strips bars
         lassign [lindex $strips 0] x0 floor x1 ceiling
         set gate [expr {$x0 - 0.405}]
-        set right [trim_middle [lindex $strips 1]]
-        set left [trim_middle [lindex $strips 0]]
+        set right [trim_centre [lindex $strips 1]]
+        set left [trim_centre [lindex $strips 0]]
         foreach bar $bars {
             lassign $bar bx0 by0 bx1 by1
             if {$bx0 > $gate + 0.3} {set pad $bar}
