@@ -39,6 +39,7 @@ proc stack {x y from to} {
 
 # Port label on a shape drawn in this cell
 proc pin {name layer x y} {
+    set ::pins([cellname list self],$name) [list $layer $x $y]
     set h [expr {max(0.1, $::metal_width($layer) / 2.0)}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     box [snapped $x]um [snapped $y]um [snapped $x]um [snapped $y]um
@@ -137,6 +138,7 @@ proc join_pads {pads} {
 set unit_pitch_x 25.3       ;# metal3 of one unit 1.34 um from the next unit's MIM
 set unit_pitch_y 23.8
 set array_y 44.0
+set pair_top 165.5          ;# vf leaves the array's left column above its top
 proc unit_centre {column row} {
     list [expr {$column * $::unit_pitch_x + 12.03}] [expr {$::array_y + $row * $::unit_pitch_y + 11.3}]
 }
@@ -314,11 +316,16 @@ proc pair {} {
     lassign [unit_centre 2 2] x2 y2
     lassign [unit_centre 3 2] x3 y2
     lassign [unit_centre 4 2] x4 y2
-    foreach y [list $y1 $y3] {wire metal2 0.6 [expr {$x1 + 11.0}] $y $x5 $y}
-    wire metal2 0.6 $x5 $y1 $x5 $y3
+    lassign [unit_centre 0 2] x0 y2
+    foreach y [list $y1 $y3] {wire metal2 0.6 $x0 $y [expr {$x4 + 11.0}] $y}
+    wire metal2 0.6 $x0 $y1 $x0 $::pair_top
     wire metal2 0.6 [expr {$x2 + 11.0}] $y2 [expr {$x3 + 11.0}] $y2
     foreach x [list $x1 $x4] {stack [expr {$x + 11.0}] $y2 metal1 metal2}
-    wire metal1 0.6 [expr {$x1 + 11.0}] $y2 [expr {$x4 + 11.0}] $y2
+    wire metal1 0.6 0.3 $y2 [expr {$x4 + 11.0}] $y2
+    # inn leaves on metal1 just above inp
+    wire metal2 0.6 [expr {$x2 + 11.0}] $y2 [expr {$x2 + 11.0}] [expr {$y2 + 1.3}]
+    stack [expr {$x2 + 11.0}] [expr {$y2 + 1.3}] metal1 metal2
+    wire metal1 0.6 0.3 [expr {$y2 + 1.3}] [expr {$x2 + 11.0}] [expr {$y2 + 1.3}]
 
     # gate straps: gp on metal4 from the outer columns, gn on metal5 from the inner ones
     lassign [unit_centre 1 0] xgp1 y
@@ -421,12 +428,10 @@ proc pair {} {
     foreach net {vss vdd vb vbr vbrn settle_b rfb} {pin $net metal3 1.5 $::bus($net)}
     pin gp metal4 $::gp_trunk -8.0
     pin gn metal4 $::gn_trunk -8.0
-    lassign [unit_centre 1 2] x y
-    pin inp metal1 [expr {$x + 11.0}] $y
-    lassign [unit_centre 2 2] x y
-    pin inn metal2 [expr {$x + 11.0}] $y
-    lassign [unit_centre 5 2] x y
-    pin vf metal2 $x $y
+    lassign [unit_centre 0 2] x y
+    pin inp metal1 0.5 $y
+    pin inn metal1 0.5 [expr {$y + 1.3}]
+    pin vf metal2 $x [expr {$::pair_top - 0.5}]
 
     save cedrel_pair
 }
@@ -1242,7 +1247,107 @@ proc trim {} {
 foreach block {pair averager trim} {
     if {[info procs $block] ne ""} {$block}
 }
+
+# A block placed so that its own origin lands on (x, y)
+proc place {cell x y} {
+    load $cell
+    select top cell
+    lassign [box values] x0 y0
+    load cedrel_core
+    box [snapped [expr {$x + $x0}]]um [snapped [expr {$y + $y0}]]um [snapped [expr {$x + $x0}]]um [snapped [expr {$y + $y0}]]um
+    getcell $cell
+    set ::origin($cell) [list $x $y]
+}
+
+# A block's pin, in the core's um
+proc block_pin {cell name} {
+    lassign $::pins($cell,$name) layer x y
+    lassign $::origin($cell) dx dy
+    list $layer [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# The trim array is centred under the pair, the averager sits left of the pair's array. The nets
+# that several blocks share run on a bundle of metal4 lines between the averager and the pair,
+# and along the trim's lower edge on metal3
 load cedrel_core -force
+place cedrel_pair 0 0
+place cedrel_avg -160.0 85.0
+place cedrel_trim -37.755 -120.61
+array set bundle {vss -41.0 vdd -42.5 vb -44.0 vbr -45.5 settle -47.0 settle_b -48.5 vf -50.0}
+array set under {vss -123.0 vdd -124.0 vb -125.0 vbr -126.0 settle -127.0 settle_b -128.0 vf -129.0}
+set top 168.0
+
+# BUNDLE
+foreach net [array names bundle] {
+    set y0 [expr {$net eq "vf" ? $pair_top : 10.0}]
+    wire metal4 0.6 $bundle($net) [expr {max($y0, $top - 4.0)}] $bundle($net) $under($net)
+    stack $bundle($net) $under($net) metal3 metal4
+}
+
+# the pair's buses extended to the bundle
+foreach net {vss vdd vb vbr settle_b} {
+    wire metal3 0.5 1.0 $bus($net) $bundle($net) $bus($net)
+    stack $bundle($net) $bus($net) metal3 metal4
+}
+
+# the averager's bias pins on metal2 to the bundle
+foreach net {vdd vb vbr settle settle_b} {
+    lassign [block_pin cedrel_avg $net] layer x y
+    wire metal2 0.3 $x $y $bundle($net) $y
+    stack $bundle($net) $y metal2 metal4
+}
+# the averager's vss bus on metal5 over the bundle
+lassign [block_pin cedrel_avg vss] layer x y
+set xe [expr {[lindex $::origin(cedrel_avg) 0] + 100.0}]
+stack $xe $y metal4 metal5
+stack $bundle(vss) $y metal4 metal5
+wire metal5 1.6 $xe $y $bundle(vss) $y
+
+# vf: the averager's output over the averager to the pair's left column and down the bundle
+lassign [block_pin cedrel_avg vf] layer xv yv
+lassign [block_pin cedrel_pair vf] layer xp yp
+wire metal2 0.6 $xv $yv $xv $pair_top
+wire metal2 0.6 $xv $pair_top $xp $pair_top
+stack $bundle(vf) $pair_top metal2 metal4
+
+# along the trim's lower edge
+foreach net {vss vdd vb vbr settle settle_b vf} {
+    lassign [block_pin cedrel_trim $net] layer x y
+    wire metal3 0.4 $bundle($net) $under($net) $x $under($net)
+    stack $x $under($net) metal3 metal4
+    wire metal4 0.3 $x $under($net) $x $y
+}
+
+# inputs: from the pair's left edge down past the averager and up to its lower pins
+foreach net {inp inn} x {-52.0 -54.0} y {81.5 83.0} {
+    lassign [block_pin cedrel_pair $net] layer xp yp
+    wire metal1 0.6 $xp $yp $x $yp
+    stack $x $yp metal1 metal3
+    wire metal3 0.5 $x $yp $x $y
+    lassign [block_pin cedrel_avg $net] layer xa ya
+    wire metal3 0.5 $x $y $xa $y
+    wire metal3 0.5 $xa $y $xa $ya
+    pin $net metal3 $x [expr {$y + 4.0}]
+}
+
+# gates: the pair's trunks to the trim's top edge, mirrored
+foreach net {gp gn} {
+    lassign [block_pin cedrel_pair $net] layer xp yp
+    lassign [block_pin cedrel_trim $net] layer xt yt
+    wire metal4 1.0 $xp $yp $xp -19.0
+    wire metal4 1.0 $xp -19.0 $xt -19.0
+    wire metal4 1.0 $xt -19.0 $xt $yt
+    pin $net metal4 [expr {($xp + $xt) / 2.0}] -19.0
+}
+
+# PORTS
+foreach net {vss vdd vb vbr settle settle_b vf} {pin $net metal4 $bundle($net) 12.0}
+foreach net {out1 vbn vbrn rfb} {pin $net {*}[block_pin cedrel_pair $net]}
+foreach net {vbp vfb} {pin $net {*}[block_pin cedrel_avg $net]}
+foreach net {trim_sign trim_mag5 trim_mag4 trim_mag3 trim_mag2 trim_mag1 trim_mag0} {
+    pin $net {*}[block_pin cedrel_trim $net]
+}
+save cedrel_core
 
 writeall force
 quit -noprompt
