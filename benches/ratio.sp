@@ -21,6 +21,8 @@ vvf vf 0 dc 0.45 ac -0.5
 vgp gp 0 0.93
 vgn gn 0 0.93
 vrfb rfb 0 0.93
+* out1 would sit at the pair's balance with gain of thousands; a source holds it
+vout1 out1 0 1.2
 xcore in in vf vf gp gn out1 rfb vb vbn vbp vbr vbrn settle settle_b
 + code code code code code code code vdd 0 cedrel_core
 

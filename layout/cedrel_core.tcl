@@ -291,6 +291,9 @@ proc pair {} {
             wire metal4 1.0 $x $y [expr {$x + 11.9}] $y
         }
     }
+    lassign [unit_centre 0 0] x y
+    wire metal4 0.6 $x $y $x $::bus(vss)
+    stack $x $::bus(vss) metal3 metal4
 
     # top plates: one metal5 strap per column
     foreach column {1 2 3 4} bottom {40.0 36.0 36.0 40.0} {
