@@ -1,5 +1,4 @@
 Cedrel averager: feedback loop opened at the feedback return vfb
-.include spice/cedrel_core.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
 Cedrel buffer: unity-gain buffer closed through the input capacitor into 2 pF
-.include spice/cedrel_core.spice
 .include spice/cedrel.spice
 
 * SUPPLY AND BIAS

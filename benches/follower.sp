@@ -1,5 +1,4 @@
 Cedrel settle follower: loop gain with settle held high, broken between out and rfb
-.include spice/cedrel_core.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

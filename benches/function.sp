@@ -1,5 +1,4 @@
 Cedrel function: common-mode rejection of the whole circuit in a transient, default code
-.include spice/cedrel_core.spice
 .include spice/cedrel.spice
 
 * SUPPLY AND BIAS

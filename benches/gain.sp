@@ -1,5 +1,4 @@
 Cedrel gain: DC gain from the pair's gates, loop closed at DC through a large inductor
-.include spice/cedrel_core.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

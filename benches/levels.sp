@@ -1,5 +1,4 @@
 Cedrel floating-node levels: DC solve at the sign-off gmin, then again at a tenth of it
-.include spice/cedrel_core.spice
 .include spice/cedrel.spice
 
 * SUPPLY AND BIAS
@@ -23,7 +22,7 @@ cl out 0 2p
 set num_threads=1
 * vf is listed with the averager gate because the driver pins ga at its Vgs, so a gate bias
 * set by leakage shows up at vf, 130 times larger
-set nodes = ( xdut.xcore.gp xdut.xcore.gn xdut.xcore.xtrim.xp xdut.xcore.xtrim.xn xdut.xcore.xavg.ga xdut.xcore.vf xdut.vbr )
+set nodes = ( xdut.gp xdut.gn xdut.xcore.xtrim_xp xdut.xcore.xtrim_xn xdut.xcore.xavg_ga xdut.vf xdut.vbr )
 
 * FIRST SOLVE AT THE SIGN-OFF GMIN
 * The header sets gmin=1e-13. tools.levels voids the run if either solve fell back to a

@@ -1,5 +1,4 @@
 Cedrel noise: input-referred noise at 100 kHz in open-loop use
-.include spice/cedrel_core.spice
 .include spice/cedrel.spice
 
 * SUPPLY AND BIAS

@@ -1,7 +1,6 @@
 Cedrel core: C to 2C ratio of one gate against the other, with the trim at code 0
 * Both inputs carry 1 V and vf -0.5 V at 20 kHz, the averager's ideal response, so each gate's
 * holder carries the gate's residue charge; the common part is rejected, the difference is not
-.include spice/cedrel_core.spice
 
 * BIAS
 * The core alone: its bias nets come from sources at the bias block's levels at tt, schematic

@@ -1,5 +1,4 @@
 Cedrel servo: DC loop through the servo resistor, opened at rfb, open-loop use
-.include spice/cedrel_core.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
 Cedrel start-up: supply ramp from zero with settle held for the first 20 us, open loop and in the buffer
-.include spice/cedrel_core.spice
 .include spice/cedrel.spice
 
 * SUPPLY AND BIAS

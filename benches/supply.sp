@@ -1,5 +1,4 @@
 Cedrel supply: idle supply current from a transient
-.include spice/cedrel_core.spice
 .include spice/cedrel.spice
 
 * SUPPLY AND BIAS

@@ -1,5 +1,4 @@
 Cedrel swing: shift of the unity-gain buffer's output mean under a 0.8 Vpp 20 kHz input
-.include spice/cedrel_core.spice
 .include spice/cedrel.spice
 
 * SUPPLY AND BIAS

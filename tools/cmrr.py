@@ -35,7 +35,6 @@ def deck(header, netlist, root, code, mode, level, amplitude=CM_AMPLITUDE):
         f"cedrel {mode} tone at code {code}",
         header,
         f".include {netlist}",
-        f".include {root}/spice/cedrel_core.spice",
         f".include {root}/spice/cedrel.spice",
         "vdd vdd 0 {vdd}",
         "ib vdd ibias 1u",

@@ -22,12 +22,11 @@ def label(sign, magnitude):
     return f"{'m' if sign else 'p'}{magnitude}"
 
 
-def deck(header, netlist, vdd, root):
+def deck(header, netlist, vdd):
     lines = [
         "cedrel trim array against code",
         header,
         f".include {netlist}",
-        f".include {root}/spice/cedrel_core.spice",
         "vdd vdd 0 {vdd}",
         "ib vdd ibias 1u",
         "vsettle settle 0 0",
@@ -104,7 +103,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = ngspice.corner_header(os.environ["SIGNOFF_HEADER"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    log = ngspice.run(deck(header, os.environ["SIGNOFF_NETLIST"], vdd, Path.cwd()), folder, "trim")
+    log = ngspice.run(deck(header, os.environ["SIGNOFF_NETLIST"], vdd), folder, "trim")
     names = [f"cp_{label(sign, magnitude)}" for sign, magnitude in CODES] + ["ctwo"]
     values = ngspice.figures(log, names)
     two_c = values["ctwo"]
