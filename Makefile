@@ -34,7 +34,8 @@ build/layout/cedrel_core.mag: layout/cedrel_core.tcl
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/cedrel_core.toml
 	signoff run signoff/cedrel.toml
 
 # Production trim on the schematic: ten fixed-seed mismatch samples at tt, CMRR before and after
@@ -57,6 +58,7 @@ crossings: netlist
 
 # Datasheet curves, from the last sign-off run
 plots:
+	python3 -m pip install -q --disable-pip-version-check matplotlib klayout
 	python3 -m tools.plots
 
 clean:

@@ -23,5 +23,10 @@ noise v(out) vin lin 1 100e3 100e3
 setplot noise1
 let vn_nv = inoise_spectrum * 1e9
 echo "vn_100k_nv = $&vn_nv"
+
+* open-loop response from inp, for the datasheet
+ac dec 20 1 100meg
+let response = v(out)
+wrdata openloop.txt response
 .endc
 .end

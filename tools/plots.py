@@ -1,6 +1,7 @@
-"""Datasheet plots from the sign-off's tt runs on the schematic.
+"""Datasheet plots from the last sign-off runs at tt, on the extracted core.
 
-Reads build/signoff/cedrel/spec/{trim,buffer}/tt after `signoff run signoff/cedrel.toml`.
+Reads build/signoff/cedrel/spec/{trim,buffer,noise}/tt and the core's drawing in
+build/signoff/cedrel_core after `make signoff`.
 """
 
 import sys
@@ -12,57 +13,86 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from tools import ngspice
+from tools.loop import loop_gain, phase_deg, read_complex
 from tools.trim_sweep import CODES, label
 
 RUNS = Path("build/signoff/cedrel/spec")
+CORE_GDS = Path("build/signoff/cedrel_core/cells/cedrel_core/layout.gds")
+LAYER_PROPERTIES = Path("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 OUT = Path("doc/plots")
-SOURCE = "signoff run signoff/cedrel.toml, tt, schematic"
+SOURCE = "signoff run signoff/cedrel.toml, tt, extracted core"
+
+
+def finish(figure, name):
+    figure.text(0.01, 0.01, SOURCE, fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(OUT / name)
+    plt.close(figure)
 
 
 def trim_plot():
     log = (RUNS / "trim" / "tt" / "trim.log").read_text()
     names = [f"cp_{label(s, m)}" for s, m in CODES] + ["ctwo"]
     values = ngspice.figures(log, names)
-    codes, shares = [], []
-    for sign, magnitude in CODES:
-        code = -magnitude if sign else magnitude
-        codes.append(code)
-        shares.append(100 * (values[f"cp_{label(sign, magnitude)}"] - values["cp_p0"]) / values["ctwo"])
+    codes = [-m if s else m for s, m in CODES]
+    shares = [100 * (values[f"cp_{label(s, m)}"] - values["cp_p0"]) / values["ctwo"] for s, m in CODES]
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(codes, shares, ".", markersize=3)
     axis.set_xlabel("signed code t")
     axis.set_ylabel("added capacitance, % of 2C")
     axis.set_title("Trim array at 20 kHz", fontsize=10)
     axis.grid(True, linewidth=0.3)
-    figure.text(0.01, 0.01, SOURCE, fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(OUT / "trim_tt.png")
+    finish(figure, "trim_tt.png")
 
 
 def buffer_plot():
-    data = np.loadtxt(RUNS / "buffer" / "tt" / "buffer_curves.txt")
-    frequency, loop_db, loop_deg, closed_db = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-    keep = frequency >= 10
+    folder = RUNS / "buffer" / "tt"
+    frequency, (vx, vy, iy) = read_complex(folder / "loop.txt", 3)
+    loop = loop_gain(vx, vy, iy)
+    closed_frequency, (closed,) = read_complex(folder / "closed.txt", 1)
+    keep = frequency >= 1
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
-    gain.semilogx(frequency[keep], loop_db[keep], label="loop gain")
-    gain.semilogx(frequency[keep], closed_db[keep], label="closed loop")
+    gain.semilogx(frequency[keep], 20 * np.log10(np.abs(loop[keep])), label="loop gain")
+    shown = closed_frequency >= 1
+    gain.semilogx(closed_frequency[shown], 20 * np.log10(np.abs(closed[shown])), label="closed loop")
     gain.set_ylabel("dB")
     gain.legend(fontsize=7)
     gain.grid(True, which="both", linewidth=0.3)
-    gain.set_title("Unity-gain buffer into 2 pF", fontsize=10)
-    phase.semilogx(frequency[keep], loop_deg[keep])
+    gain.set_title("Unity-gain buffer into 2 pF, loop gain by double injection", fontsize=10)
+    phase.semilogx(frequency[keep], phase_deg(loop)[keep])
     phase.set_ylabel("loop phase, deg")
     phase.set_xlabel("frequency, Hz")
     phase.grid(True, which="both", linewidth=0.3)
-    figure.text(0.01, 0.01, SOURCE, fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(OUT / "buffer_tt.png")
+    finish(figure, "buffer_tt.png")
+
+
+def open_loop_plot():
+    frequency, (response,) = read_complex(RUNS / "noise" / "tt" / "openloop.txt", 1)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.semilogx(frequency, 20 * np.log10(np.abs(response)))
+    axis.set_xlabel("frequency, Hz")
+    axis.set_ylabel("out / inp, dB")
+    axis.set_title("Open-loop response: band-pass, the servo sets the lower edge", fontsize=10)
+    axis.grid(True, which="both", linewidth=0.3)
+    finish(figure, "openloop_tt.png")
+
+
+def layout_plot():
+    import klayout.lay
+    view = klayout.lay.LayoutView()
+    view.load_layout(str(CORE_GDS))
+    view.load_layer_props(str(LAYER_PROPERTIES))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(OUT / "layout_core.png"), 800, 640)
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     trim_plot()
     buffer_plot()
+    open_loop_plot()
+    layout_plot()
 
 
 if __name__ == "__main__":
