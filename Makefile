@@ -47,14 +47,15 @@ trim: netlist
 CROSSING_CORNERS := ff_lowv_hot ss_rclow_cold ff_rchigh_hot sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES := gain buffer averager servo trim supply startup function
 
-crossings: netlist
-	@mkdir -p build/crossings
+crossings: netlist layout
+	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	    echo "== $$bench $$corner"; \
-	    signoff sim crossings/cedrel.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 \
-	        || echo "   $$bench at $$corner did not run, see build/crossings/$$bench.$$corner.txt"; \
-	    grep -E '^row ' build/crossings/$$bench.$$corner.txt; \
+	    signoff sim crossings/cedrel.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    cp build/signoff/cedrel-crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md \
+	        || echo "   $$bench at $$corner left no table, see build/crossings/$$bench.$$corner.log"; \
 	done; done
+	python3 -m tools.crossings build/crossings > doc/crossings.rst
 
 # Datasheet curves, from the last sign-off run
 plots:
