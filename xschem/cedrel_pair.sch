@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 180 540 0 0 {name=l50 lab=vbrn}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l51 lab=rfb}
 C {devices/lab_pin.sym} 220 540 0 1 {name=l52 lab=vss}
 T {nfet half of the servo resistor; vbrn sets its weak-inversion current equal to M8's, so the pair conducts alike for out above and below gn. L=4 at most: the kit's charge model couples a longer device's drain into its source at Vds near zero, which feeds out into gn} 260 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 620 0 0 {name=M14 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 620 0 0 {name=M14 W=1.34 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -148,8 +148,8 @@ C {devices/lab_pin.sym} -180 590 0 1 {name=l69 lab=gp}
 C {devices/lab_pin.sym} -220 620 0 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} -180 650 0 1 {name=l71 lab=vb}
 C {devices/lab_pin.sym} -180 620 0 1 {name=l72 lab=vss}
-T {junction dummy, off, source at vb: with M7 it puts two n+ junctions on gp against the three p+ ones of M6, which halves the leakage gp gets at 125 C. A second dummy made the operating point at ff_cold fail to converge} -140 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 620 0 0 {name=M15 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {junction dummy, off, source at vb. W=1.34 sizes its n+ drain so that with M7 it leaks what the three p+ drains of M6 leak at 125 C (24.5 pA), and gp takes no net junction current} -140 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 620 0 0 {name=M15 W=1.34 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
