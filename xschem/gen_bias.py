@@ -5,7 +5,7 @@ import sys
 OUT = sys.argv[1] if len(sys.argv) > 1 else "xschem/cedrel_bias.sch"
 
 P = dict(rep_mult=49, r_len=65.0, stack=10, ratio_p=24, ratio_n=46, fl=1.0, pfet_len=0.7,
-         drain_dummies=54, nfet_units=10, nfet_len=2, source_ratio=10, rn_dummies=4, ramp_cap=20.0)
+         drain_dummies=54, nfet_units=10, nfet_len=2, source_ratio=10, rn_dummies=4, ramp_cap=24.0)
 for arg in sys.argv[2:]:
     k, v = arg.split("=")
     P[k] = type(P[k])(v)
@@ -113,15 +113,15 @@ mos("pfet_01v8", "MP6", -200, 200, 1, 2, "vr2", "vr1", "vdd", "vdd",
 mos("nfet_01v8", "MN5", 0, 200, 0.42, 4, "vr2", "vr2", "vss", "vss", mult=P["ratio_n"],
     note="nfet ratio diode")
 mos("nfet_01v8", "MN6", 200, 200, 0.42, 4, "vbr_drain", "vr2", "vss", "vss",
-    note="one unit of MN5, replica sink, about 100 pA")
+    note="one unit of MN5, replica sink, about 80 pA")
 mos("pfet_01v8_hvt", "MPR", 400, 200, 0.42, P["pfet_len"], "vbr_drain", "vbr", "vb", "vdd", mult=P["rep_mult"],
-    note="servo pfet replica, 2 pA per unit: the same device, source level and well as each of the three in M6 and M8 of the pair")
+    note="servo pfet replica, 1.6 pA per unit: the same device, source level and well as each of the three in M6 and M8 of the pair")
 mos("nfet_01v8", "MNL", 600, 200, 0.42, 4, "vbr_drain", "vss", "vb", "vss", mult=P["drain_dummies"],
     note="junction dummies, off: with MN6 and MHD1, 56 n+ drains on vbr_drain against the 49 p+ drains of MPR, "
          "which leak 10 % more each, so the replica carries the sink current at 125 C")
 text("The gates of MPR hang on the buffered vbr line, so vbr_drain carries only drain junctions and settles in "
      "microseconds. The buffer's input pair is ratioed 10 to 1, which holds vbr_drain 0.1 to 0.3 V above vbr and "
-     "keeps MN6 saturated at ff_cold, where vbr is only 60 mV", -400, 290, 0.2)
+     "keeps MN6 saturated at ff_cold, where vbr is only 70 mV", -400, 290, 0.2)
 mos("pfet_01v8", "MBT", 800, 200, 2, 1, "buffer_tail", "vbp", "vdd", "vdd",
     note="about 2 uA buffer tail")
 mos("pfet_01v8_lvt", "MB1", 1000, 200, 4, 1, "buffer_mirror", "vbr_drain", "buffer_tail", "vdd",
@@ -131,7 +131,7 @@ mos("pfet_01v8_lvt", "MB2", 1200, 200, 0.42, 1, "vbr", "vbr", "buffer_tail", "vd
 mos("nfet_01v8", "MB3", 1000, 360, 2, 1, "buffer_mirror", "buffer_mirror", "vss", "vss",
     note="mirror diode")
 mos("nfet_01v8", "MB4", 1200, 360, 2, 1, "vbr", "buffer_mirror", "vss", "vss",
-    note="mirror output; sinks vbr down to 60 mV at ff_cold")
+    note="mirror output; sinks vbr down to 70 mV at ff_cold")
 
 # VBRN REPLICA
 text("VBRN REPLICA", -400, 440, 0.3)
@@ -139,47 +139,47 @@ text("vbrn is the gate of an nfet diode string with its sources at vb, fed with 
      "per servo nfet, so that M7 and M9 carry what each three-pfet group of M6 and M8 carries with a terminal at vb",
      -400, 470, 0.2)
 mos("nfet_01v8", "MN7", -400, 560, 0.42, 4, "vbrn_mirror", "vr2", "vss", "vss", mult=P["source_ratio"],
-    note="ten MN6 units, about 1 nA")
+    note="ten MN6 units, about 0.8 nA")
 mos("pfet_01v8", "MQ1", -200, 560, 0.42, 4, "vbrn_mirror", "vbrn_mirror", "vdd", "vdd", mult=P["source_ratio"],
-    note="mirror diode at 1 nA, so its node settles in about a microsecond")
+    note="mirror diode at 0.8 nA, so its node settles in about a microsecond")
 mos("pfet_01v8", "MQ2", 0, 560, 0.42, 4, "vbrn", "vbrn_mirror", "vdd", "vdd",
-    note="one unit of MQ1: about 100 pA into the nfet string")
+    note="one unit of MQ1: about 90 pA into the nfet string")
 mos("nfet_01v8_lvt", "MNV", 200, 560, 0.42, P["nfet_len"], "vbrn", "vbrn", "vb", "vss", mult=P["nfet_units"],
-    note="ten diodes at about 10 pA: L=2 at twice the current of the L=4 servo nfet gives its Vgs within 2 mV at "
+    note="ten diodes at about 9 pA: L=2 at twice the current of the L=4 servo nfet gives its Vgs within 2 mV at "
          "every corner and half the gate per unit current")
 mos("pfet_01v8", "MPV", 400, 560, 0.42, 4, "vbrn", "vdd", "vbrn", "vdd", mult=P["rn_dummies"],
     note="junction dummies, off, both terminals on vbrn: with MQ2 and MHU, ten p+ junctions against the ten n+ "
          "drains of MNV, so their leakage cancels at 125 C")
 
 # START-UP
-text("START-UP", 800, 440, 0.3)
+text("START-UP", -400, 800, 0.3)
 text("While the supply rises, ramp carries the displacement current of CD, quiet falls and rising is high. "
      "MHD pulls vbr_drain low, MHU lifts vbrn and MHV lifts vr2, so that the replicas leave the ramp on the side where "
      "their own devices conduct hard, instead of where only the pA sinks can move them. A ramp slower "
-     "than about 50 mV/us leaves quiet high", 800, 470, 0.2)
-mim("CD", 800, 560, P["ramp_cap"], "vdd", "ramp",
-    note="about 0.8 pF: 150 nA while VDD rises in 10 us")
-mos("nfet_01v8", "MDD", 1000, 560, 1, 1, "ramp", "ramp", "vss", "vss",
+     "than about 75 mV/us leaves quiet high", -400, 830, 0.2)
+mim("CD", -400, 920, P["ramp_cap"], "vdd", "ramp",
+    note="about 1.2 pF: 190 to 240 nA while VDD rises in 10 us")
+mos("nfet_01v8", "MDD", -200, 920, 1, 1, "ramp", "ramp", "vss", "vss",
     note="diode for the displacement current")
-mos("nfet_01v8", "MDM", 1200, 560, 1, 1, "quiet", "ramp", "vss", "vss",
+mos("nfet_01v8", "MDM", 0, 920, 1, 1, "quiet", "ramp", "vss", "vss",
     note="copy of MDD")
-mos("pfet_01v8", "MTH", 1400, 560, 0.42, 8, "quiet", "vbp", "vdd", "vdd",
-    note="threshold of some tens of nA; quiet rises well under a microsecond after the ramp")
-mos("pfet_01v8", "MPI2", 1600, 560, 0.42, 1, "rising", "quiet", "vdd", "vdd",
+mos("pfet_01v8", "MTH", 200, 920, 0.42, 16, "quiet", "vbp", "vdd", "vdd",
+    note="threshold of 40 to 90 nA, so a ramp faster than about 75 mV/us is seen; quiet rises within a microsecond of its end. L=16 is the longest bin that holds at ss")
+mos("pfet_01v8", "MPI2", 400, 920, 0.42, 1, "rising", "quiet", "vdd", "vdd",
     note="inverter pull-up")
-mos("nfet_01v8", "MNI2", 1800, 560, 0.42, 1, "rising", "quiet", "vss", "vss",
+mos("nfet_01v8", "MNI2", 600, 920, 0.42, 1, "rising", "quiet", "vss", "vss",
     note="inverter pull-down")
-mos("nfet_01v8", "MHD1", 800, 720, 0.42, 4, "vbr_drain", "rising", "start_stack", "vss",
+mos("nfet_01v8", "MHD1", -400, 1080, 0.42, 4, "vbr_drain", "rising", "start_stack", "vss",
     note="pulls vbr_drain low while the supply rises")
-mos("nfet_01v8", "MHD2", 1000, 720, 0.42, 4, "start_stack", "rising", "vss", "vss",
+mos("nfet_01v8", "MHD2", -200, 1080, 0.42, 4, "start_stack", "rising", "vss", "vss",
     note="stacked with MHD1, so their off current at 125 C stays far below 1 pA")
-mos("pfet_01v8", "MHVC", 1200, 880, 1, 1, "vr2_pull", "vbp", "vdd", "vdd",
+mos("pfet_01v8", "MHVC", 400, 1080, 1, 1, "vr2_pull", "vbp", "vdd", "vdd",
     note="limits the lift to about 2 uA")
-mos("pfet_01v8", "MHV", 1400, 880, 0.42, 1, "vr2", "quiet", "vr2_pull", "vdd",
+mos("pfet_01v8", "MHV", 600, 1080, 0.42, 1, "vr2", "quiet", "vr2_pull", "vdd",
     note="lifts vr2 while the supply rises: MP6 alone needs some 50 us to charge the gates of MN5, MN6 and MN7")
-mos("pfet_01v8", "MHC", 1200, 720, 0.42, 8, "start_pull", "vbp", "vdd", "vdd",
-    note="limits the pull on vbrn to some tens of nA, so the string does not push microamps into vb")
-mos("pfet_01v8", "MHU", 1400, 720, 0.42, 4, "vbrn", "quiet", "start_pull", "vdd",
+mos("pfet_01v8", "MHC", 0, 1080, 0.42, 8, "start_pull", "vbp", "vdd", "vdd",
+    note="limits the pull on vbrn to about 0.1 uA, so the string does not push microamps into vb")
+mos("pfet_01v8", "MHU", 200, 1080, 0.42, 4, "vbrn", "quiet", "start_pull", "vdd",
     note="lifts vbrn while the supply rises")
 
 # SETTLE_B DRIVER

@@ -11,3 +11,5 @@ The start-up bench takes its reference from a DC solve after the transient and v
 The levels bench (`signoff sim signoff/cedrel.toml levels`) now holds every floating node to a move under 10 mV between gmin 1e-13 and 1e-14. Since the X nodes and the averager gate got replica-biased pseudo-resistors, the largest move is vbr at ff_cold (2.2 mV).
 A plain `op` of one macro at ff_cold (`/tmp/helper-floating/opconv.py`, run outside the repository) still needs source stepping at gmin 1e-14 and at the default 1e-12, because dynamic and true gmin stepping fail there. It did so before the change as well, and neither solve falls back to a transient operating point. The bias block alone converges directly at ff_cold, so the hard node is elsewhere in the macro.
 The sign-off keeps `gmin=1e-13`.
+
+The fallback at ff_cold came from the vbrn loop of the bias block (see the note on the vbrn loop and the DC solve). Since its replacement, the levels bench converges at all five corners at both gmin values, and no bench falls back to a transient operating point. At ff_cold they all still go through source stepping.
