@@ -176,7 +176,7 @@ proc side {gate trunk mirror} {
     }
     set generators {sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8_hvt
                     sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt}
-    set sizes {{10 0.35 4} {0.42 0.7 1} {0.42 0.7 1} {0.42 0.7 1} {0.42 4 1} {0.42 4 1}}
+    set sizes {{10 0.35 4} {0.42 0.7 1} {0.42 0.7 1} {0.42 0.7 1} {0.42 4 1} {1.34 4 1}}
     set offsets {2.0 8.0 12.0 16.0 19.5 27.0}
     set widths {4.23 2.66 2.66 2.66 5.96 5.96}
     set y0 -16.0
