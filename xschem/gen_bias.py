@@ -123,7 +123,7 @@ text("The gates of MPR hang on the buffered vbr line, so vbr_drain carries only 
      "microseconds. The buffer's input pair is ratioed 10 to 1, which holds vbr_drain 0.1 to 0.3 V above vbr and "
      "keeps MN6 saturated at ff_cold, where vbr is only 70 mV", -400, 290, 0.2)
 mos("pfet_01v8", "MBT", 800, 200, 2, 1, "buffer_tail", "vbp", "vdd", "vdd",
-    note="about 2 uA buffer tail")
+    note="buffer tail, about 3 uA")
 mos("pfet_01v8_lvt", "MB1", 1000, 200, 4, 1, "buffer_mirror", "vbr_drain", "buffer_tail", "vdd",
     note="buffer input from the replica drain, ten times MB2")
 mos("pfet_01v8_lvt", "MB2", 1200, 200, 0.42, 1, "vbr", "vbr", "buffer_tail", "vdd",
