@@ -1,6 +1,6 @@
 """Datasheet plots from the last sign-off runs at tt, on the extracted core.
 
-Reads build/signoff/cedrel/spec/{trim,buffer,noise}/tt and the core's drawing in
+Reads the trim and buffer runs at tt and the noise run at tt and 125 C in build/signoff/cedrel/spec, and the core's drawing in
 build/signoff/cedrel_core after `make signoff`.
 """
 
@@ -23,8 +23,8 @@ OUT = Path("doc/plots")
 SOURCE = "signoff run signoff/cedrel.toml, tt, extracted core"
 
 
-def finish(figure, name):
-    figure.text(0.01, 0.01, SOURCE, fontsize=6)
+def finish(figure, name, source=SOURCE):
+    figure.text(0.01, 0.01, source, fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(OUT / name)
     plt.close(figure)
@@ -67,14 +67,15 @@ def buffer_plot():
 
 
 def open_loop_plot():
-    frequency, (response,) = read_complex(RUNS / "noise" / "tt" / "openloop.txt", 1)
+    # the noise bench runs at 125 C only, where its row is set
+    frequency, (response,) = read_complex(RUNS / "noise" / "tt_temp_125" / "openloop.txt", 1)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.semilogx(frequency, 20 * np.log10(np.abs(response)))
     axis.set_xlabel("frequency, Hz")
     axis.set_ylabel("out / inp, dB")
     axis.set_title("Open-loop response: band-pass, the servo sets the lower edge", fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
-    finish(figure, "openloop_tt.png")
+    finish(figure, "openloop_tt.png", SOURCE.replace(", tt,", ", tt at 125 C, noise bench,"))
 
 
 def layout_plot():
