@@ -1,8 +1,6 @@
 import subprocess
 import sys
 
-from tools import ngspice
-
 CLEAN = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
          "startup: out operating point 0.925419, at the end 0.92543\n")
 
@@ -15,21 +13,15 @@ def run_check(folder, log):
 
 
 def test_converged_solve_passes(tmp_path):
-    result = run_check(tmp_path, ngspice.FINAL_MARK + "\n" + CLEAN)
+    result = run_check(tmp_path, CLEAN)
     assert result.returncode == 0
 
 
-def test_fallback_after_the_mark_fails(tmp_path):
+def test_fallback_fails(tmp_path):
     fallback = open("tests/cases/fallback_op.log").read()
-    result = run_check(tmp_path, CLEAN + ngspice.FINAL_MARK + "\n" + fallback)
+    result = run_check(tmp_path, CLEAN + fallback)
     assert result.returncode == 1
     assert "did not converge" in result.stderr
-
-
-def test_fallback_before_the_mark_passes(tmp_path):
-    fallback = open("tests/cases/fallback_op.log").read()
-    result = run_check(tmp_path, fallback + ngspice.FINAL_MARK + "\n" + CLEAN)
-    assert result.returncode == 0
 
 
 def test_missing_log_fails(tmp_path):

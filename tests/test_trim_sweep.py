@@ -79,8 +79,3 @@ def test_fallback_operating_point_fails():
     log = open("tests/cases/fallback_op.log").read()
     with pytest.raises(ngspice.SimulationError, match="did not converge"):
         ngspice.check(log, "run01_cm.sp")
-
-
-def test_fallback_before_the_final_solve_is_allowed():
-    log = open("tests/cases/fallback_op.log").read()
-    ngspice.check(log + ngspice.FINAL_MARK + "\nDoing analysis at TEMP = -40\n", "run01_cm.sp")

@@ -9,7 +9,6 @@ FATAL = re.compile(r"(?i)(^error|^fatal|singular matrix|timestep too small|"
                    r"no such vector|simulation interrupted|doanalyses)")
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
-FINAL_MARK = "final-operating-point"
 
 
 class SimulationError(RuntimeError):
@@ -40,10 +39,8 @@ def check(log, path):
         if FATAL.search(line.strip()):
             raise SimulationError(f"ngspice reported '{line.strip()}' on {path}")
 
-    # A failed DC solve falls back to a transient operating point without an error. Only the
-    # solve after the marker counts where a deck makes a first solve as a starting point.
-    final = log.split(FINAL_MARK, 1)[-1]
-    if "source stepping failed" in final and "Transient op" in final:
+    # A failed DC solve falls back to a transient operating point without an error
+    if "source stepping failed" in log and "Transient op" in log:
         raise SimulationError(f"the operating point of {path} did not converge; ngspice fell back to a transient one")
 
 
