@@ -45,7 +45,7 @@ The receiver raises VDD and ibias, holds settle high for 20 us after both are va
 
 Out is within 10 mV of its operating point 33 us after the supply ramp starts at the slowest corner, 10.3 us in the buffer, and 72.8 us at worst over five mismatch samples at tt, ss_cold and ff_hot (``signoff run signoff/cedrel.toml``, startup bench, extracted core). The servo's bias vbr is still 28 to 60 mV from its level when settle falls and settles over the next 60 to 80 us; the output is held meanwhile, because the servo only acts on the stored offset.
 
-After settle the inputs' mean level may rise anywhere in the input range, but may fall by at most 0.4 V. A larger fall makes the averager's pseudo-resistor return vf to rest within microseconds, the 2C capacitors then no longer cancel the move, and both gates sink until their own pseudo-resistors restore them over milliseconds. At ff_hot a fall of 1.08 V leaves 42.1 dB of rejection, a fall of 0.4 V 75.2 dB (function bench with the move of its level-move row, extracted core).
+After settle the inputs' mean level may rise anywhere in the input range, but may fall by at most 0.4 V. A larger fall makes the averager's pseudo-resistor return vf to rest within microseconds, the 2C capacitors then no longer cancel the move, and both gates sink until their own pseudo-resistors restore them over milliseconds. At ff_hot a fall of 1.08 V leaves 42.1 dB of rejection and a fall of 0.4 V 75.2 dB (function bench with the move of its level-move row, extracted core); at fs and 125 C, a crossing of the ranges, a fall of 0.4 V leaves 70.5 dB (``make crossings`` and a copy of its run).
 
 Open-loop use
 -------------
