@@ -50,6 +50,8 @@ All figures come from `signoff run signoff/cedrel.toml`, with the core simulated
 
 The core alone (`signoff run signoff/cedrel_core.toml`) passes DRC in Magic and KLayout with no error and matches its schematic in LVS, with 415 devices. Its own row, the C:2C ratio of one gate's side against the other's on the extracted core, reads at most 3e-5 % of 2C against a limit of 0.5 % at tt, ss_cold and ff_hot.
 
+Each block's shortest bench was also run once at the crossings of the ranges (`make crossings`); the record is `doc/crossings.rst`, where only the level-move row misses, at ff with 1.62 V and at fs, both at 125 C.
+
 Every figure not met, and every part not built yet, is listed in `signoff/pending`.
 
 ## Commands
