@@ -63,7 +63,7 @@ On a fresh machine, from the checkout:
 | Main job: netlist the schematics, draw the core and run the sign-off | `make signoff` |
 | Tests | `make test` |
 
-`.ci/run` installs what it needs, runs the tests, netlists and draws the core, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On this eight-core machine `signoff run signoff/cedrel.toml` took 11 min of wall time (78 CPU-minutes), most of it in the 50 cmrr runs on the extracted core (one of them, the trim search and four measured tones of one sample at tt, takes about 66 s on one core), and `signoff run signoff/cedrel_core.toml` under a minute.
+`.ci/run` installs what it needs, runs the tests, netlists and draws the core, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On this eight-core machine `.ci/run` took 10 min 42 s of wall time on a clean clone with an empty HOME (about 72 CPU-minutes), most of it in the 50 cmrr runs on the extracted core (one of them, the trim search and four measured tones of one sample at tt, takes about 66 s on one core), and `signoff run signoff/cedrel_core.toml` under a minute.
 
 Other targets:
 
