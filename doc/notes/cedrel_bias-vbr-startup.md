@@ -9,7 +9,7 @@ We tried three ways to settle within the 20 us of settle, with the decks of `sut
 - An amplifier with a gain of 2 to 5 and a resistor load between vbr_drain and vbr. Its node overshot to the side where only the sink acts and stayed there for over 40 us at ff_cold and ss_hot. A loop whose exponential device can only push one way overshoots whenever its amplifier lags, and the charge then leaves at 80 to 100 pA.
 - A 1.8 pF capacitor from VDD to vr2, so that the sink grows with the ramp. vr2 then needed 13 us to recover, and vbr was 38 mV low at 21 us at ff_cold.
 
-The block now has a ramp detector. CD feeds MDD, and `rising` is high while VDD climbs faster than about 75 mV/us. During that time MHD pulls vbr_drain low, MHU lifts vbrn through a current of about 0.1 uA, and MHV lifts vr2. Each replica therefore leaves the ramp on the side where its own devices conduct hard and approaches without overshoot. The helpers let go within a microsecond of the end of the ramp.
+The block now has a ramp detector. CD feeds MDD, and `rising` is high while VDD climbs faster than about 75 mV/us. During that time MHD pulls vbr_drain low, MHU lifts vbrn through a current of about 0.1 uA, and MHV lifts vr2. Each replica therefore leaves the ramp on the side where its own devices conduct hard and approaches without overshoot. These pulls let go within a microsecond of the end of the ramp.
 
 | Corner | vbr | at 21 us | within 2 mV from | vbrn | at 21 us | within 2 mV from |
 |---|---|---|---|---|---|---|
