@@ -42,7 +42,6 @@ set transient = $curplot
 
 * OPERATING POINT AT THE FINAL SOURCE VALUES
 * The same sample's own operating point, with settle low
-echo final-operating-point
 op
 set target_out = $&out
 set target_outb = $&outb
