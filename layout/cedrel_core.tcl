@@ -112,6 +112,7 @@ proc pads {name} {
 
 proc cx {r} {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}
 proc cy {r} {expr {([lindex $r 1] + [lindex $r 3]) / 2.0}}
+proc centre {r} {list [cx $r] [cy $r]}
 
 # Metal2 track at height y over some strips of a device, with a via on each
 proc track {strips indices y} {
@@ -473,11 +474,6 @@ proc avg_link {plates column row} {
     }
 }
 
-proc avg_centre {box} {
-    lassign $box x0 y0 x1 y1
-    list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
-}
-
 # Metal1 bars of a device merged by height, from the bottom: a tapped guard side, the lower
 # gate pads, the upper gate pads, and so on
 proc avg_rows {bars} {
@@ -583,19 +579,19 @@ proc averager {} {
     lassign [pads MN1] strips bars
     lassign [avg_rows $bars] guard gates
     rect metal1 {*}$gates
-    set guard_y [lindex [avg_centre $guard] 1]
+    set guard_y [lindex [centre $guard] 1]
     foreach index {0 2} {
         lassign [lindex $strips $index] x0 y0 x1 y1
         avg_drop [expr {($x0 + $x1) / 2.0}] $guard_y [expr {$y0 + 0.5}]
     }
     set drain_y [expr {[lindex $strips 1 3] - 0.5}]
     foreach index {1 3} {
-        lassign [avg_centre [lindex $strips $index]] x
+        lassign [centre [lindex $strips $index]] x
         stack $x $drain_y metal1 metal2
     }
-    wire metal2 0.3 [lindex [avg_centre [lindex $strips 1]] 0] $drain_y [lindex [avg_centre [lindex $strips 3]] 0] $drain_y
+    wire metal2 0.3 [lindex [centre [lindex $strips 1]] 0] $drain_y [lindex [centre [lindex $strips 3]] 0] $drain_y
     set ga_x 87.5
-    lassign [avg_centre $gates] - ga_gate_y
+    lassign [centre $gates] - ga_gate_y
     stack $ga_x $ga_gate_y metal1 metal4
     rect metal1 [lindex $guard 2] [lindex $guard 1] 101.0 [lindex $guard 3]
 
@@ -603,14 +599,14 @@ proc averager {} {
     device MP1 sky130_fd_pr__pfet_01v8 93.0 60.5 w 1 l 1 nf 1 guard 1 viagb 100
     lassign [pads MP1] strips bars
     lassign [avg_rows $bars] ring - gate
-    lassign [avg_centre [lindex $strips 0]] source_x source_y
-    lassign [avg_centre [lindex $strips 1]] vf_x vf_y
-    avg_drop $source_x [lindex [avg_centre $ring] 1] $source_y
+    lassign [centre [lindex $strips 0]] source_x source_y
+    lassign [centre [lindex $strips 1]] vf_x vf_y
+    avg_drop $source_x [lindex [centre $ring] 1] $source_y
     stack $vf_x $vf_y metal1 metal2
     rect metal2 [expr {$vf_x - 0.15}] $drain_y [expr {$vf_x + 0.15}] $ceiling
-    set vdd_y [lindex [avg_centre $ring] 1]
+    set vdd_y [lindex [centre $ring] 1]
     rect metal1 [lindex $ring 2] [lindex $ring 1] 103.4 [lindex $ring 3]
-    lassign [avg_centre $gate] vbp_gate_x vbp_gate_y
+    lassign [centre $gate] vbp_gate_x vbp_gate_y
     stack $vbp_gate_x $vbp_gate_y metal1 metal3
 
     # MS1, MNR, MNQ in a row under MN1, taps on top
@@ -657,7 +653,7 @@ proc averager {} {
     # settle: MS1 gate down to metal2, over to the right edge group. The upper pad of the
     # short gate is widened to the metal1 minimum area.
     rect metal1 85.3 [lindex $ms_spare 1] [lindex $ms_spare 2] [lindex $ms_spare 3]
-    lassign [avg_centre $ms_settle] settle_x
+    lassign [centre $ms_settle] settle_x
     rect metal1 [lindex $ms_settle 0] 41.1 [lindex $ms_settle 2] [lindex $ms_settle 3]
     stack $settle_x 41.3 metal1 metal2
     rect metal2 $settle_x 41.15 99.65 41.45
@@ -691,9 +687,9 @@ proc averager {} {
     rect metal1 99.8 [lindex $bar(MPP1) 0 1] 100.2 [lindex $bar(MPQ1) 0 3]
 
     # gr to the drains
-    lassign [avg_centre [lindex $strip(MPQ1) 0]] x1 y1
-    lassign [avg_centre [lindex $strip(MPQ2) 0]] - y2
-    lassign [avg_centre [lindex $strip(MPP1) 0]] x3 y3
+    lassign [centre [lindex $strip(MPQ1) 0]] x1 y1
+    lassign [centre [lindex $strip(MPQ2) 0]] - y2
+    lassign [centre [lindex $strip(MPP1) 0]] x3 y3
     stack $x1 $y1 metal1 metal2
     stack $x1 $y2 metal1 metal2
     stack $x3 $y3 metal1 metal2
@@ -706,12 +702,12 @@ proc averager {} {
     rect metal4 87.5 20.5 88.5 23.5
 
     # vb and vbr
-    lassign [avg_centre [lindex $strip(MPQ1) 1]] x4
+    lassign [centre [lindex $strip(MPQ1) 1]] x4
     avg_drop $x4 $y2 $y1
     rect metal2 $x4 15.85 $edge 16.15
     pin vb metal2 [expr {$edge - 0.2}] 16.0
-    set gate_high [lindex [avg_centre [lindex $bar(MPQ1) 2]] 1]
-    set gate_low [lindex [avg_centre [lindex $bar(MPQ2) 2]] 1]
+    set gate_high [lindex [centre [lindex $bar(MPQ1) 2]] 1]
+    set gate_low [lindex [centre [lindex $bar(MPQ2) 2]] 1]
     avg_drop 89.0 $gate_low $gate_high
     rect metal2 88.85 $gate_high 89.15 19.95
     rect metal2 88.85 19.65 $edge 19.95
@@ -725,11 +721,11 @@ proc averager {} {
     rect metal1 $x0 $y0 100.2 $y1
 
     # settle_b and vbp
-    lassign [avg_centre [lindex $bar(MPP2) 2]] x y
+    lassign [centre [lindex $bar(MPP2) 2]] x y
     stack $x $y metal1 metal2
     rect metal2 $x [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
     pin settle_b metal2 [expr {$edge - 0.2}] $y
-    lassign [avg_centre [lindex $bar(MPP1) 1]] - y
+    lassign [centre [lindex $bar(MPP1) 1]] - y
     stack 90.0 $y metal1 metal2
     rect metal2 89.85 7.65 90.15 $y
     rect metal2 89.85 7.65 $edge 7.95
@@ -807,8 +803,6 @@ proc trim_pads {name} {
     return $result
 }
 
-proc trim_centre {box} {expr {([lindex $box 0] + [lindex $box 2]) / 2.0}}
-
 proc trim_group {column row} {
     if {$column < 1 || $column > 16 || $row < 1 || $row > 8} {return ""}
     set group [lindex $::trim_column_groups [expr {$column <= 8 ? 8 - $column : $column - 9}]]
@@ -869,20 +863,20 @@ proc trim_switch {name fingers up down join} {
 
     # strips
     foreach index $up {
-        set x [trim_centre [lindex $strips $index]]
+        set x [cx [lindex $strips $index]]
         trim_via $x [expr {$top - 0.18}]
     }
     foreach index $down {
-        set x [trim_centre [lindex $strips $index]]
+        set x [cx [lindex $strips $index]]
         trim_via $x [expr {$bottom + 0.18}]
     }
-    set rise [trim_centre [lindex $strips [lindex $up 0]]]
-    set last [trim_centre [lindex $strips [lindex $up end]]]
+    set rise [cx [lindex $strips [lindex $up 0]]]
+    set last [cx [lindex $strips [lindex $up end]]]
     trim_rect metal2 [expr {$rise - 0.13}] [expr {$top - 0.34}] [expr {$last + 0.13}] [expr {$top - 0.02}]
     trim_rect metal2 [expr {$rise - 0.07}] [expr {$top - 0.18}] [expr {$rise + 0.07}] $join
     trim_stack $rise $join metal2 metal4
-    set fall [trim_centre [lindex $strips [lindex $down 0]]]
-    set last [trim_centre [lindex $strips [lindex $down end]]]
+    set fall [cx [lindex $strips [lindex $down 0]]]
+    set last [cx [lindex $strips [lindex $down end]]]
     trim_rect metal2 [expr {$fall - 0.13}] [expr {$bottom + 0.02}] [expr {$last + 0.13}] [expr {$bottom + 0.34}]
     return [list $gate $level(below) $fall [expr {$bottom + 0.18}] $rise]
 }
@@ -1061,8 +1055,8 @@ proc trim_half {side switches} {
         lassign [trim_pads $name] strips bars
         lassign [lindex $strips 0] x0 floor x1 ceiling
         set gate [expr {$x0 - 0.405}]
-        set right [trim_centre [lindex $strips 1]]
-        set left [trim_centre [lindex $strips 0]]
+        set right [cx [lindex $strips 1]]
+        set left [cx [lindex $strips 0]]
         foreach bar $bars {
             lassign $bar bx0 by0 bx1 by1
             if {$bx0 > $gate + 0.3} {set pad $bar}
