@@ -18,28 +18,14 @@ from pathlib import Path
 
 import numpy as np
 
-from tools import ngspice
+from tools import ngspice, tone
 
 
 def read_complex(path, columns):
     """Read a wrdata file of `columns` complex vectors: (scale, real, imaginary) for each."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 3 * columns:
-            raise ValueError(f"{path}:{number}: expected {3 * columns} fields, got {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    if len(rows) < 4:
-        raise ValueError(f"{path} holds {len(rows)} points, too few for a sweep")
-    data = np.array(rows)
+    data = tone.read_rows(path, 3 * columns)
+    if len(data) < 4:
+        raise ValueError(f"{path} holds {len(data)} points, too few for a sweep")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise ValueError(f"{path}: frequency is not positive and increasing")

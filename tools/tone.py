@@ -9,8 +9,8 @@ import numpy as np
 LINEAR_SWING = 20e-3
 
 
-def read_wrdata(path, columns):
-    """Read an ngspice wrdata file holding `columns` vectors as (time, value) pairs."""
+def read_rows(path, width):
+    """Rows of `width` numbers from an ngspice wrdata file."""
     path = Path(path)
     if not path.exists():
         raise ValueError(f"waveform file {path} is missing")
@@ -19,15 +19,20 @@ def read_wrdata(path, columns):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 2 * columns:
-            raise ValueError(f"{path}:{number}: expected {2 * columns} fields, got {len(fields)}")
+        if len(fields) != width:
+            raise ValueError(f"{path}:{number}: expected {width} fields, got {len(fields)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
             raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    if len(rows) < 16:
-        raise ValueError(f"{path} holds {len(rows)} samples, too few for a tone")
-    data = np.array(rows)
+    return np.array(rows).reshape(len(rows), width)
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file holding `columns` vectors as (time, value) pairs."""
+    data = read_rows(path, 2 * columns)
+    if len(data) < 16:
+        raise ValueError(f"{path} holds {len(data)} samples, too few for a tone")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time is not increasing")
