@@ -48,8 +48,8 @@ Findings of the plan's review
    * - 7
      - Faults aimed at the cmrr bench would rerun 50 long runs each and push CI past 30 minutes.
      - degrades CI margin
-     - Faults aim at five-run benches. The reversed sign bit aims at the trim bench.
-     - ``signoff run`` faults check, about 30 s. The CI wall time is recorded in the README.
+     - Faults aim at five-run benches. The reversed sign bit aims at the trim bench and the vbr sink slip at the buffer's lower corner; the layout slip is caught by LVS in the core's own configuration.
+     - ``signoff run signoff/cedrel.toml`` faults check, 55 s for both faults in the clean-clone CI run. The CI wall time is recorded in the README.
    * - 8
      - An 80 MOhm gate resistor adds about 37 nV/rtHz at 100 kHz, half the noise budget.
      - degrades noise margin
@@ -163,4 +163,4 @@ These changes were made during design and have not been through a separate revie
 
 - C is 2 pF and 2C is 4 pF, and the pair devices are W=100 L=2 at 40 uA each, so that flicker noise at 100 kHz fits the noise row.
 - The averager returns its feedback network on a pin of its own (vfb), tied to vf in ``cedrel_core``, so that its bench can open the loop.
-- The averager runs at about 2 uA instead of 40 uA, which keeps vf near 0.34 to 0.49 V.
+- The averager runs at about 2 uA instead of 40 uA, which kept vf near 0.34 to 0.49 V over the corners in the first cut (a copy of the supply bench, schematic).
