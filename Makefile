@@ -38,9 +38,20 @@ signoff: netlist layout
 	signoff run signoff/cedrel_core.toml
 	signoff run signoff/cedrel.toml
 
-# Production trim on the schematic: ten fixed-seed mismatch samples at tt, CMRR before and after
-trim: netlist
-	signoff sim signoff/cedrel.toml cmrr --corner tt --samples 10
+# Production trim over a long fixed-seed Monte Carlo on the extracted core, outside CI: each sample is
+# trimmed at 27 C and 1.8 V and measured at its corner; doc/trim keeps the record, failures too
+TRIM_PLAN := tt:200 ss_cold:50 ff_hot:50
+TRIM_JOBS ?= 6
+
+trim: netlist layout
+	@rm -rf build/trim && mkdir -p build/trim
+	@for entry in $(TRIM_PLAN); do corner=$${entry%%:*}; samples=$${entry##*:}; \
+	    echo "== cmrr at $$corner, $$samples samples"; \
+	    signoff sim signoff/cedrel.toml cmrr --corner $$corner --samples $$samples -j $(TRIM_JOBS) \
+	        --out build/trim/$$corner > build/trim/$$corner.log 2>&1 \
+	        || echo "   signoff sim reported a failure at $$corner; see build/trim/$$corner.log"; \
+	done
+	python3 -m tools.trim_record build/trim $(TRIM_PLAN)
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI; doc/crossings.rst
 # keeps the results

@@ -60,3 +60,13 @@ def test_bits_are_sign_and_magnitude():
     assert bits(-63) == [1, 1, 1, 1, 1, 1, 1]
     with pytest.raises(ValueError):
         bits(64)
+
+
+def test_null_beyond_range_is_reported():
+    # eps = -3 % puts the null near code +118, far outside the array
+    result = search(plant(-0.03), GAIN)
+    assert result.beyond_range
+    assert result.null == pytest.approx((2 * C / 0.97 - C2) / LSB, abs=0.5)
+    assert not search(plant(-0.004), GAIN).beyond_range
+    below = search(plant(0.03), GAIN)
+    assert below.code == -63 and below.beyond_range

@@ -4,6 +4,7 @@ Trims at 27 C and 1.8 V on the corner's process, then measures at the corner's t
 and supply with the 0.8 Vpp common-mode tone at both ends of the input range.
 """
 
+import json
 import math
 import os
 import sys
@@ -91,8 +92,12 @@ def cmrr_db(differential, common):
     return 20 * math.log10(abs(differential) / abs(common))
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def write_record(folder, **fields):
+    """The sample's line of the production trim record, read by tools.trim_record."""
+    (Path(folder) / "record.json").write_text(json.dumps(fields, indent=1) + "\n")
+
+
+def main(folder):
     root = Path.cwd()
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -103,6 +108,9 @@ def main():
     reference = trim.gain(0, "dm", 0.9)
     result = search(lambda code: trim.gain(code, "cm", 0.9), reference)
     print(f"trim code {result.code} after {len(result.readings)} readings", file=sys.stderr)
+    if result.beyond_range:
+        print(f"the null at code {result.null:+.1f} lies beyond the trim range; the code is held at "
+              f"{result.code:+d}", file=sys.stderr)
 
     # MEASURE AT THE CORNER
     corner_header = ngspice.corner_header(os.environ["SIGNOFF_HEADER"])
@@ -115,13 +123,18 @@ def main():
         print(f"input at {level:.3f} V: trimmed {trimmed[-1]:.2f} dB, untrimmed {untrimmed[-1]:.2f} dB",
               file=sys.stderr)
 
+    write_record(folder, status="beyond_range" if result.beyond_range else "ok", code=result.code,
+                 null=round(result.null, 2), untrimmed_db=round(min(untrimmed), 3),
+                 trimmed_db=round(min(trimmed), 3))
     print(f"trimmed_db = {min(trimmed):.3f}")
     print(f"untrimmed_db = {min(untrimmed):.3f}")
 
 
 if __name__ == "__main__":
+    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        main()
+        main(folder)
     except (ngspice.SimulationError, ValueError, TrimError, KeyError) as error:
+        write_record(folder, status="failed", reason=str(error))
         print(f"cmrr: {error}", file=sys.stderr)
         sys.exit(1)

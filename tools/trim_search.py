@@ -32,7 +32,13 @@ def gate_residue(c, c2, ct, eps, code, lsb):
 class TrimResult:
     code: int
     residue: complex
+    null: float                   # linear estimate from the two probes, in steps
     readings: dict = field(default_factory=dict)
+
+    @property
+    def beyond_range(self):
+        """The null lies more than half a step outside the code range, so the code is held at full scale."""
+        return abs(self.null) > FULL_SCALE + 0.5
 
 
 def search(measure, reference, probe=PROBE):
@@ -73,4 +79,4 @@ def search(measure, reference, probe=PROBE):
         best = lowest
     else:
         raise TrimError(f"no minimum near code {best} after four steps")
-    return TrimResult(code=best, residue=readings[best], readings=readings)
+    return TrimResult(code=best, residue=readings[best], null=null, readings=readings)
