@@ -55,9 +55,9 @@ class Parameters:
     diode_alone: complex              # mirror diode node per volt on gp alone
     diode_together: complex           # the same per volt on both gates
     temperature: float                # C
-    ct_held: tuple = None             # the gate capacitance matrix with out held
+    ct_held: tuple = None             # the gate capacitance matrix with out1 held
     amplifier_noise: float = math.nan     # V/rtHz at 100 kHz, referred to the gates
-    network_noise: float = math.nan       # V/rtHz at 100 kHz, at gp from its own network with the gate free
+    source_ohms: float = 0.0              # each input's source resistance
 
 
 class Model:
@@ -173,13 +173,15 @@ class Model:
     # NOISE
 
     def input_noise(self):
-        """Input-referred density at 100 kHz from the amplifier's noise at the gates and each gate network's.
+        """Input-referred density at 100 kHz: the amplifier's noise at the gates and the two sources' own.
 
-        The gates' coupling to out feeds signal and noise back alike, so the noise is referred through the
-        gates' own capacitance with out held, C0: e_in = e |A_p| / |A C0^-1 q_dm|.
+        The gates' coupling to out feeds signal and noise back alike, so the amplifier's noise is referred
+        through the gates' own capacitance with out1 held, C0, as stage 2's Miller capacitor holds it in the
+        circuit: e_in = e |A_p| / |A C0^-1 q_dm|. The pseudo-resistors' noise is far below it at 100 kHz.
         """
         p = self.p
         gate_p, gate_n = eq.gate_voltages(p.ct_held, p.c_p / 2 + p.averager_difference * p.c2_p,
                                           -p.c_n / 2 + p.averager_difference * p.c2_n)
         attenuation = abs(p.gain_p * gate_p + p.gain_n * gate_n) / abs(p.gain_p)
-        return eq.input_noise(eq.noise_sum(p.amplifier_noise, p.network_noise, p.network_noise), attenuation)
+        sources = eq.resistor_noise(2 * p.source_ohms, p.temperature)
+        return eq.noise_sum(eq.input_noise(p.amplifier_noise, attenuation), sources)

@@ -151,6 +151,11 @@ def noise_sum(*densities):
     return math.sqrt(sum(density ** 2 for density in densities))
 
 
+def resistor_noise(ohms, temperature):
+    """Thermal noise density of a resistor, sqrt(4 k T R)."""
+    return math.sqrt(4 * 1.380649e-23 * (temperature + 273.15) * ohms)
+
+
 def input_noise(gate_noise, attenuation):
     """Input-referred density: the noise at the gates over C/Ct."""
     return gate_noise / attenuation

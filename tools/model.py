@@ -65,6 +65,7 @@ def circuit(title, header, netlist, vf=None):
         + " vdd 0 cedrel_core",
         "xstage2 out1 out vbn settle_b vdd 0 cedrel_stage2",
         "cl out 0 2p",
+        "cout1 out1 0 1e-18",
     ]
     return lines
 
@@ -117,19 +118,16 @@ def capacitor_deck(header, netlist, vdd, vf):
         lines += [ac, f"let c2p_{name} = imag(i(vdp)) / w", f"let c2n_{name} = imag(i(vdn)) / w",
                   f"echo \"c2p_{name} = $&c2p_{name}\"", f"echo \"c2n_{name} = $&c2n_{name}\""]
 
-    # EACH GATE ALONE WITH OUT HELD, CODE 0
-    # Held out leaves the gates' coupling to out out of their own capacitance
+    # EACH GATE ALONE WITH OUT1 HELD, CODE 0
+    # out1 barely moves in the circuit, since stage 2's Miller capacitor holds it, so holding it here
+    # leaves the gates' coupling to out and out1 out of their own capacitance
     lines += [f"alter v{pin} dc = 0" for pin in PINS]
-    lines += ["alter cl = 1", "alter @vvf[acmag] = 0"]
+    lines += ["alter cout1 = 1", "alter @vvf[acmag] = 0"]
     for gate, (driven, held) in {"p": ("vdp", "vdn"), "n": ("vdn", "vdp")}.items():
         lines += [f"alter @{driven}[acmag] = 1", f"alter @{held}[acmag] = 0", ac]
         for name, expression in (("vp", "v(gp)"), ("vn", "v(gn)"), ("ip", "i(vdp)"), ("in", "i(vdn)")):
             lines += echo_complex(f"held_{gate}_{name}", expression)
 
-    # GP NETWORK NOISE WITH GP FREE
-    lines += ["alter @vdp[acmag] = 0", "alter cgp = 1e-18",
-              f"noise v(gp) vinp lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
-              "let network_noise = onoise_spectrum", "echo \"network_noise = $&network_noise\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -138,7 +136,7 @@ AMPLIFIER_FIGURES = ["vf_dc", "amplifier_noise"] + [
     f"{name}_{part}" for name in ["averager", "averager_dm"] + [
         f"{gate}_{probe}" for gate in "pn" for probe in ("out", "diode", "vp", "vn", "ip", "in")]
     for part in ("re", "im")]
-CAPACITOR_FIGURES = ["c_p", "c_n", "network_noise"] + [
+CAPACITOR_FIGURES = ["c_p", "c_n"] + [
     f"c2{side}_{code}" for side in "pn" for code in ("m63", "p0", "p63")] + [
     f"held_{gate}_{probe}_{part}" for gate in "pn" for probe in ("vp", "vn", "ip", "in") for part in ("re", "im")]
 
@@ -179,7 +177,7 @@ def parameters(amplifier, capacitors, temperature):
         diode_together=value("p_diode") / value("p_vp") + value("n_diode") / value("n_vn"),
         temperature=temperature,
         ct_held=ct_held,
-        amplifier_noise=amplifier["amplifier_noise"], network_noise=capacitors["network_noise"])
+        amplifier_noise=amplifier["amplifier_noise"], source_ohms=cmrr.SOURCE_OHMS)
 
 
 def choose_codes(nulls):
