@@ -24,6 +24,12 @@ setplot noise1
 let vn_nv = inoise_spectrum * 1e9
 echo "vn_100k_nv = $&vn_nv"
 
+* input-referred density over frequency, for the datasheet
+* The one-point run above makes no integrated plot, so this sweep's density is noise2
+noise v(out) vin dec 20 1 100meg
+setplot noise2
+wrdata inoise.txt inoise_spectrum
+
 * open-loop response from inp, for the datasheet
 ac dec 20 1 100meg
 let response = v(out)
