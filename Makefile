@@ -57,10 +57,15 @@ crossings: netlist layout
 	done; done
 	python3 -m tools.crossings build/crossings > doc/crossings.rst
 
-# Datasheet curves, from the last sign-off run
-plots:
+# Datasheet curves, from the last single-bench runs on the extracted core: signoff sim with
+# signoff/cedrel.toml for trim, buffer and noise at tt
+plots: pinout
 	python3 -m pip install -q --disable-pip-version-check matplotlib klayout
 	python3 -m tools.plots
+
+# The drawn core's port labels and bounding box, for the datasheet
+pinout: build/layout/cedrel_core.mag
+	PDK_ROOT=$(PDK_ROOT) python3 -m tools.pinout
 
 clean:
 	rm -rf build
