@@ -5,3 +5,4 @@
 - When the two start-up decks were merged into one with an open-loop and a buffer copy, both copies first hung on one 1 uA bias source, so each got half. Out ended 0.14 V lower at tt and the figure looked plausible. Each copy now has its own ibias source.
 - The command benches first kept ngspice's warnings and echoed lines in two separate streams. A marker echoed before the final solve then appeared ahead of the warnings it should follow. ngspice's output is now read as one stream.
 - The start-up bench first moved its pwl sources to flat values with `alter` before its final operating point. At ff_cold (`signoff sim signoff/cedrel.toml startup --corner ff_cold`) source stepping then failed and ngspice fell back to a transient operating point with out near 0 V, while the same circuit with plain dc sources converged at 0.938 V. The sources now carry their final values as dc values beside the ramp.
+- When the noise bench gained a second, swept `.noise` run for the datasheet's spectrum, it first wrote the density from plot noise3 and ngspice stopped with "no such vector inoise_spectrum" (`signoff sim signoff/cedrel.toml noise --corner tt`, at 125 C). The one-point run at 100 kHz makes no integrated-noise plot, so the sweep's density lands in noise2. The deck now writes from noise2, and the plot script checks that the spectrum reads the printed 100 kHz figure within 1 %.
