@@ -130,42 +130,41 @@ class Model:
         so X's total is fixed and C_eff = (64 + t) LSB exactly."""
         return self.d.mid_scale * self.p.lsb
 
-    def gn_weight(self):
-        """How much a charge on gn moves out against the same charge on gp (1 for symmetric gates)."""
-        return abs(self.out(0, 1) / self.out(1, 0))
-
     def conversion_sigma(self):
         d = self.d
         gm_over_id = 1 / (BOLTZMANN_OVER_Q * (self.p.temperature + 273.15))
-        return eq.conversion_spread(eq.common_current_share(self.p.diode_together, self.p.diode_alone), gm_over_id,
-                                    eq.vt_sigma(d.pair_vt_coefficient, d.pair_area),
+        share = eq.common_current_share(self.p.diode_together, self.p.diode_alone)
+        return eq.conversion_spread(share, gm_over_id, eq.vt_sigma(d.pair_vt_coefficient, d.pair_area),
                                     eq.vt_sigma(d.load_vt_coefficient, d.load_area))
 
-    def charge_sigmas(self):
-        """Every mismatch term as a charge error on gp per volt of common mode, F.
+    def null_shift(self, output):
+        """How far an error `output` at out moves the null, as a change of gp's 2C in F."""
+        return eq.null_shift(output, self.out(-(1 + self.eps) / 2, 0), self.differential_gain())
+
+    def null_shifts(self):
+        """One sigma of every mismatch term, as the null shift it causes, F of gp's 2C.
 
         The gm/Id of the pair and mirror is taken at its weak-inversion bound q/kT, so the conversion
         term is an upper bound.
         """
         p, d = self.p, self.d
-        half = abs(1 + self.eps) / 2
-        weight = self.gn_weight()
+        two_c = -(1 + self.eps) / 2
         array = self.array_capacitance()
         gate_p, gate_n = eq.gate_voltages(p.ct, *self.charges(0))
-        conversion = self.conversion_sigma() * abs(self.gate_gain * (gate_p + gate_n) / 2 / self.out(1, 0))
-        return {
-            "c_p": self.bank_sigma(d.c_p, p.c_p),
-            "c_n": weight * self.bank_sigma(d.c_n, p.c_n),
-            "c2_p": half * self.bank_sigma(d.c2_p, p.c2_p - array),
-            "c2_n": weight * half * self.bank_sigma(d.c2_n, p.c2_n - array),
-            "trim_p": half * self.trim_sigma(d.series_p, d.trim_unit_p) * array,
-            "trim_n": weight * half * self.trim_sigma(d.series_n, d.trim_unit_n) * array,
-            "conversion": conversion,
+        outputs = {
+            "c_p": self.out(self.bank_sigma(d.c_p, p.c_p), 0),
+            "c_n": self.out(0, self.bank_sigma(d.c_n, p.c_n)),
+            "c2_p": self.out(two_c * self.bank_sigma(d.c2_p, p.c2_p - array), 0),
+            "c2_n": self.out(0, two_c * self.bank_sigma(d.c2_n, p.c2_n - array)),
+            "trim_p": self.out(two_c * self.trim_sigma(d.series_p, d.trim_unit_p) * array, 0),
+            "trim_n": self.out(0, two_c * self.trim_sigma(d.series_n, d.trim_unit_n) * array),
+            "conversion": self.gate_gain * self.conversion_sigma() * (gate_p + gate_n) / 2,
         }
+        return {name: self.null_shift(output) for name, output in outputs.items()}
 
     def null_sigma(self):
         """Sigma of the null as a gp-side 2C change, F."""
-        return eq.null_spread(self.charge_sigmas().values(), self.eps)
+        return eq.null_spread(self.null_shifts().values())
 
     def range_over_sigma(self):
         return eq.coverage(self.null(), self.p.lsb, self.null_sigma())

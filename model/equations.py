@@ -69,7 +69,9 @@ def conversion_spread(share, gm_over_id, sigma_vt_pair, sigma_vt_load):
     """Sigma of k from mismatch: x (gm/Id) sqrt(2 sigma_Vt,pair^2 + 2 sigma_Vt,load^2).
 
     A gm imbalance d between the two sides turns the common current share x into a difference,
-    k = k_0 + x d, and d = (gm/Id) dVt for the pair and for the mirror.
+    k = k_0 + x d, and d = (gm/Id) dVt for the pair and for the mirror. Where gm follows the current,
+    as in weak inversion, the mirror's gain error and the pair's imbalance that it forces cancel, so
+    this is an upper bound.
     """
     return abs(share) * gm_over_id * math.sqrt(2 * sigma_vt_pair ** 2 + 2 * sigma_vt_load ** 2)
 
@@ -131,12 +133,15 @@ def vt_sigma(coefficient, area):
     return coefficient / math.sqrt(area)
 
 
-def null_spread(charge_sigmas, eps):
-    """Sigma of the null as a 2C change on the gp side, 2 sqrt(sum dQ_i^2)/|1 + eps|.
+def null_shift(output, per_farad, reference):
+    """Null shift, in F of gp's 2C, that an output error causes: only its part in phase with the
+    differential gain moves the null, and the trim moves that part by per_farad for each F."""
+    return in_phase(output, reference) / in_phase(per_farad, reference)
 
-    Each term is a charge error per volt of common mode, already weighted to act as one on gp does.
-    """
-    return 2 * math.sqrt(sum(sigma ** 2 for sigma in charge_sigmas)) / abs(1 + eps)
+
+def null_spread(shifts):
+    """Sigma of the null from independent terms' shifts: sqrt(sum s_i^2)."""
+    return math.sqrt(sum(shift ** 2 for shift in shifts))
 
 
 def coverage(null, lsb, sigma):
