@@ -138,7 +138,7 @@ class Model:
                                     eq.vt_sigma(d.load_vt_coefficient, d.load_area))
 
     def null_shift(self, output):
-        """How far an error `output` at out moves the null, as a change of gp's 2C in F."""
+        """The change of gp's 2C, in F, that moves out as the in-phase part of `output` does."""
         return eq.null_shift(output, self.out(-(1 + self.eps) / 2, 0), self.differential_gain())
 
     def null_shifts(self):

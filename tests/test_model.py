@@ -142,3 +142,11 @@ def test_gate_capacitance_that_is_not_positive_fails():
     figures.update({f"held_{gate}_v{gate}_re": 1.0 for gate in "pn"})
     with pytest.raises(bench.ModelError, match="gate capacitances"):
         bench.parameters(amplifier, figures, 27)
+
+
+def test_null_shift_of_a_charge_on_gp_is_twice_that_charge_in_2c():
+    model = plant()
+    assert abs(model.null_shift(model.out(1e-15, 0))) == pytest.approx(2e-15, rel=1e-9)
+    assert abs(model.null_shift(model.out(0, 1e-15))) == pytest.approx(2e-15, rel=1e-9)
+    quadrature = model.differential_gain() * 1j * 1e-3
+    assert model.null_shift(quadrature) == pytest.approx(0.0, abs=1e-24)
