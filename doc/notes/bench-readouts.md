@@ -5,3 +5,5 @@
 - When the two start-up decks were merged into one with an open-loop and a buffer copy, both copies first hung on one 1 uA bias source, so each got half. Out ended 0.14 V lower at tt and the figure looked plausible. Each copy now has its own ibias source.
 - The command benches first kept ngspice's warnings and echoed lines in two separate streams. A marker echoed before the final solve then appeared ahead of the warnings it should follow. ngspice's output is now read as one stream.
 - The start-up bench first moved its pwl sources to flat values with `alter` before its final operating point. At ff_cold (`signoff sim signoff/cedrel.toml startup --corner ff_cold`) source stepping then failed and ngspice fell back to a transient operating point with out near 0 V, while the same circuit with plain dc sources converged at 0.938 V. The sources now carry their final values as dc values beside the ramp.
+- The offset bench first read out less vb over 200 to 300 us. At ff_hot (`signoff sim signoff/cedrel.toml offset --corner ff_hot --samples 10`) samples 5 and 10 still moved by 0.36 and 0.20 mV between its two windows, so they printed no figure. A 5 ms run of sample 5 (`offlong/run.sp`, a block bench run outside the repository) showed out coming down from 2.74 mV at 300 us to 2.47 mV by 450 us, and then holding within 0.03 mV up to 5 ms. The bench now runs to 500 us and reads its windows over 400 to 500 us.
+- The slew bench first stepped the buffer's input from 0.4 V to 1.2 V at 1.62 V, scaled with the supply. At tt (`signoff sim signoff/cedrel.toml slew --corner tt`) out then moved by only 0.51 V for the 0.89 V step and drifted by 10 mV within the microsecond before an edge, because the step takes out beyond its linear swing, where the servo conducts hard (see the note on the buffer's distortion). At tt the falling edge read 13.0 V/us for a 0.2 V step and 15.3 V/us for a 0.6 V step (`slew_step_*.sp`, block bench runs outside the repository), and 16.3 V/us for 0.4 V in the bench itself, while the rising edge grew with the step (20.9, 43.5 and 61.3 V/us) and never slewed. The bench now steps by 0.22 VDD (0.4 V at 1.8 V), and prints no figure if out follows less than 80 % of the input's step.
