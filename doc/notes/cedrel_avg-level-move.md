@@ -11,3 +11,47 @@ With the core drawn and the bias block's later replicas, the full move down read
 The averager's output range is the root cause: vf rests at 0.34 to 0.49 V so that the nfet trim switches pass it, and half of a full-range move does not fit around that level on either side.
 Holding a full-range move needs vf near mid-supply with transmission-gate trim switches, or a smaller averager gain with larger 2C, both changes of the architecture.
 We keep the row, list it in signoff/pending, and bound a downward move after settle to 0.4 V in the datasheet.
+
+## Attempt 1: a series pair referred to its middle node
+
+The single pseudo-resistor MNR is replaced by two nfet_01v8_lvt devices in series, MNR1 from ga to a middle node mid and MNR2 from mid to vf, with one gate gr. The replica diode MNQ now runs from gr to mid, so gr sits one replica Vgs above mid.
+Whichever end lies below mid becomes the source of a device biased exactly as MNQ, so the pair carries at most about the replica current in either direction, whatever the excursion.
+The old device saturated only when vf fell below ga. When vf rose, its source stayed at ga while gr climbed with the divider, which is the failure above.
+The divider Cg1 and Cg2 is kept on gr at 0.54 of vf.
+
+Two other changes were needed to make the pair work:
+- The replica current now comes from five copies of the gp pseudo-resistor's device (pfet_01v8_hvt W=0.42 L=0.7 at vbr), not two pfet_01v8 W=0.42 L=6. At 125 C the channel currents are only about 1.5 pA per device, and the pair is fed by the drain leakage of these copies, about 8 pA each. Meanwhile mid and ga lose about 7 pA through each n+ junction on them. With two copies the operating point at ff_hot and ss_hot had vf at vdd and ga at 0.10 V (see cedrel_avg-pair-leakage-hot.md). With five, MNQ carries 35 pA at 125 C and 7.6 to 8.4 pA at 27 C and below.
+- The precharge (MPP1, MPP2) is replaced by MS2, an nfet_01v8 W=0.42 L=1 that ties gr to vf while settle is high. gr then leaves settle below its level and MPQ lifts it, in about 140 us at 125 C and several ms at -40 C, while ga holds the level that MS1 left. With the old precharge, gr was still 0.25 V above its level when the move started at 25 us, because MNQ discharges the divider only logarithmically. The pair then conducted hard during the move, and ff_hot read 78.3 dB with only 0.38 V of vf's 0.53 V shift held.
+
+The function bench on the schematic (`signoff sim signoff/cedrel.toml function --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`) now reads:
+
+| Corner | Plain tone | Move up (move = 1) | Move down (move = -1) |
+|---|---|---|---|
+| tt | 92.9 dB (96.2 before) | 77.8 dB (81.0) | 94.8 dB (83.1) |
+| ss_cold | 97.0 dB (99.0) | 88.9 dB (96.9) | 98.4 dB (91.3) |
+| ss_hot | 90.1 dB (91.3) | 78.3 dB (82.6) | 91.1 dB (75.9) |
+| ff_cold | 95.2 dB (98.1) | 78.4 dB (80.9) | 97.1 dB (88.6) |
+| ff_hot | 87.6 dB (88.3) | 69.8 dB (70.5) | 84.3 dB (64.8) |
+
+The move down at ff_hot holds 0.44 V of vf's shift over the measured window, and gp falls by 0.055 V instead of 0.19 V.
+The move up now reads lower, because vf now stays where the move puts it. At ss_cold vf sits at 0.14 V after the move, against 0.16 to 0.19 V for the old device, which let it creep back, and the driver's gain is lower there. The least case of the row is now the move up at ff_hot, 69.8 dB, where vf clips near 0 V as before.
+
+Copies of the function deck with probes on ga, vf, mid and gr (`exp.py`, run outside the repository on the schematic netlists) checked the settled circuit as well. They start from the operating point with settle low, so that gr is at its level:
+- A 3 ms run of the 0.8 Vpp tone moves the mean of vf less ga by at most 1.0 mV from its level without a tone, at all five corners. That level is -18 mV at tt, -15 mV at both cold corners (MNQ's current leaves through MNR2) and +12 to +13 mV at 125 C (the pair feeds ga's junction leakage).
+- The same pair without Cg1 and Cg2 moved vf's mean up by 21 mV at tt and 61 mV at ff_hot in 3 ms, still rising. So the divider stays.
+- A move down started 100 us into the run reads 82.6 dB at ff_hot, 90.1 dB at ss_hot, 92.9 dB at tt, 94.1 dB at ff_cold and 96.9 dB at ss_cold, with gp falling by 0.04 to 0.07 V. The old device read 72.6 dB at ff_hot and 85.7 dB at tt there, with gp falling by 0.21 and 0.16 V.
+
+The other benches on the schematic, where they are likeliest to break:
+
+| Bench and command | Figure | Before |
+|---|---|---|
+| averager, `--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic` | 90.9 to 91.1 deg | 90.9 to 91.0 deg (README) |
+| startup, same five corners, `--schematic` (rows with mismatch run their five samples at tt, ss_cold and ff_hot) | 56.0 us at worst (ss_cold); with mismatch 70.5 us (ss_hot, sample 1); buffer 10.5 us, with mismatch 12.5 us | 55.4 us (ss_hot); 70.7 us; 10.3 us; 12.6 us |
+| swing, `--corner ff_cold,ss_cold,ff_hot --schematic` | +12.4 mV (ff_cold), +5.9 mV (ss_cold), -9.4 mV (ff_hot) | 14.3 mV at worst (README, extracted) |
+| cmrr, `--corner tt,ss_cold --samples 3 --schematic` | trimmed 80.4 dB at worst (tt, sample 3) | 80.6 dB |
+
+The levels bench names the drawn core's labels and cannot run on the schematic. A copy of its two solves (`levels.py`, run outside the repository, schematic) moves ga, vf, mid, gr, gp and gn by at most 0.64 mV between gmin 1e-13 and 1e-14 at all five corners, the same as before the change.
+
+The change costs about 87 mV of vf's shift at tt. The divider's charge is handed to ga when MNQ pulls gr back down after the move. After settle falls, gr needs several ms at -40 C to reach its level, and vf then settles 15 to 19 mV lower over about 10 ms. This is a common-mode step at the gates, and out does not move by 0.1 mV in that run.
+The averager's ports are unchanged, but settle_b no longer has a connection inside the cell.
+The drawn core still has the old averager. The row stays missed on the extracted core until the layout is redrawn with MNR1, MNR2, MNQ, MPQ1 to MPQ5 and MS2, and at 125 C the leakage balance must then be checked again with the drawn junctions.
