@@ -20,7 +20,7 @@ The old device saturated only when vf fell below ga. When vf rose, its source st
 The divider Cg1 and Cg2 is kept on gr at 0.54 of vf.
 
 Two other changes were needed to make the pair work:
-- The replica current now comes from five copies of the gp pseudo-resistor's device (pfet_01v8_hvt W=0.42 L=0.7 at vbr), not two pfet_01v8 W=0.42 L=6. At 125 C the channel currents are only about 1.5 pA per device, and the pair is fed by the drain leakage of these copies, about 8 pA each. Meanwhile mid and ga lose about 7 pA through each n+ junction on them. With two copies the operating point at ff_hot and ss_hot had vf at vdd and ga at 0.10 V (see cedrel_avg-pair-leakage-hot.md). With five, MNQ carries 35 pA at 125 C and 7.6 to 8.4 pA at 27 C and below.
+- The replica current now comes from five copies of the gp pseudo-resistor's device (pfet_01v8_hvt W=0.42 L=0.7 at vbr), not two pfet_01v8 W=0.42 L=6. At 125 C the channel currents are only about 1.5 pA per device, and the pair is fed by the drain leakage of these copies, about 8 pA each. Meanwhile mid and ga lose about 7 pA through each n+ junction on them. With two copies the operating point at ff_hot and ss_hot had vf at vdd and ga at 0.10 V (see cedrel_avg-pair-leakage-hot.md). With five, MNQ carries 35 pA at 125 C and 7.2 to 8.4 pA at 27 C and below.
 - The precharge (MPP1, MPP2) is replaced by MS2, an nfet_01v8 W=0.42 L=1 that ties gr to vf while settle is high. gr then leaves settle below its level and MPQ lifts it, in about 140 us at 125 C and several ms at -40 C, while ga holds the level that MS1 left. With the old precharge, gr was still 0.25 V above its level when the move started at 25 us, because MNQ discharges the divider only logarithmically. The pair then conducted hard during the move, and ff_hot read 78.3 dB with only 0.38 V of vf's 0.53 V shift held.
 
 The function bench on the schematic (`signoff sim signoff/cedrel.toml function --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`) now reads:
@@ -33,7 +33,7 @@ The function bench on the schematic (`signoff sim signoff/cedrel.toml function -
 | ff_cold | 95.2 dB (98.1) | 78.4 dB (80.9) | 97.1 dB (88.6) |
 | ff_hot | 87.6 dB (88.3) | 69.8 dB (70.5) | 84.3 dB (64.8) |
 
-The move down at ff_hot holds 0.44 V of vf's shift over the measured window, and gp falls by 0.055 V instead of 0.19 V.
+In a copy of the ff_hot move-down run with probes (`exp.py`, below), vf holds 0.44 V of its shift over the measured window, and gp falls by 0.055 V instead of 0.19 V.
 The move up now reads lower, because vf now stays where the move puts it. At ss_cold vf sits at 0.14 V after the move, against 0.16 to 0.19 V for the old device, which let it creep back, and the driver's gain is lower there. The least case of the row is now the move up at ff_hot, 69.8 dB, where vf clips near 0 V as before.
 
 Copies of the function deck with probes on ga, vf, mid and gr (`exp.py`, run outside the repository on the schematic netlists) checked the settled circuit as well. They start from the operating point with settle low, so that gr is at its level:
@@ -52,6 +52,6 @@ The other benches on the schematic, where they are likeliest to break:
 
 The levels bench names the drawn core's labels and cannot run on the schematic. A copy of its two solves (`levels.py`, run outside the repository, schematic) moves ga, vf, mid, gr, gp and gn by at most 0.64 mV between gmin 1e-13 and 1e-14 at all five corners, the same as before the change.
 
-The change costs about 87 mV of vf's shift at tt. The divider's charge is handed to ga when MNQ pulls gr back down after the move. After settle falls, gr needs several ms at -40 C to reach its level, and vf then settles 15 to 19 mV lower over about 10 ms. This is a common-mode step at the gates, and out does not move by 0.1 mV in that run.
+The change costs about 87 mV of vf's shift at tt. The divider's charge is handed to ga when MNQ pulls gr back down after the move. After settle falls, gr needs several ms at -40 C to reach its level, and vf then settles 15 to 19 mV lower over 10 ms or more. This is a common-mode step at the gates, and out does not move by 0.1 mV in that run.
 The averager's ports are unchanged, but settle_b no longer has a connection inside the cell.
 The drawn core still has the old averager. The row stays missed on the extracted core until the layout is redrawn with MNR1, MNR2, MNQ, MPQ1 to MPQ5 and MS2, and at 125 C the leakage balance must then be checked again with the drawn junctions.
