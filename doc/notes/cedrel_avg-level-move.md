@@ -21,7 +21,7 @@ The divider Cg1 and Cg2 is kept on gr at 0.54 of vf.
 
 Two other changes were needed to make the pair work:
 - The replica current now comes from five copies of the gp pseudo-resistor's device (pfet_01v8_hvt W=0.42 L=0.7 at vbr), not two pfet_01v8 W=0.42 L=6. At 125 C the channel currents are only about 1.5 pA per device, and the pair is fed by the drain leakage of these copies, about 8 pA each. Meanwhile mid and ga lose about 7 pA through each n+ junction on them. With two copies the operating point at ff_hot and ss_hot had vf at vdd and ga at 0.10 V (see cedrel_avg-pair-leakage-hot.md). With five, MNQ carries 35 pA at 125 C and 7.2 to 8.4 pA at 27 C and below.
-- The precharge (MPP1, MPP2) is replaced by MS2, an nfet_01v8 W=0.42 L=1 that ties gr to vf while settle is high. gr then leaves settle below its level and MPQ lifts it, in about 140 us at 125 C and several ms at -40 C, while ga holds the level that MS1 left. With the old precharge, gr was still 0.25 V above its level when the move started at 25 us, because MNQ discharges the divider only logarithmically. The pair then conducted hard during the move, and ff_hot read 78.3 dB with only 0.38 V of vf's 0.53 V shift held.
+- The precharge (MPP1, MPP2) is replaced by MS2, an nfet_01v8 W=0.42 L=1 that ties gr to vf while settle is high. gr then leaves settle below its level and MPQ lifts it, in about 140 us at 125 C and several ms at -40 C, while ga holds the level that MS1 left. With the old precharge, gr was still 0.25 V above its level when the move started at 25 us, because MNQ discharges the divider only logarithmically. The pair then conducted hard during the move, and a copy of the ff_hot move-down run (`exp.py`, run outside the repository, schematic) read 78.3 dB with only 0.38 V of vf's 0.53 V shift held.
 
 The function bench on the schematic (`signoff sim signoff/cedrel.toml function --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`) now reads:
 
@@ -43,15 +43,15 @@ Copies of the function deck with probes on ga, vf, mid and gr (`exp.py`, run out
 
 The other benches on the schematic, where they are likeliest to break:
 
-| Bench and command | Figure | Before |
+| Bench and command | Figure | Before the change |
 |---|---|---|
-| averager, `--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic` | 90.9 to 91.1 deg | 90.9 to 91.0 deg (README) |
-| startup, same five corners, `--schematic` (rows with mismatch run their five samples at tt, ss_cold and ff_hot) | 56.0 us at worst (ss_cold); with mismatch 70.5 us (ss_hot, sample 1); buffer 10.5 us, with mismatch 12.5 us | 55.4 us (ss_hot); 70.7 us; 10.3 us; 12.6 us |
+| averager, `--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic` | 90.9 to 91.1 deg | 91.1 deg at worst (README, extracted) |
+| startup, same five corners, `--schematic` (rows with mismatch run their five samples at tt, ss_cold and ff_hot) | 56.0 us at worst (ss_cold); with mismatch 70.5 us (ss_hot, sample 1); buffer 10.5 us, with mismatch 12.5 us | 55.4 us (ss_hot); 70.7 us; 10.3 us; 12.6 us (same command) |
 | swing, `--corner ff_cold,ss_cold,ff_hot --schematic` | +12.4 mV (ff_cold), +5.9 mV (ss_cold), -9.4 mV (ff_hot) | 14.3 mV at worst (README, extracted) |
-| cmrr, `--corner tt,ss_cold --samples 3 --schematic` | trimmed 80.4 dB at worst (tt, sample 3) | 80.6 dB |
+| cmrr, `--corner tt,ss_cold --samples 3 --schematic` | trimmed 80.4 dB at worst (tt, sample 3) | 80.6 dB (same command) |
 
 The levels bench names the drawn core's labels and cannot run on the schematic. A copy of its two solves (`levels.py`, run outside the repository, schematic) moves ga, vf, mid, gr, gp and gn by at most 0.64 mV between gmin 1e-13 and 1e-14 at all five corners, the same as before the change.
 
-The change costs about 87 mV of vf's shift at tt. The divider's charge is handed to ga when MNQ pulls gr back down after the move. After settle falls, gr needs several ms at -40 C to reach its level, and vf then settles 15 to 19 mV lower over 10 ms or more. This is a common-mode step at the gates, and out does not move by 0.1 mV in that run.
+The change still loses about 80 mV of vf's 0.44 V shift at tt in the move started at 100 us. We attribute most of it to the charge of Cg1 and Cg2, which MNQ hands to mid, and on to ga, as it pulls gr back down after the move. After settle falls, gr needs several ms at -40 C to reach its level, and vf then settles 15 to 19 mV lower over 10 ms or more. This is a common-mode step at the gates, and out does not move by 0.1 mV in that run.
 The averager's ports are unchanged, but settle_b no longer has a connection inside the cell.
 The drawn core still has the old averager. The row stays missed on the extracted core until the layout is redrawn with MNR1, MNR2, MNQ, MPQ1 to MPQ5 and MS2, and at 125 C the leakage balance must then be checked again with the drawn junctions.
