@@ -50,6 +50,8 @@ The other benches on the schematic, where they are likeliest to break:
 | swing, `--corner ff_cold,ss_cold,ff_hot --schematic` | +12.4 mV (ff_cold), +5.9 mV (ss_cold), -9.4 mV (ff_hot) | 14.3 mV at worst (README, extracted) |
 | cmrr, `--corner tt,ss_cold --samples 3 --schematic` | trimmed 80.4 dB at worst (tt, sample 3) | 80.6 dB (same command) |
 
+At the hot crossings on the schematic (`signoff sim crossings/cedrel.toml function --corner ff_lowv_hot,fs_hot,sf_hot,ff_rchigh_hot --schematic`), the move down reads 84.6 dB (ff_lowv_hot), 84.3 dB (fs_hot), 91.0 dB (sf_hot) and 88.7 dB (ff_rchigh_hot). The move up reads 69.3 dB at worst (fs_hot).
+
 The levels bench names the drawn core's labels and cannot run on the schematic. A copy of its two solves (`levels.py`, run outside the repository, schematic) moves ga, vf, mid, gr, gp and gn by at most 0.64 mV between gmin 1e-13 and 1e-14 at all five corners, the same as before the change.
 
 The change still loses about 80 mV of vf's 0.44 V shift at tt in the move started at 100 us. We attribute most of it to the charge of Cg1 and Cg2, which MNQ hands to mid, and on to ga, as it pulls gr back down after the move. After settle falls, gr needs several ms at -40 C to reach its level, and vf then settles 15 to 19 mV lower over 10 ms or more. This is a common-mode step at the gates, and out does not move by 0.1 mV in that run.
