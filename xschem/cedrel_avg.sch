@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 120 280 0 1 {name=l_MNR2_b2 lab=vfb}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l_MNR2_w lab=vss}
 T {two devices in series, ga to mid to vf, with gr one replica Vgs above mid.
 Whichever end lies below mid is the source of a device at the replica's own
-bias, so the pair never carries more than the replica current in either
+bias, so the pair carries at most about twice the replica current in either
 direction. A single device with its gate near vf conducted hard once vf rose
 by 0.54 V after a level move and gave the feedback charge back within us.
 Minimum size, because only nfet junctions may touch ga and MNR1's Cgd adds to Cf} 160 90 0 0 0.2 0.2 {}

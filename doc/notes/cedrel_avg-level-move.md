@@ -15,7 +15,7 @@ We keep the row, list it in signoff/pending, and bound a downward move after set
 ## Attempt 1: a series pair referred to its middle node
 
 The single pseudo-resistor MNR is replaced by two nfet_01v8_lvt devices in series, MNR1 from ga to a middle node mid and MNR2 from mid to vf, with one gate gr. The replica diode MNQ now runs from gr to mid, so gr sits one replica Vgs above mid.
-Whichever end lies below mid becomes the source of a device biased exactly as MNQ, so the pair carries at most about the replica current in either direction, whatever the excursion.
+Whichever end lies below mid becomes the source of a device biased exactly as MNQ, so the pair carries at most about twice the replica current (its own and MNQ's) in either direction, whatever the excursion.
 The old device saturated only when vf fell below ga. When vf rose, its source stayed at ga while gr climbed with the divider, which is the failure above.
 The divider Cg1 and Cg2 is kept on gr at 0.54 of vf.
 
