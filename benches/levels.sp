@@ -22,13 +22,13 @@ cl out 0 2p
 set num_threads=1
 * vf is listed with the averager gate because the driver pins ga at its Vgs, so a gate bias
 * set by leakage shows up at vf, 130 times larger
-set nodes = ( xdut.gp xdut.gn xdut.xcore.xtrim_xp xdut.xcore.xtrim_xn xdut.xcore.xavg_ga xdut.vf xdut.vbr )
+set nodes = ( xdut.gp xdut.gn xdut.xcore.xtrim_xp xdut.xcore.xtrim_xn xdut.xcore.xavg_ga xdut.xcore.xavg_gr xdut.xcore.xavg_mid xdut.vf xdut.vbr )
 
 * FIRST SOLVE AT THE SIGN-OFF GMIN
 * The header sets gmin=1e-13. tools.levels voids the run if either solve fell back to a
 * transient operating point, since the levels would then be those of a transient.
 op
-let first = vector(7)
+let first = vector(9)
 let index = 0
 foreach node $nodes
   let first[index] = v($node)

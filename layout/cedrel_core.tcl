@@ -609,10 +609,11 @@ proc averager {} {
     lassign [centre $gate] vbp_gate_x vbp_gate_y
     stack $vbp_gate_x $vbp_gate_y metal1 metal3
 
-    # MS1, MNR, MNQ in a row under MN1, taps on top
+    # MS1, the pseudo-resistor pair MNR (two fingers in series about mid) and MNQ in a row under
+    # MN1, taps on top
     device MS1 sky130_fd_pr__nfet_01v8 85.0 42.0 w 0.42 l 0.15 nf 1 guard 1 viagt 100
-    device MNR sky130_fd_pr__nfet_01v8_lvt 88.5 42.0 w 0.42 l 1 nf 1 guard 1 viagt 100
-    device MNQ sky130_fd_pr__nfet_01v8_lvt 92.5 42.0 w 0.42 l 1 nf 1 guard 1 viagt 100
+    device MNR sky130_fd_pr__nfet_01v8_lvt 88.5 42.0 w 0.42 l 1 nf 2 guard 1 viagt 100
+    device MNQ sky130_fd_pr__nfet_01v8_lvt 93.0 42.0 w 0.42 l 1 nf 1 guard 1 viagt 100
     lassign [pads MS1] ms_strips ms_bars
     lassign [pads MNR] mr_strips mr_bars
     lassign [pads MNQ] mq_strips mq_bars
@@ -624,20 +625,28 @@ proc averager {} {
     set strip_y1 $y1
     set row_y [expr {($y0 + $y1) / 2.0}]
 
-    # ga: MS1 source to MNR drain on metal1, up to the MN1 gates on metal2
+    # ga: MS1 source to MNR's outer drain on metal1, up to the MN1 gates on metal2
     rect metal1 [lindex $ms_strips 1 0] $strip_y0 [lindex $mr_strips 0 2] $strip_y1
     avg_drop $ga_x $row_y $ga_gate_y
 
-    # vfb: MS1 drain out to the left, MNR and MNQ sources joined and taken down
+    # vfb: MS1 drain out to the left, MNR's other outer strip on metal3, both to the spine
     rect metal1 83.9 $strip_y0 [lindex $ms_strips 0 2] $strip_y1
     stack 84.1 $row_y metal1 metal3
-    rect metal1 [lindex $mr_strips 1 0] $strip_y0 [lindex $mq_strips 0 2] $strip_y1
-    rect metal1 91.55 41.7 91.85 $strip_y1
-    stack 91.7 41.9 metal1 metal3
-    rect metal3 [expr {$spine_x - 0.3}] 41.6 91.7 42.2
-    rect metal3 [expr {$spine_x - 0.3}] [expr {$row_y - 0.3}] 84.1 [expr {$row_y + 0.3}]
+    set vfb_x [cx [lindex $mr_strips 2]]
+    stack $vfb_x $row_y metal1 metal3
+    rect metal3 [expr {$spine_x - 0.3}] [expr {$row_y - 0.3}] $vfb_x [expr {$row_y + 0.3}]
 
-    # gr: MNQ diode, MNR gate, up to metal4 right of the row
+    # mid: MNR's middle strip over the row on metal2 to MNQ's source
+    set mid_y 44.55
+    set mid_x0 [cx [lindex $mr_strips 1]]
+    set mid_x1 [cx [lindex $mq_strips 0]]
+    foreach x [list $mid_x0 $mid_x1] {
+        stack $x $row_y metal1 metal2
+        rect metal2 [expr {$x - 0.15}] $row_y [expr {$x + 0.15}] [expr {$mid_y + 0.15}]
+    }
+    rect metal2 [expr {$mid_x0 - 0.15}] [expr {$mid_y - 0.15}] [expr {$mid_x1 + 0.15}] [expr {$mid_y + 0.15}]
+
+    # gr: MNQ diode, both MNR gates, up to metal4 right of the row
     lassign $mq_gate - gate_y0 - gate_y1
     rect metal1 [lindex $mr_gate 0] $gate_y0 96.2 $gate_y1
     rect metal1 [lindex $mq_strips 1 0] $strip_y0 [lindex $mq_strips 1 2] $gate_y1
@@ -665,70 +674,99 @@ proc averager {} {
     device Cg1 sky130_fd_pr__cap_mim_m3_1 86.0 31.0 w 7 l 7
     device Cg2 sky130_fd_pr__cap_mim_m3_1 86.5 22.5 w 6 l 6
     rect metal3 [expr {$spine_x - 0.3}] 34.4 86.1 35.0
-    rect metal3 [expr {$spine_x - 0.3}] 34.4 [expr {$spine_x + 0.3}] [expr {[avg_unit_y 3] + 13.5}]
+    rect metal3 [expr {$spine_x - 0.3}] 9.7 [expr {$spine_x + 0.3}] [expr {[avg_unit_y 3] + 13.5}]
     rect metal4 95.5 39.5 96.5 $gr_y
     rect metal4 89.2 39.5 96.5 40.5
     rect metal4 89.2 37.5 90.2 40.5
     rect metal4 89.2 28.0 90.2 32.0
     rect metal4 [expr {86.5 + 7.36}] 23.0 101.5 24.0
 
-    # Pseudo-resistor replica and precharge pfets, each in its own well
-    device MPQ1 sky130_fd_pr__pfet_01v8 86.0 17.0 w 0.42 l 6 nf 1 guard 1 viagb 100
-    device MPQ2 sky130_fd_pr__pfet_01v8 86.0 13.0 w 0.42 l 6 nf 1 guard 1 viagb 100
-    device MPP1 sky130_fd_pr__pfet_01v8 84.0 9.0 w 0.42 l 8 nf 1 guard 1 viagb 100
-    device MPP2 sky130_fd_pr__pfet_01v8 96.0 9.0 w 0.42 l 1 nf 1 guard 1 viagb 100
-    foreach name {MPQ1 MPQ2 MPP1 MPP2} {
+    # Replica pfets for the pair's current, five like the gp pseudo-resistor's own, in two rows;
+    # their wells and rings at vdd
+    set replicas {MPQ1 86.0 17.0 MPQ2 90.0 17.0 MPQ3 94.0 17.0 MPQ4 86.0 13.0 MPQ5 90.0 13.0}
+    foreach {name x y} $replicas {
+        device $name sky130_fd_pr__pfet_01v8_hvt $x $y w 0.42 l 0.7 nf 1 guard 1 viagb 100
         lassign [pads $name] strips bars
         set strip($name) $strips
         set bar($name) [avg_rows $bars]
         lassign [lindex $bar($name) 0] x0 y0 x1 y1
         rect metal1 $x0 $y0 100.2 $y1
     }
-    rect metal1 99.8 [lindex $bar(MPP1) 0 1] 100.2 [lindex $bar(MPQ1) 0 3]
+    rect metal1 99.8 11.8 100.2 [lindex $bar(MPQ1) 0 3]
 
-    # gr to the drains
-    lassign [centre [lindex $strip(MPQ1) 0]] x1 y1
-    lassign [centre [lindex $strip(MPQ2) 0]] - y2
-    lassign [centre [lindex $strip(MPP1) 0]] x3 y3
-    stack $x1 $y1 metal1 metal2
-    stack $x1 $y2 metal1 metal2
-    stack $x3 $y3 metal1 metal2
-    rect metal2 [expr {$x1 - 0.15}] $y2 [expr {$x1 + 0.15}] 20.65
-    rect metal2 [expr {$x1 - 0.15}] 20.35 88.0 20.65
-    rect metal2 [expr {$x3 - 0.15}] $y3 [expr {$x3 + 0.15}] 12.35
-    rect metal2 [expr {$x3 - 0.15}] 12.05 [expr {$x1 + 0.15}] 12.35
-    rect metal2 [expr {$x1 - 0.15}] 12.05 [expr {$x1 + 0.15}] $y2
-    stack 88.0 20.5 metal2 metal4
-    rect metal4 87.5 20.5 88.5 23.5
+    # gr from the drains: a bus above the upper row and one below the lower row, joined on the left
+    set gr_high 20.5
+    set gr_low 12.2
+    set gr_x 85.2
+    foreach {name x y} $replicas {
+        lassign [centre [lindex $strip($name) 0]] dx dy
+        set bus [expr {$y > 15.0 ? $gr_high : $gr_low}]
+        stack $dx $dy metal1 metal2
+        rect metal2 [expr {$dx - 0.15}] [expr {min($dy, $bus)}] [expr {$dx + 0.15}] [expr {max($dy, $bus)}]
+        rect metal2 $gr_x [expr {$bus - 0.15}] [expr {$dx + 0.15}] [expr {$bus + 0.15}]
+    }
+    rect metal2 [expr {$gr_x - 0.15}] [expr {$gr_low - 0.15}] [expr {$gr_x + 0.15}] [expr {$gr_high + 0.15}]
+    rect metal2 $gr_x [expr {$gr_high - 0.15}] 88.15 [expr {$gr_high + 0.15}]
+    stack 88.0 $gr_high metal2 metal4
+    rect metal4 87.5 $gr_high 88.5 23.5
 
-    # vb and vbr
-    lassign [centre [lindex $strip(MPQ1) 1]] x4
-    avg_drop $x4 $y2 $y1
-    rect metal2 $x4 15.85 $edge 16.15
-    pin vb metal2 [expr {$edge - 0.2}] 16.0
-    set gate_high [lindex [centre [lindex $bar(MPQ1) 2]] 1]
-    set gate_low [lindex [centre [lindex $bar(MPQ2) 2]] 1]
-    avg_drop 89.0 $gate_low $gate_high
-    rect metal2 88.85 $gate_high 89.15 19.95
-    rect metal2 88.85 19.65 $edge 19.95
+    # vb from the sources on a bus between the rows
+    set vb_y 16.0
+    foreach {name x y} $replicas {
+        lassign [centre [lindex $strip($name) 1]] sx sy
+        stack $sx $sy metal1 metal2
+        rect metal2 [expr {$sx - 0.15}] [expr {min($sy, $vb_y)}] [expr {$sx + 0.15}] [expr {max($sy, $vb_y)}]
+    }
+    rect metal2 [cx [lindex $strip(MPQ4) 1]] [expr {$vb_y - 0.15}] $edge [expr {$vb_y + 0.15}]
+    pin vb metal2 [expr {$edge - 0.2}] $vb_y
+
+    # vbr on the upper gate pads of each row, joined on metal3 right of the rows
+    set vbr_x 97.0
+    foreach row {MPQ1 MPQ4} last {MPQ3 MPQ5} {
+        lassign [lindex $bar($row) 2] x0 y0 - y1
+        rect metal1 $x0 $y0 [expr {$vbr_x + 0.2}] $y1
+        set vbr_y($row) [expr {($y0 + $y1) / 2.0}]
+        stack $vbr_x $vbr_y($row) metal1 metal3
+    }
+    rect metal3 [expr {$vbr_x - 0.3}] $vbr_y(MPQ4) [expr {$vbr_x + 0.3}] $vbr_y(MPQ1)
+    rect metal2 [expr {$vbr_x - 0.15}] $vbr_y(MPQ1) [expr {$vbr_x + 0.15}] 19.95
+    rect metal2 [expr {$vbr_x - 0.15}] 19.65 $edge 19.95
     pin vbr metal2 [expr {$edge - 0.2}] 19.8
 
-    # pc between the precharge pfets, vdd to the MPP2 source
-    lassign [lindex $strip(MPP1) 1] x0 y0
-    lassign [lindex $strip(MPP2) 0] - - x1 y1
-    rect metal1 $x0 $y0 $x1 $y1
-    lassign [lindex $strip(MPP2) 1] x0 y0 - y1
-    rect metal1 $x0 $y0 100.2 $y1
+    # MS2 ties gr to vfb while settle is high
+    device MS2 sky130_fd_pr__nfet_01v8 84.0 9.0 w 0.42 l 1 nf 1 guard 1 viagt 100
+    lassign [pads MS2] s2_strips s2_bars
+    lassign [avg_rows $s2_bars] s2_settle - s2_tap
+    lassign [centre [lindex $s2_strips 0]] vx vy
+    stack $vx $vy metal1 metal3
+    rect metal3 [expr {$spine_x - 0.3}] [expr {$vy - 0.3}] $vx [expr {$vy + 0.3}]
+    lassign [centre [lindex $s2_strips 1]] gx gy
+    stack $gx $gy metal1 metal2
+    rect metal2 [expr {$gx - 0.15}] $gy [expr {$gx + 0.15}] [expr {$gr_low + 0.15}]
+    rect metal2 $gr_x [expr {$gr_low - 0.15}] [expr {$gx + 0.15}] [expr {$gr_low + 0.15}]
 
-    # settle_b and vbp
-    lassign [centre [lindex $bar(MPP2) 2]] x y
-    stack $x $y metal1 metal2
-    rect metal2 $x [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
-    pin settle_b metal2 [expr {$edge - 0.2}] $y
-    lassign [centre [lindex $bar(MPP1) 1]] - y
-    stack 90.0 $y metal1 metal2
-    rect metal2 89.85 7.65 90.15 $y
-    rect metal2 89.85 7.65 $edge 7.95
+    # its gate down and over to the settle line, up on metal3 across vb and vbr
+    lassign $s2_settle x0 - x1 y1
+    rect metal1 $x0 8.3 $x1 $y1
+    set settle_low 8.5
+    stack [expr {($x0 + $x1) / 2.0}] $settle_low metal1 metal2
+    rect metal2 [expr {($x0 + $x1) / 2.0}] [expr {$settle_low - 0.15}] 99.35 [expr {$settle_low + 0.15}]
+    stack 99.2 $settle_low metal2 metal3
+    rect metal3 98.9 $settle_low 99.5 22.5
+    stack 99.2 22.5 metal2 metal3
+    rect metal2 99.05 22.35 99.65 22.65
+
+    # its tap to the vss column
+    lassign $s2_tap x0 y0 x1 y1
+    rect metal1 $x0 $y0 101.2 $y1
+    stack 101.0 [expr {($y0 + $y1) / 2.0}] metal1 metal4
+
+    # settle_b has no device in this cell since the averager stopped precharging gr; the port stays
+    rect metal2 101.6 9.35 $edge 9.65
+    pin settle_b metal2 [expr {$edge - 0.2}] 9.5
+
+    # vbp down the right edge to the MP1 gate
+    rect metal2 101.7 7.65 $edge 7.95
     pin vbp metal2 [expr {$edge - 0.2}] 7.8
     stack 102.0 7.8 metal2 metal3
     rect metal3 101.7 7.8 102.3 [expr {$vbp_gate_y + 0.3}]
