@@ -72,10 +72,12 @@ def test_histogram_keeps_a_corner_whose_samples_all_failed(tmp_path, monkeypatch
 def test_plots_fail_without_their_runs(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(plots, "OUT", tmp_path)
     monkeypatch.setattr(plots, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(plots, "RECORD", tmp_path / "record.csv")
     with pytest.raises(SystemExit) as exit:
         plots.main()
     assert exit.value.code == 1
     errors = capsys.readouterr().err
     for bench in ("trim", "buffer", "noise"):
         assert f"no {bench} run" in errors
-    assert "5 plots not made" in errors
+    assert "run 'make trim'" in errors
+    assert "6 plots not made" in errors

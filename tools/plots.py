@@ -20,7 +20,6 @@ CONFIG = "signoff/cedrel.toml"
 LAYER_PROPERTIES = Path("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 OUT = Path("doc/plots")
 RECORD = Path("doc/trim/record.csv")
-TEST_RECORD = Path("tests/cases/trim_record.csv")
 EXTRACTED = "* cedrel_core, extracted by Magic"
 NOISE_LIMIT_NV = 80
 CMRR_LIMIT_DB = 66
@@ -153,16 +152,12 @@ def noise_plot():
     finish(figure, "noise_tt.png", footer("noise", "tt", ", run at 125 C"))
 
 
-def cmrr_plot(record=RECORD, test_record=TEST_RECORD):
-    if record.exists():
-        comment, samples = read_record(record)
-        source = f"{record}: {comment}"
-    else:
-        # Only until the production trim has written its record; the footer says so
-        print(f"plots: {record} is missing, so the CMRR histogram is drawn from the test record "
-              f"{test_record}", file=sys.stderr)
-        comment, samples = read_record(test_record)
-        source = f"TEST DATA, NOT MEASURED: {test_record}: {comment}"
+def cmrr_plot(record=None):
+    record = record or RECORD
+    if not record.exists():
+        raise MissingRun(f"{record} is missing; run 'make trim'")
+    comment, samples = read_record(record)
+    source = f"{record}: {comment}"
 
     groups = by_corner(samples)
     figure, axes = plt.subplots(1, 2, figsize=(5, 3.2), dpi=100, sharey=True)

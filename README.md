@@ -18,41 +18,19 @@ The input network (`cedrel_core`: pair, C and 2C, averager, trim array) is drawn
 
 ## Results
 
-All figures come from `signoff run signoff/cedrel.toml`, with the core simulated from its extracted layout (capacitance only) and stage 2 and bias from their schematics. Each is the worst over the corners that the row names: tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). CMRR uses ten fixed-seed mismatch samples at every corner, and the start-up rows with mismatch five samples at tt, ss_cold and ff_hot.
+All figures come from `signoff run signoff/cedrel.toml`, with the core simulated from its extracted layout (capacitance only) and stage 2 and bias from their schematics, except the two model rows, whose figures come from the Python model built from block simulations of that same netlist. Each is the worst over the corners that the row names: tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). CMRR uses ten fixed-seed mismatch samples at every corner, the output offset ten, and the start-up rows with mismatch five samples at tt, ss_cold and ff_hot. The sign-off's table labels every row "on the schematic", because stage 2 and bias are schematic; the core in those runs is the extracted one.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| CMRR at 20 kHz after trim | at least 66 dB | 77.7 dB | ff_hot, sample 7 |
-| CMRR before trim (reported) | none | 63.2 dB | least of 50 samples |
-| CMRR after trim, stretch | at least 76 dB at tt | 79.0 dB | tt, sample 1 |
-| Rejection in a transient, typical | at least 66 dB | 100.0 dB | tt |
-| Rejection in a transient | at least 66 dB | 97.5 dB | ff_hot |
-| DC gain from the gates | at least 60 dB | 66.8 dB | ff_hot |
-| Buffer GBW into 2 pF | at least 8 MHz | 19.2 MHz | ss_hot |
-| Buffer phase margin, double injection | at least 55 deg | 62.8 deg | ff_hot |
-| Buffer lower corner at 125 C | at most 2 kHz | 23.2 Hz | ff_hot |
-| Input noise at 100 kHz, 125 C | at most 80 nV/rtHz | 74.6 nV/rtHz | ff_hot |
-| Input noise, stretch | at most 50 nV/rtHz | 74.6 nV/rtHz | ff_hot, missed |
-| Supply current | at most 330 uA at tt | 219 uA | tt |
-| Averager phase margin | at least 45 deg | 91.1 deg | ss_cold |
-| Servo phase margin | at least 45 deg | 101.7 deg | ff_cold |
-| Start-up | at most 500 us | 33.0 us | ss_hot |
-| Trim range | at least 1.575 % | 1.72 % | ff_hot |
-| Trim monotonic | yes | yes | all corners |
-| Trim coverage, model agreement | | not measured | model not built |
-| Start-up in the buffer (own row) | at most 500 us | 10.3 us | ss_hot |
-| Start-up with mismatch (own row) | at most 500 us | 72.8 us | ff_hot, sample 5 |
-| Start-up in the buffer with mismatch (own row) | at most 500 us | 10.4 us | ss_cold, sample 2 |
-| Settle follower phase margin (own row) | at least 45 deg | 54.8 deg | ff_hot |
-| Buffer output mean at 0.8 Vpp (own row) | within 20 mV | 14.3 mV | ff_cold |
-| Floating-node level against gmin (own row) | at most 10 mV | 2.6 mV | ff_cold |
-| Rejection after a level move (own row) | at least 66 dB | 42.1 dB | ff_hot, move down, missed |
+@RESULTS@
 
-The core alone (`signoff run signoff/cedrel_core.toml`) passes DRC in Magic and KLayout with no error and matches its schematic in LVS, with 415 devices. Its own row, the C:2C ratio of one gate's side against the other's on the extracted core, reads at most 3e-5 % of 2C against a limit of 0.5 % at tt, ss_cold and ff_hot.
+The core alone (`signoff run signoff/cedrel_core.toml`) passes DRC in Magic and KLayout with no error and matches its schematic in LVS. Its own row, the C:2C ratio of one gate's side against the other's on the extracted core, reads at most @RATIO@ of 2C against a limit of 0.5 % at tt, ss_cold and ff_hot.
 
-Each block's shortest bench was also run once at the crossings of the ranges (`make crossings`); the record is `doc/crossings.rst`, where only the level-move row misses, at ff with 1.62 V and at fs, both at 125 C.
+The production trim (`make trim`) was run over @TRIM_SAMPLES@ fixed-seed mismatch samples on the extracted core: @TRIM_SUMMARY@ The record is `doc/trim/summary.rst`, with every sample in `doc/trim/record.csv`.
 
-Every figure not met, and every part not built yet, is listed in `signoff/pending`.
+Each block's shortest bench was also run once at the crossings of the ranges (`make crossings`); the record is `doc/crossings.rst`. @CROSSINGS@
+
+The macro has no clocked or synthesised logic: the trim pins are static and settle is a level. A logic testbench, a reset test in Icarus and the OpenROAD flow therefore do not apply, and no configuration runs them.
+
+Every figure not met is listed in `signoff/pending` with its best figure and the attempts made, together with findings in files outside the project.
 
 ## Commands
 
@@ -63,15 +41,16 @@ On a fresh machine, from the checkout:
 | Main job: netlist the schematics, draw the core and run the sign-off | `make signoff` |
 | Tests | `make test` |
 
-`.ci/run` installs what it needs, runs the tests, netlists and draws the core, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On this eight-core machine `.ci/run` took 10 min 42 s of wall time on a clean clone with an empty HOME (about 72 CPU-minutes), most of it in the 50 cmrr runs on the extracted core (one of them, the trim search and four measured tones of one sample at tt, takes about 66 s on one core), and `signoff run signoff/cedrel_core.toml` under a minute.
+`.ci/run` installs what it needs, runs the tests, netlists and draws the core, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On this eight-core machine `.ci/run` took @CI_TIME@ of wall time on a clean clone with an empty HOME, most of it in the 50 cmrr runs on the extracted core (one of them, the trim search and four measured tones of one sample at tt, takes about 50 s on one core).
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make trim` | production trim on ten mismatch samples at tt, CMRR before and after trim for each |
+| `make trim` | production trim on the extracted core over 200 fixed-seed mismatch samples at tt and 50 each at ss_cold and ff_hot, outside CI; writes `doc/trim/record.csv` and `doc/trim/summary.rst` (about 55 min on six cores) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI; writes `doc/crossings.rst` |
-| `make plots` | the datasheet's curves from the last sign-off run; installs matplotlib and the klayout module with pip first |
+| `make plots` | the datasheet's curves from `signoff sim` runs of the buffer, trim and noise benches at tt and from the trim record; installs matplotlib and the klayout module with pip first |
+| `make pinout` | the drawn core's pin positions, `doc/pinout.rst` |
 
 The sign-off tool `signoff` is required, with ngspice, xschem, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -84,7 +63,8 @@ The sign-off tool `signoff` is required, with ngspice, xschem, Magic, Netgen, KL
 | `layout/` | the Magic Tcl script that draws `cedrel_core` with the kit's device generators |
 | `crossings/` | the crossing corners, a configuration outside `signoff/` so that CI does not run it |
 | `benches/` | ngspice decks, one per sign-off bench |
-| `tools/` | production trim search, tone and loop-gain read-outs, the command benches (cmrr, trim) and the plot and crossing writers |
+| `model/` | the Python model of cancellation, trim, mismatch and noise, and the reader of the drawn core's unit banks |
+| `tools/` | production trim search and record, tone, loop-gain and distortion read-outs, the command benches (cmrr, trim, model) and the plot, pinout and crossing writers |
 | `tests/` | pytest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (the macro, and the drawn core alone), the locked rows and the pending list |
-| `doc/` | datasheet, design review tables, crossing record and notes on design failures |
+| `doc/` | datasheet, pinout, design review tables, production trim record, crossing record and notes on design failures |
