@@ -19,7 +19,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.351 | deg | ff_lowv_hot | 91.351 | 91.351 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 91.379 | deg | ff_lowv_hot | 91.379 | 91.379 | met on the schematic |
 
 Bench buffer:
 
@@ -28,7 +28,7 @@ Bench buffer:
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
    | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 18.424 | MHz | ff_lowv_hot | 18.424 | 18.424 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 62.567 | deg | ff_lowv_hot | 62.567 | 62.567 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 62.568 | deg | ff_lowv_hot | 62.568 | 62.568 | met on the schematic |
    | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 24.09 | Hz | ff_lowv_hot temp=125 | 24.09 | 24.09 | met on the schematic |
 
 Bench function:
@@ -37,9 +37,9 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 95.269 | dB | ff_lowv_hot | 95.269 | 95.269 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 95.269 | dB | ff_lowv_hot | 95.269 | 95.269 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 57.599 | dB | ff_lowv_hot move=-1 | 57.599 | 97.901 | missed on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 93.604 | dB | ff_lowv_hot | 93.604 | 93.604 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 93.604 | dB | ff_lowv_hot | 93.604 | 93.604 | met on the schematic |
+   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 88.367 | dB | ff_lowv_hot move=-1 | 88.367 | 88.952 | met on the schematic |
 
 Bench gain:
 
@@ -63,10 +63,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 64 | us | ff_lowv_hot | 64 | 64 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 50.5 | us | ff_lowv_hot | 50.5 | 50.5 | met on the schematic |
    | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 9.8 | us | ff_lowv_hot | 9.8 | 9.8 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 93.4 | us | ff_lowv_hot sample 2 | 23.6 | 93.4 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 11.2 | us | ff_lowv_hot sample 2 | 9.8 | 11.2 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 109 | us | ff_lowv_hot sample 5 | 24.7 | 109 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.8 | us | ff_lowv_hot sample 1 | 9.7 | 9.8 | met on the schematic |
 
 Bench supply:
 
@@ -74,7 +74,7 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 219.37 | uA | ff_lowv_hot | 219.37 | 219.37 | met on the schematic |
+   | Supply current | at most 330 | 219.42 | uA | ff_lowv_hot | 219.42 | 219.42 | met on the schematic |
 
 Bench trim:
 
@@ -82,7 +82,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7239 | % | ff_lowv_hot | 1.7239 | 1.7239 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7236 | % | ff_lowv_hot | 1.7236 | 1.7236 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | ff_lowv_hot | 1 | 1 | met on the schematic |
 
 ss_rclow_cold
@@ -96,7 +96,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.198 | deg | ss_rclow_cold | 91.198 | 91.198 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 91.212 | deg | ss_rclow_cold | 91.212 | 91.212 | met on the schematic |
 
 Bench buffer:
 
@@ -104,8 +104,8 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 27.918 | MHz | ss_rclow_cold | 27.918 | 27.918 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 66.294 | deg | ss_rclow_cold | 66.294 | 66.294 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 27.917 | MHz | ss_rclow_cold | 27.917 | 27.917 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 66.296 | deg | ss_rclow_cold | 66.296 | 66.296 | met on the schematic |
    | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 22.22 | Hz | ss_rclow_cold temp=125 | 22.22 | 22.22 | met on the schematic |
 
 Bench function:
@@ -114,9 +114,9 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 97.689 | dB | ss_rclow_cold | 97.689 | 97.689 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 97.689 | dB | ss_rclow_cold | 97.689 | 97.689 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 89.221 | dB | ss_rclow_cold move=-1 | 89.221 | 92.317 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 96.608 | dB | ss_rclow_cold | 96.608 | 96.608 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 96.608 | dB | ss_rclow_cold | 96.608 | 96.608 | met on the schematic |
+   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 87.921 | dB | ss_rclow_cold move=1 | 87.921 | 97.709 | met on the schematic |
 
 Bench gain:
 
@@ -140,10 +140,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 9.7 | us | ss_rclow_cold | 9.7 | 9.7 | met on the schematic |
-   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 9.7 | us | ss_rclow_cold | 9.7 | 9.7 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 9.8 | us | ss_rclow_cold sample 1 | 9.6 | 9.8 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.8 | us | ss_rclow_cold sample 1 | 9.8 | 9.8 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 9.8 | us | ss_rclow_cold | 9.8 | 9.8 | met on the schematic |
+   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 9.8 | us | ss_rclow_cold | 9.8 | 9.8 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 9.8 | us | ss_rclow_cold sample 1 | 9.7 | 9.8 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.8 | us | ss_rclow_cold sample 1 | 9.7 | 9.8 | met on the schematic |
 
 Bench supply:
 
@@ -151,7 +151,7 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 204.1 | uA | ss_rclow_cold | 204.1 | 204.1 | met on the schematic |
+   | Supply current | at most 330 | 204.13 | uA | ss_rclow_cold | 204.13 | 204.13 | met on the schematic |
 
 Bench trim:
 
@@ -159,7 +159,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7314 | % | ss_rclow_cold | 1.7314 | 1.7314 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7307 | % | ss_rclow_cold | 1.7307 | 1.7307 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | ss_rclow_cold | 1 | 1 | met on the schematic |
 
 ff_rchigh_hot
@@ -173,7 +173,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.214 | deg | ff_rchigh_hot | 91.214 | 91.214 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 91.239 | deg | ff_rchigh_hot | 91.239 | 91.239 | met on the schematic |
 
 Bench buffer:
 
@@ -181,8 +181,8 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 20.632 | MHz | ff_rchigh_hot | 20.632 | 20.632 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 73.013 | deg | ff_rchigh_hot | 73.013 | 73.013 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 20.631 | MHz | ff_rchigh_hot | 20.631 | 20.631 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 73.014 | deg | ff_rchigh_hot | 73.014 | 73.014 | met on the schematic |
    | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 18.5 | Hz | ff_rchigh_hot temp=125 | 18.5 | 18.5 | met on the schematic |
 
 Bench function:
@@ -191,9 +191,9 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 103.73 | dB | ff_rchigh_hot | 103.73 | 103.73 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 103.73 | dB | ff_rchigh_hot | 103.73 | 103.73 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 73.909 | dB | ff_rchigh_hot move=-1 | 73.909 | 95.251 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 103.2 | dB | ff_rchigh_hot | 103.2 | 103.2 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 103.2 | dB | ff_rchigh_hot | 103.2 | 103.2 | met on the schematic |
+   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 96.289 | dB | ff_rchigh_hot move=1 | 96.289 | 97.275 | met on the schematic |
 
 Bench gain:
 
@@ -217,10 +217,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 89.3 | us | ff_rchigh_hot | 89.3 | 89.3 | met on the schematic |
-   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 10.1 | us | ff_rchigh_hot | 10.1 | 10.1 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 100.5 | us | ff_rchigh_hot sample 2 | 23.8 | 100.5 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 11.9 | us | ff_rchigh_hot sample 3 | 11.5 | 11.9 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 95.6 | us | ff_rchigh_hot | 95.6 | 95.6 | met on the schematic |
+   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 10.2 | us | ff_rchigh_hot | 10.2 | 10.2 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 132.9 | us | ff_rchigh_hot sample 1 | 27.4 | 132.9 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 11.4 | us | ff_rchigh_hot sample 1 | 9.9 | 11.4 | met on the schematic |
 
 Bench supply:
 
@@ -228,7 +228,7 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 232.96 | uA | ff_rchigh_hot | 232.96 | 232.96 | met on the schematic |
+   | Supply current | at most 330 | 232.99 | uA | ff_rchigh_hot | 232.99 | 232.99 | met on the schematic |
 
 Bench trim:
 
@@ -236,7 +236,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.8195 | % | ff_rchigh_hot | 1.8195 | 1.8195 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.8189 | % | ff_rchigh_hot | 1.8189 | 1.8189 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | ff_rchigh_hot | 1 | 1 | met on the schematic |
 
 sf_cold
@@ -250,7 +250,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.18 | deg | sf_cold | 91.18 | 91.18 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 91.193 | deg | sf_cold | 91.193 | 91.193 | met on the schematic |
 
 Bench buffer:
 
@@ -258,8 +258,8 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 32.954 | MHz | sf_cold | 32.954 | 32.954 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 71.322 | deg | sf_cold | 71.322 | 71.322 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 32.953 | MHz | sf_cold | 32.953 | 32.953 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 71.325 | deg | sf_cold | 71.325 | 71.325 | met on the schematic |
    | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.41 | Hz | sf_cold temp=125 | 20.41 | 20.41 | met on the schematic |
 
 Bench function:
@@ -268,9 +268,9 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 97.015 | dB | sf_cold | 97.015 | 97.015 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 97.015 | dB | sf_cold | 97.015 | 97.015 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 82.723 | dB | sf_cold move=1 | 82.723 | 101.55 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 95.926 | dB | sf_cold | 95.926 | 95.926 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 95.926 | dB | sf_cold | 95.926 | 95.926 | met on the schematic |
+   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 79.4 | dB | sf_cold move=1 | 79.4 | 96.867 | met on the schematic |
 
 Bench gain:
 
@@ -294,10 +294,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 23.6 | us | sf_cold | 23.6 | 23.6 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 9.7 | us | sf_cold | 9.7 | 9.7 | met on the schematic |
    | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 9.7 | us | sf_cold | 9.7 | 9.7 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 24.9 | us | sf_cold sample 3 | 9.7 | 24.9 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.8 | us | sf_cold sample 2 | 9.7 | 9.8 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 9.7 | us | sf_cold sample 4 | 9.5 | 9.7 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.7 | us | sf_cold sample 1 | 9.6 | 9.7 | met on the schematic |
 
 Bench supply:
 
@@ -305,7 +305,7 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 211.32 | uA | sf_cold | 211.32 | 211.32 | met on the schematic |
+   | Supply current | at most 330 | 211.36 | uA | sf_cold | 211.36 | 211.36 | met on the schematic |
 
 Bench trim:
 
@@ -313,7 +313,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7773 | % | sf_cold | 1.7773 | 1.7773 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7756 | % | sf_cold | 1.7756 | 1.7756 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | sf_cold | 1 | 1 | met on the schematic |
 
 sf_hot
@@ -327,7 +327,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.276 | deg | sf_hot | 91.276 | 91.276 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 91.305 | deg | sf_hot | 91.305 | 91.305 | met on the schematic |
 
 Bench buffer:
 
@@ -335,8 +335,8 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 20.121 | MHz | sf_hot | 20.121 | 20.121 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 70.664 | deg | sf_hot | 70.664 | 70.664 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 20.12 | MHz | sf_hot | 20.12 | 20.12 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 70.666 | deg | sf_hot | 70.666 | 70.666 | met on the schematic |
    | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.41 | Hz | sf_hot temp=125 | 20.41 | 20.41 | met on the schematic |
 
 Bench function:
@@ -345,9 +345,9 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 99.338 | dB | sf_hot | 99.338 | 99.338 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 99.338 | dB | sf_hot | 99.338 | 99.338 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 73.474 | dB | sf_hot move=-1 | 73.474 | 80.687 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 99.467 | dB | sf_hot | 99.467 | 99.467 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 99.467 | dB | sf_hot | 99.467 | 99.467 | met on the schematic |
+   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 79.951 | dB | sf_hot move=1 | 79.951 | 102.98 | met on the schematic |
 
 Bench gain:
 
@@ -371,10 +371,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 9.8 | us | sf_hot | 9.8 | 9.8 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 30.2 | us | sf_hot | 30.2 | 30.2 | met on the schematic |
    | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 9.8 | us | sf_hot | 9.8 | 9.8 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 25.5 | us | sf_hot sample 3 | 9.8 | 25.5 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.9 | us | sf_hot sample 2 | 9.8 | 9.9 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 9.8 | us | sf_hot sample 2 | 9.7 | 9.8 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.8 | us | sf_hot sample 1 | 9.7 | 9.8 | met on the schematic |
 
 Bench supply:
 
@@ -382,7 +382,7 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 224.03 | uA | sf_hot | 224.03 | 224.03 | met on the schematic |
+   | Supply current | at most 330 | 224.05 | uA | sf_hot | 224.05 | 224.05 | met on the schematic |
 
 Bench trim:
 
@@ -390,7 +390,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7724 | % | sf_hot | 1.7724 | 1.7724 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7722 | % | sf_hot | 1.7722 | 1.7722 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | sf_hot | 1 | 1 | met on the schematic |
 
 fs_cold
@@ -404,7 +404,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.174 | deg | fs_cold | 91.174 | 91.174 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 91.181 | deg | fs_cold | 91.181 | 91.181 | met on the schematic |
 
 Bench buffer:
 
@@ -412,8 +412,8 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 29.337 | MHz | fs_cold | 29.337 | 29.337 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 65.665 | deg | fs_cold | 65.665 | 65.665 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 29.336 | MHz | fs_cold | 29.336 | 29.336 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 65.668 | deg | fs_cold | 65.668 | 65.668 | met on the schematic |
    | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.79 | Hz | fs_cold temp=125 | 20.79 | 20.79 | met on the schematic |
 
 Bench function:
@@ -422,9 +422,9 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 100.3 | dB | fs_cold | 100.3 | 100.3 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 100.3 | dB | fs_cold | 100.3 | 100.3 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 89.687 | dB | fs_cold move=1 | 89.687 | 92.206 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 99.635 | dB | fs_cold | 99.635 | 99.635 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 99.635 | dB | fs_cold | 99.635 | 99.635 | met on the schematic |
+   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 85.975 | dB | fs_cold move=1 | 85.975 | 100.47 | met on the schematic |
 
 Bench gain:
 
@@ -448,10 +448,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 22.1 | us | fs_cold | 22.1 | 22.1 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 9.7 | us | fs_cold | 9.7 | 9.7 | met on the schematic |
    | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 9.7 | us | fs_cold | 9.7 | 9.7 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 41.2 | us | fs_cold sample 5 | 9.6 | 41.2 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.8 | us | fs_cold sample 2 | 9.7 | 9.8 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 |  | us |  |  |  | not measured |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 |  | us |  |  |  | not measured |
 
 Bench supply:
 
@@ -459,7 +459,7 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 215.24 | uA | fs_cold | 215.24 | 215.24 | met on the schematic |
+   | Supply current | at most 330 | 215.26 | uA | fs_cold | 215.26 | 215.26 | met on the schematic |
 
 Bench trim:
 
@@ -467,7 +467,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7816 | % | fs_cold | 1.7816 | 1.7816 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7806 | % | fs_cold | 1.7806 | 1.7806 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | fs_cold | 1 | 1 | met on the schematic |
 
 fs_hot
@@ -481,7 +481,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.173 | deg | fs_hot | 91.173 | 91.173 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 91.192 | deg | fs_hot | 91.192 | 91.192 | met on the schematic |
 
 Bench buffer:
 
@@ -489,7 +489,7 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 17.939 | MHz | fs_hot | 17.939 | 17.939 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 17.938 | MHz | fs_hot | 17.938 | 17.938 | met on the schematic |
    | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 67.786 | deg | fs_hot | 67.786 | 67.786 | met on the schematic |
    | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.79 | Hz | fs_hot temp=125 | 20.79 | 20.79 | met on the schematic |
 
@@ -499,9 +499,9 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 91.226 | dB | fs_hot | 91.226 | 91.226 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 91.226 | dB | fs_hot | 91.226 | 91.226 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 53.807 | dB | fs_hot move=-1 | 53.807 | 83.763 | missed on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 90.101 | dB | fs_hot | 90.101 | 90.101 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 90.101 | dB | fs_hot | 90.101 | 90.101 | met on the schematic |
+   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 78.963 | dB | fs_hot move=1 | 78.963 | 88.05 | met on the schematic |
 
 Bench gain:
 
@@ -525,10 +525,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 30.4 | us | fs_hot | 30.4 | 30.4 | met on the schematic |
-   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 10.4 | us | fs_hot | 10.4 | 10.4 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 88.9 | us | fs_hot sample 3 | 25.3 | 88.9 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 12 | us | fs_hot sample 3 | 11.5 | 12 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 28.6 | us | fs_hot | 28.6 | 28.6 | met on the schematic |
+   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 11.7 | us | fs_hot | 11.7 | 11.7 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 117 | us | fs_hot sample 3 | 31.1 | 117 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 11.4 | us | fs_hot sample 1 | 9.9 | 11.4 | met on the schematic |
 
 Bench supply:
 
@@ -536,7 +536,7 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 227.21 | uA | fs_hot | 227.21 | 227.21 | met on the schematic |
+   | Supply current | at most 330 | 227.24 | uA | fs_hot | 227.24 | 227.24 | met on the schematic |
 
 Bench trim:
 
@@ -544,6 +544,6 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7763 | % | fs_hot | 1.7763 | 1.7763 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7758 | % | fs_hot | 1.7758 | 1.7758 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | fs_hot | 1 | 1 | met on the schematic |
 
