@@ -49,16 +49,22 @@ setplot $transient
 let target_out = $target_out
 let target_outb = $target_outb
 
-* Settle time: the last time that out lies more than 10 mV from its operating point
+* Settle time: the last time that out lies more than 10 mV from its operating point.
+* Where out is inside the window from the ramp on, every sample reads the same time, so the
+* largest distance from the operating point after release is printed beside it.
+let released = time gt 20.5e-6
 foreach node out outb
   let beyond = floor(abs(v($node) - target_$node) / 0.01)
   let outside = beyond / (beyond + 1e-30)
   let settle_$node = vecmax(time * outside) * 1e6
+  let release_$node = vecmax(abs(v($node) - target_$node) * released) * 1e3
   let level = target_$node
   let final = v($node)[length(time) - 1]
   echo "startup: $node operating point $&level, at the end $&final"
 end
 echo "settle_us = $&settle_out"
 echo "buffer_settle_us = $&settle_outb"
+echo "release_mv = $&release_out"
+echo "buffer_release_mv = $&release_outb"
 .endc
 .end
