@@ -1,4 +1,5 @@
 import json
+import math
 
 import pytest
 
@@ -129,3 +130,10 @@ def test_missing_and_garbled_records(tmp_path):
         read_record(record_file(tmp_path, ["tt,1,3,70.5,80.0,ok", "tt,1,4,70.5,80.0,ok"]))
     with pytest.raises(ValueError, match="not a whole number"):
         read_record(record_file(tmp_path, ["tt,one,3,70.5,80.0,ok"]))
+
+
+def test_code_spread_is_the_sigma_of_the_codes(tmp_path):
+    for sample, code in enumerate((-2, 0, 2, 0), 1):
+        write(tmp_path, "tt", sample, ok(code, 70.0, 80.0))
+    (entry,) = trim_record.summary(trim_record.collect(tmp_path, [("tt", 4)]))
+    assert entry["code_sigma"] == pytest.approx(math.sqrt(2))

@@ -9,6 +9,7 @@ import csv
 import io
 import json
 import math
+import statistics
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -70,6 +71,7 @@ def summary(rows):
             "yield_pct": 100.0 * len(passing) / len(group),
             "worst": worst,
             "untrimmed_worst_db": min((row["untrimmed_db"] for row in measured), default=None),
+            "code_sigma": statistics.pstdev([row["code"] for row in measured]) if len(measured) > 1 else None,
         })
     return result
 
@@ -108,6 +110,7 @@ def to_rst(rows, table, command):
         f"     - Yield at {LIMIT_DB:g} dB",
         "     - Worst after trim",
         "     - Worst before trim",
+        "     - Spread of the codes found",
         "     - Null beyond range",
         "     - Failed runs",
     ]
@@ -122,6 +125,7 @@ def to_rst(rows, table, command):
             f"     - {entry['yield_pct']:.1f} %",
             f"     - {worst_text}",
             f"     - {untrimmed:.1f} dB" if untrimmed is not None else "     - none measured",
+            f"     - {entry['code_sigma']:.2f} steps (sigma)" if entry["code_sigma"] is not None else "     - none measured",
             f"     - {entry['beyond_range']}",
             f"     - {entry['failed']}",
         ]
