@@ -1,9 +1,16 @@
 Cedrel datasheet
 ================
 
-Cedrel is an AC-coupled difference amplifier for the I/Q baseband of a sub-GHz receiver on SKY130. It rejects the common mode of a passive mixer's outputs at the gates of its input pair, by negative averaging on quasi-floating gates, and a signed capacitor trim set once at 27 C removes the ratio mismatch that limits the rejection. In open-loop use the output follows the input difference and rests at vb plus the offset. In the unity-gain buffer the output is tied to inn and the loop closes through the input capacitor.
+Cedrel is an AC-coupled difference amplifier for the I/Q baseband of a sub-GHz receiver on SKY130, with 1.8 V devices, for 1.62 to 1.98 V and -40 to 125 C. It takes the two outputs of a passive mixer and rejects their wandering common mode at the gates of its input pair, by negative averaging on quasi-floating gates. A signed capacitor trim, set once at 27 C and 1.8 V, removes the ratio mismatch that limits the rejection.
 
-The gates are biased by complementary pseudo-resistors: a group of three hvt pfets at vbr beside an lvt nfet at vbrn, both gates set by replicas of the same devices in the bias block. Such a pseudo-resistor conducts alike in both directions, so a large output swing does not pull the output's mean. The one from gn to out closes a DC loop (the servo) that holds the output at vb plus the offset. The input network is drawn as one cell of 102,790 um2 (``signoff run signoff/cedrel_core.toml``, LVS area); stage 2 and the bias block are not drawn yet.
+Design
+------
+
+Each input reaches its pair gate through C = 2 pF. An averaging stage forms vf = -(v_inp + v_inn)/4 and drives it onto both gates through 2C = 4 pF, so the common mode cancels at the gates (C v_cm + 2C (-v_cm/2) = 0) and the pair's tail sees none of it. The averager's gain error and noise land equally on both gates. What remains is the mismatch between the two sides' C:2C ratios, which the trim removes: a series capacitor from a floating node X adds a step of 0.027 to 0.029 % of 2C per code to the gp side, over 127 signed codes, while the gn side holds the same network at mid-scale.
+
+The pair is an NMOS pair with a PMOS mirror and an NMOS tail, followed by a Miller-compensated common-source stage with a res_high_po nulling resistor. The gates are biased by complementary pseudo-resistors, three hvt pfets at vbr beside an lvt nfet at vbrn, set by replicas in the bias block. The one from gn to the output closes a DC loop (the servo) that holds the output at vb plus the offset, and it conducts alike in both directions, so a large swing does not pull the output's mean. There is no clocked logic: the trim pins are static and settle is a level, so the macro has no logic testbench, reset test or digital flow.
+
+In open-loop use the macro is a difference amplifier, and its gain from the inputs is band-pass: the servo sets the lower edge near the dominant pole, and the gain peaks near 20 kHz. In the unity-gain buffer out is tied to inn, and the loop closes through the input capacitor. Users close the loop round the macro as in the buffer.
 
 Pins
 ----
@@ -33,63 +40,260 @@ Pins
      - input
      - static trim code t = (1 - 2 trim_sign) m, m = 0 to 63
 
+Only the input network (``cedrel_core``: pair, C and 2C, averager and trim array) is drawn. Stage 2 and the bias block are schematic, so out and ibias have no drawn position yet, and the core's ports that join them (out1, rfb, vb, vbn, vbp, vbr, vbrn, settle_b) are internal to the macro. The core's pin positions below come from its Magic cell.
+
+.. include:: pinout.rst
+
 Operating conditions
 --------------------
 
-The supply is 1.62 to 1.98 V and the junction temperature -40 to 125 C, with 1.8 V devices. The inputs, including a 0.8 Vpp common-mode tone, may lie anywhere from 0.05 V to VDD - 0.05 V, with the bound on a fall of the mean level after settle given under Start-up. The output is loaded with 2 pF.
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 C
+   * - Inputs, with a 0.8 Vpp common-mode tone
+     - 0.05 V to VDD - 0.05 V; the mean level may move anywhere in that range after settle
+   * - Bias current into ibias
+     - 1 uA
+   * - Load on out
+     - 2 pF
+   * - Source impedance of each input
+     - 1 kOhm in every characterisation
 
 Start-up
 --------
 
 The receiver raises VDD and ibias, holds settle high for 20 us after both are valid, and then releases it. While settle is high, gp is tied to vb and gn to out through the same wide pfet switch, so the amplifier settles as a follower of vb and each input capacitor stores its input's level less vb plus the sample's own offset. A second Miller capacitor is switched in meanwhile, because the follower carries gn's capacitance on out. The trim X nodes are tied to vb and the averager gate to its feedback return. Both inputs must be held at their mean level until settle has fallen. A tone that is already running when settle falls leaves the averager off-centre by up to half its swing, and only its pseudo-resistor recovers it.
 
-Out is within 10 mV of its operating point 33 us after the supply ramp starts at the slowest corner, 10.3 us in the buffer, and 72.8 us at worst over five mismatch samples at tt, ss_cold and ff_hot (``signoff run signoff/cedrel.toml``, startup bench, extracted core). The servo's bias vbr is still 28 to 60 mV from its level when settle falls and settles over the next 60 to 80 us; the output is held meanwhile, because the servo only acts on the stored offset.
+Out is within 10 mV of its operating point 44.2 us after the supply ramp starts at the slowest corner, 10.6 us in the buffer, and 58.4 us at worst over five mismatch samples at tt, ss_cold and ff_hot. The servo's bias vbr is still 28 to 60 mV from its level when settle falls and settles over the next 60 to 80 us. The output is held meanwhile, because the servo only acts on the stored offset.
 
-After settle the inputs' mean level may rise anywhere in the input range, but may fall by at most 0.4 V. A larger fall makes the averager's pseudo-resistor return vf to rest within microseconds, the 2C capacitors then no longer cancel the move, and both gates sink until their own pseudo-resistors restore them over milliseconds. At ff_hot a fall of 1.08 V leaves 42.1 dB of rejection and a fall of 0.4 V 75.2 dB (function bench with the move of its level-move row, extracted core); at fs and 125 C, a crossing of the ranges, a fall of 0.4 V leaves 70.5 dB (``make crossings`` and a copy of its run).
-
-Open-loop use
--------------
-
-Without feedback the gain from the inputs is band-pass: the servo sets its lower edge near the dominant pole, and the gain peaks near 20 kHz. Users close the loop, as in the unity-gain buffer below, whose lower corner is set by the gp pseudo-resistor and C, 18 to 23 Hz at 125 C.
-
-.. figure:: plots/openloop_tt.png
-
-   Gain from inp to out with inn held, open loop, at tt and 125 C (``signoff run signoff/cedrel.toml``, noise bench, extracted core).
-
-.. figure:: plots/buffer_tt.png
-
-   Loop gain of the unity-gain buffer by double injection at the break between out and inn, and its closed-loop response, at tt (``signoff run signoff/cedrel.toml``, buffer bench, extracted core). As a cross-check, a 10 mV step overshoots by 0.02 % at tt and by 4.2 % at ff_hot, where double injection reads 68.6 and 62.8 degrees.
+After settle the inputs' mean level may move anywhere in the input range, up or down. The averager's pseudo-resistor is two devices in series about a middle node, each biased by a replica of the gp pseudo-resistor's device, so it carries at most about twice the replica current however far vf moves. vf therefore holds the level that the move puts it at, and the 2C capacitors keep cancelling. After a move across the whole range the rejection reads at least 78.2 dB (ff_cold, move up).
 
 Trim procedure
 --------------
 
-The trim is made once at 27 C and 1.8 V with ``make trim``, or with the same search against a tester:
+The trim is made once per part at 27 C and 1.8 V, with the part in open-loop use, settle low and the inputs through 1 kOhm each. ``make trim`` runs the same steps in simulation (``tools/trim_search.py``, read by ``tools/cmrr.py``), and a tester follows them as written:
 
-1. Apply a 20 kHz differential tone and read the output's 20 kHz phasor over whole periods; this gives the reference phase.
-2. Apply an 80 mVpp common-mode tone at codes -16 and +16 and read the output's phasor at each.
-3. The residue is linear in the code, so the two readings give the null. Read the rounded null and both neighbours, and step on while a neighbour reads lower.
-4. Store the lowest code. A residue that grows with a positive code means the sign bit acts reversed, and the search stops with an error.
+1. Apply a 5 uV 20 kHz differential tone about 0.9 V at code 0, and read the output's 20 kHz phasor over four whole periods after 200 us. This gives the differential gain and its phase, the reference for every later reading. The output must swing less than 20 mVpp.
+2. Apply an 80 mVpp 20 kHz common-mode tone at code -16 and at code +16, and read the output's phasor at each. Divide each by the input tone's phasor.
+3. Project both readings on the reference phase. A positive code must lower the residue, so the in-phase reading must fall from -16 to +16. If it rises, the sign bit acts reversed and the part is rejected.
+4. The residue is linear in the code, so the two readings give the null, t0 = -Re(r(0) s*)/|s|^2 with s the complex slope per step. If t0 lies more than half a step outside -63 to +63, the part cannot be nulled. The code is held at full scale and the part is reported as beyond range.
+5. Round t0, read the rounded code and both neighbours, and step on while a neighbour reads lower, at most four times.
+6. Drive the trim pins with the lowest code from the receiver's non-volatile store. A typical part needs five common-mode readings besides the reference.
 
-A positive code adds capacitance to the gp side's 2C and lowers the gp residue. The step is 0.027 to 0.029 % of 2C and the range at least 1.72 % for each sign at every corner (``signoff run signoff/cedrel.toml``, trim bench, extracted core).
+CMRR before trim is the differential gain over the common-mode gain at code 0, and after trim at the stored code, each read with the full 0.8 Vpp tone at both ends of the input range. The production trim record of ``make trim`` is in ``doc/trim/summary.rst`` with every sample in ``doc/trim/record.csv``.
 
-.. figure:: plots/trim_tt.png
-
-   Capacitance that the trim array adds from vf to gp against the signed code, at tt (``signoff run signoff/cedrel.toml``, trim bench, extracted core).
+Over 200 fixed-seed mismatch samples at tt and 50 each at ss_cold and ff_hot on the extracted core, every sample trimmed above 66 dB, and none had its null beyond the trim range or failed to run. The worst sample after trim reads 76.8 dB at tt, 77.2 dB at ss_cold and 75.6 dB at ff_hot, against 61.1, 65.0 and 64.6 dB before trim. The codes found spread by 0.97 steps (sigma) at tt, all within -3 to +2.
 
 Characteristics
 ---------------
 
-The characteristics are in the results table of the README, from ``signoff run signoff/cedrel.toml`` with the core extracted from its layout (capacitance only) and stage 2 and bias on the schematic. The core alone passes DRC and LVS in ``signoff run signoff/cedrel_core.toml``.
+Unless a row says otherwise, every figure is the worst over the corners that its row names, from ``signoff run signoff/cedrel.toml`` with the core simulated from its extracted layout (capacitance only) and stage 2 and bias from their schematics. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C), with res and cap high at ss and low at ff. Rows marked "model" come from the Python model in ``model/``, built from block simulations at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 20 16
+
+   * - Characteristic
+     - Limit
+     - Worst
+     - Where
+     - View
+   * - CMRR at 20 kHz after trim, 0.8 Vpp tone anywhere from 0.05 V to VDD - 0.05 V, ten samples per corner
+     - at least 66 dB
+     - 75.6 dB
+     - ff_hot, sample 3
+     - extracted
+   * - CMRR at 20 kHz before trim
+     - reported
+     - 65.7 dB
+     - least of 50 samples
+     - extracted
+   * - CMRR after trim, stretch goal
+     - at least 76 dB at tt
+     - 77.0 dB
+     - tt, sample 5
+     - extracted
+   * - Rejection of the 0.8 Vpp tone in a transient of the whole circuit
+     - at least 66 dB
+     - 96.4 dB (99.0 dB at tt)
+     - ff_hot
+     - extracted
+   * - Rejection after the input level has moved across the whole range since settle fell (own row)
+     - at least 66 dB
+     - 78.2 dB
+     - ff_cold, move up
+     - extracted
+   * - DC gain from the pair's gates
+     - at least 60 dB
+     - 66.8 dB
+     - ff_hot
+     - extracted
+   * - Buffer GBW into 2 pF
+     - at least 8 MHz
+     - 19.2 MHz
+     - ss_hot
+     - extracted
+   * - Buffer phase margin, double injection
+     - at least 55 deg
+     - 62.8 deg
+     - ff_hot
+     - extracted
+   * - Buffer lower -3 dB corner at 125 C
+     - at most 2 kHz
+     - 23.2 Hz
+     - ff_hot
+     - extracted
+   * - Input-referred noise at 100 kHz, 125 C
+     - at most 80 nV/rtHz
+     - 74.6 nV/rtHz
+     - ff_hot
+     - extracted
+   * - Input-referred noise, stretch goal
+     - at most 50 nV/rtHz
+     - 74.6 nV/rtHz, missed
+     - ff_hot
+     - extracted
+   * - Supply current
+     - at most 330 uA at tt
+     - 218.8 uA
+     - tt
+     - extracted
+   * - Supply rejection at 20 kHz, open loop (own row)
+     - at least 50 dB
+     - 59.3 dB
+     - ss_hot
+     - extracted
+   * - Output swing of the buffer into 2 pF at 1 % distortion (own row)
+     - at least 0.8 Vpp
+     - 0.349 Vpp, missed
+     - ff_cold
+     - extracted
+   * - Slew rate of the buffer into 2 pF, slower edge (own row)
+     - at least 8 V/us
+     - 14.5 V/us
+     - ss_hot
+     - extracted
+   * - Output offset from vb after settle, ten samples per corner (own row)
+     - within 10 mV
+     - -2.76 mV (range -2.76 to +1.27 mV)
+     - tt, sample 10
+     - extracted
+   * - Averager phase margin
+     - at least 45 deg
+     - 91.1 deg
+     - ss_cold
+     - extracted
+   * - Servo phase margin, open loop
+     - at least 45 deg
+     - 101.7 deg
+     - ff_cold
+     - extracted
+   * - Settle follower phase margin (own row)
+     - at least 45 deg
+     - 54.8 deg
+     - ff_hot
+     - extracted
+   * - Start-up, open loop and in the buffer
+     - at most 500 us
+     - 44.2 us and 10.6 us
+     - ss_hot
+     - extracted
+   * - Start-up with five mismatch samples at tt, ss_cold and ff_hot, open loop and in the buffer (own rows)
+     - at most 500 us
+     - 58.4 us and 9.9 us
+     - ff_hot sample 5, ss_cold sample 1
+     - extracted
+   * - Buffer output mean with a 0.8 Vpp tone, against its mean without (own row)
+     - within 20 mV
+     - 14.4 mV
+     - ff_cold
+     - extracted
+   * - Largest move of a floating node's level between gmin 1e-13 and 1e-14 (own row)
+     - at most 10 mV
+     - 2.6 mV
+     - ff_cold
+     - extracted
+   * - Trim range, smaller sign, share of 2C
+     - at least 1.575 %
+     - 1.72 %
+     - ff_hot
+     - extracted
+   * - Trim step, share of 2C
+     - none
+     - 0.027 to 0.029 %
+     - over the corners
+     - extracted
+   * - Trim monotonic over all 127 codes
+     - yes
+     - yes
+     - every corner
+     - extracted
+   * - Trim range over the null's sigma
+     - at least 4
+     - 30.3
+     - ff_cold
+     - model
+   * - Model against transistors, in-phase common-mode gain at three codes 16 or more steps from the null
+     - at most 2 dB at tt
+     - 0.52 dB
+     - tt
+     - model and extracted
+
+The start-up figures with mismatch come from ``signoff sim signoff/cedrel.toml startup`` on the same netlists. The core alone passes DRC in Magic and KLayout and matches its schematic in LVS (``signoff run signoff/cedrel_core.toml``). The ratio of one gate's C to its 2C against the other gate's, on the extracted core, differs by at most 3e-5 % of 2C at tt, ss_cold and ff_hot.
+
+Model
+-----
+
+The model in ``model/`` writes each gate's residue charge per volt of common mode, C - (1 + eps)(C2 + t LSB)/2 on gp and C - (1 + eps) C2/2 on gn, and solves both gates' voltages through the gates' 2 x 2 capacitance matrix, because gn couples to out through the servo and the settle switch. The pair and mirror then turn the gates' difference and common mode into out. The parameters come from two block decks on the extracted core at the corner (``tools/model.py``). One reads the averager's gain with the gates held, the gain from each gate to out with the gates' capacitance matrix, and the amplifier's noise at the gates. The other holds vf and reads C, C2 and the trim step, and the gates' capacitance with out1 held. The MIM sigma is the kit's coefficient (0.47 % for a 1 um2 unit, falling as one over the square root of the area) over the drawn areas, and the pair's conversion uses the kit's threshold coefficients with gm/Id at its weak-inversion bound, so its term is an upper bound.
+
+The model's null sigma at tt is 1.86 fF of 2C, 1.57 steps, mostly from the conversion bound and the C units; the production trim record shows a spread of 0.97 steps over 200 samples at tt, so the bound makes the coverage figure conservative. The coverage reads 30.3 (ff_cold) to 48.8 (ss_hot), against at least 4.
+
+At tt the model reads the in-phase common-mode gain at codes -32, +32 and +48 as +1.27, -1.27 and -1.90 V/V, and the transistors (the cmrr bench's tone and read-out on the whole macro) as +1.34, -1.34 and -2.02 V/V, within 0.52 dB. The model's noise sum at 100 kHz, the amplifier's noise at the gates referred through the gates' capacitance with out1 held plus the two 1 kOhm sources, reads 73.3 nV/rtHz at ss_hot and 74.6 nV/rtHz at ff_hot, where the noise bench reads 73.3 and 74.6 nV/rtHz on the transistors.
+
+A planted fault puts one unit of the gn side's 2C on vss instead of vf (``tests/faults/gn_two_c_unit_on_vss.patch``, in the schematic and the drawing alike, so LVS still matches). The model then puts the null hundreds of steps outside the range, and the coverage reads -277 to -494, so the sign-off's fault check catches it at every corner.
+
+Curves
+------
+
+Each curve names its run in its footer. ``make plots`` draws them from ``signoff sim`` runs of the named benches at tt and from the trim record.
+
+.. figure:: plots/buffer_tt.png
+
+   Loop gain of the unity-gain buffer by double injection at the break between out and inn, and its closed-loop response, at tt (buffer bench, extracted core). A 10 mV step overshoots by 0.02 % at tt and by 4.2 % at ff_hot, where double injection reads 68.6 and 62.8 degrees.
+
+.. figure:: plots/openloop_tt.png
+
+   Gain from inp to out with inn held, open loop, at tt and 125 C (noise bench, extracted core).
+
+.. figure:: plots/trim_tt.png
+
+   Capacitance that the trim array adds from vf to gp against the signed code, at tt (trim bench, extracted core).
+
+.. figure:: plots/cmrr_histogram.png
+
+   CMRR at 20 kHz before and after trim over the production trim record (``make trim``, extracted core).
+
+.. figure:: plots/noise_tt.png
+
+   Input-referred noise density in open-loop use at tt and 125 C (noise bench, extracted core).
+
+Layout and area
+---------------
+
+The core is drawn by ``layout/cedrel_core.tcl`` with the kit's device generators and occupies 102,790 um2 (348.3 um by 295.1 um). C and 2C of both sides are 1 pF units of 22.2 um in one common-centroid array with a dummy ring, the pair and mirror are interdigitated ABBA, and the trim array and its gn replica mirror each other about the centre line. The area of the whole macro is not known yet, because stage 2 and the bias block are not drawn.
 
 .. figure:: plots/layout_core.png
 
-   The drawn core, 102,790 um2: the averager at the upper left, the C and 2C array with the pair below it at the upper right, the trim array and its decode at the bottom, and the bundle of shared nets between them (``make layout``, rendered by ``make plots``).
-
-The plots are made by ``make plots`` from the last sign-off run.
+   The drawn core: the averager at the upper left, the C and 2C array with the pair below it at the upper right, the trim array and its decode at the bottom, and the bundle of shared nets between them (``make layout``, rendered by ``make plots``).
 
 Known limits
 ------------
 
-- A fall of the inputs' mean level by more than 0.4 V after settle costs rejection at 125 C and fast process until the gates recover (see Start-up). The own row function_level_move is open for that reason.
+- In the unity-gain buffer the servo resistor lies across C, and its fixed-gate devices bend the output at large swings: harmonics reach 1 % at 0.35 Vpp (ff_cold) to 0.60 Vpp (ss_hot). The own row output_swing (0.8 Vpp) is open. The buffer_swing_mean row drives the buffer at 0.8 Vpp, so it judges the output's mean with a tone already distorted by 8 to 14 %.
 - The servo's bias vbr is not at its level when settle falls, as noted under Start-up.
-- The model of the trim range and its agreement with the transistors are not built yet.

@@ -56,4 +56,4 @@ The levels bench names the drawn core's labels and cannot run on the schematic. 
 
 The change still loses about 80 mV of vf's 0.44 V shift at tt in the move started at 100 us. We attribute most of it to the charge of Cg1 and Cg2, which MNQ hands to mid, and on to ga, as it pulls gr back down after the move. After settle falls, gr needs several ms at -40 C to reach its level, and vf then settles 15 to 19 mV lower over 10 ms or more. This is a common-mode step at the gates, and out does not move by 0.1 mV in that run.
 The averager's ports are unchanged, but settle_b no longer has a connection inside the cell.
-The drawn core still has the old averager. The row stays missed on the extracted core until the layout is redrawn with MNR1, MNR2, MNQ, MPQ1 to MPQ5 and MS2, and at 125 C the leakage balance must then be checked again with the drawn junctions.
+The averager was then redrawn with MNR1 and MNR2 as one two-finger device about mid, MNQ, MPQ1 to MPQ5 and MS2. On the extracted core (`signoff run signoff/cedrel.toml`, clean-clone CI run) the row reads 81.6 and 100.3 dB at tt, 88.9 and 97.6 dB at ss_cold, 87.8 and 103.8 dB at ss_hot, 78.2 and 99.3 dB at ff_cold and 95.4 and 87.7 dB at ff_hot (move up and move down), so it is met at every corner, and the crossing runs (`make crossings`) meet it at all seven crossings. The floating_levels row, which now also watches gr and mid, reads 2.6 mV at worst (ff_cold), so the drawn junctions keep the hot leakage balance.
