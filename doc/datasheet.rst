@@ -68,7 +68,7 @@ Operating conditions
 Start-up
 --------
 
-The receiver raises VDD and ibias, holds settle high for 20 us after both are valid, and then releases it. While settle is high, gp is tied to vb and gn to out through the same wide pfet switch, so the amplifier settles as a follower of vb and each input capacitor stores its input's level less vb plus the sample's own offset. A second Miller capacitor is switched in meanwhile, because the follower carries gn's capacitance on out. The trim X nodes are tied to vb and the averager gate to its feedback return. Both inputs must be held at their mean level until settle has fallen. A tone that is already running when settle falls leaves the averager off-centre by up to half its swing, and only its pseudo-resistor recovers it.
+The receiver raises VDD and ibias, holds settle high for 20 us after both are valid, and then releases it. While settle is high, gp is tied to vb and gn to out through the same wide pfet switch, so the amplifier settles as a follower of vb and each input capacitor stores its input's level less vb plus the sample's own offset. A second Miller capacitor is switched in meanwhile, because the follower carries gn's capacitance on out. The trim X nodes are tied to vb, and the averager gate and its pseudo-resistor's gate to the feedback return. Both inputs must be held at their mean level until settle has fallen. A tone that is already running when settle falls leaves the averager off-centre by up to half its swing, and only its pseudo-resistor recovers it.
 
 Out is within 10 mV of its operating point 44.2 us after the supply ramp starts at the slowest corner, 10.6 us in the buffer, and 58.4 us at worst over five mismatch samples at tt, ss_cold and ff_hot. The servo's bias vbr is still 28 to 60 mV from its level when settle falls and settles over the next 60 to 80 us. The output is held meanwhile, because the servo only acts on the stored offset.
 

@@ -36,6 +36,7 @@ def plant(ratio_error=0.0, eps=0.0, reversed_sign=False):
 def test_known_residue_at_plus_32_on_a_matched_pair():
     assert eq.gp_charge(C, 2 * C, 0.0, 32, LSB) == pytest.approx(-16 * LSB, rel=1e-9)
     assert eq.gn_charge(C, 2 * C, 0.0) == pytest.approx(0.0, abs=1e-27)
+    assert eq.gn_residue(C, 2 * C, CT, 0.03) == pytest.approx(-0.03 * C / CT, rel=1e-9)
 
     # out = A_g (v_p - v_n), and C/Ct of the difference is in phase with A_g
     assert plant().in_phase_common_mode(32) == pytest.approx(-16 * LSB / CT * abs(GAIN), rel=1e-9)

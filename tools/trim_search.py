@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+from model.equations import gp_residue as gate_residue  # kept here for the search's tests
+
 FULL_SCALE = 63
 PROBE = 16                # small enough that the probe codes keep out linear
 PINS = ["trim_sign", "trim_mag5", "trim_mag4", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
@@ -21,11 +23,6 @@ def bits(code):
     if not -FULL_SCALE <= code <= FULL_SCALE or int(code) != code:
         raise ValueError(f"code {code} is outside -63..63")
     return levels(1 if code < 0 else 0, abs(int(code)))
-
-
-def gate_residue(c, c2, ct, eps, code, lsb):
-    """Common-mode gain at the gp gate: (C - (1 + eps)(C2 + t*LSB)/2)/Ct."""
-    return (c - (1 + eps) * (c2 + code * lsb) / 2) / ct
 
 
 @dataclass
