@@ -49,7 +49,7 @@ Findings of the plan's review
      - Faults aimed at the cmrr bench would rerun 50 long runs each and push CI past 30 minutes.
      - degrades CI margin
      - Faults aim at five-run benches. The reversed sign bit aims at the trim bench, the vbr sink slip at the buffer's lower corner and the gn side's 2C unit on vss at the model bench's trim coverage; the layout slip is caught by LVS in the core's own configuration.
-     - ``signoff run signoff/cedrel.toml`` faults check, @FAULT_TIME@ for the three faults in the clean-clone CI run. The CI wall time is recorded in the README.
+     - ``signoff run signoff/cedrel.toml`` faults check, 87 s for the three faults in the clean-clone CI run. The CI wall time is recorded in the README.
    * - 8
      - An 80 MOhm gate resistor adds about 37 nV/rtHz at 100 kHz, half the noise budget.
      - degrades noise margin

@@ -1,7 +1,7 @@
 """Cedrel's model at one corner, from the parameters that its block simulations give."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from model import equations as eq
 

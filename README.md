@@ -72,7 +72,7 @@ On a fresh machine, from the checkout:
 | Main job: netlist the schematics, draw the core and run the sign-off | `make signoff` |
 | Tests | `make test` |
 
-`.ci/run` installs what it needs, netlists and draws the core, runs the tests, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On this eight-core machine `.ci/run` took @CI_TIME@ of wall time on a clean clone with an empty HOME, most of it in the 50 cmrr runs on the extracted core (one of them, the trim search and four measured tones of one sample at tt, takes about 50 s on one core).
+`.ci/run` installs what it needs, netlists and draws the core, runs the tests, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On this eight-core machine `.ci/run` took 11 min 2 s of wall time on a clean clone with an empty HOME, most of it in the 50 cmrr runs on the extracted core (one of them, the trim search and four measured tones of one sample at tt, takes about 50 s on one core).
 
 Other targets:
 
