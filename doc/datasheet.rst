@@ -6,7 +6,7 @@ Cedrel is an AC-coupled difference amplifier for the I/Q baseband of a sub-GHz r
 Design
 ------
 
-Each input reaches its pair gate through C = 2 pF. An averaging stage forms vf = -(v_inp + v_inn)/4 and drives it onto both gates through 2C = 4 pF, so the common mode cancels at the gates (C v_cm + 2C (-v_cm/2) = 0) and the pair's tail sees none of it. The averager's gain error and noise land equally on both gates. What remains is the mismatch between the two sides' C:2C ratios, which the trim removes: a series capacitor from a floating node X adds a step of 0.027 to 0.029 % of 2C per code to the gp side, over 127 signed codes, while the gn side holds the same network at mid-scale.
+Each input reaches its pair gate through C = 2 pF. An averaging stage forms vf = -(v_inp + v_inn)/4 and drives it onto both gates through 2C = 4 pF, so the common mode cancels at the gates (C v_cm + 2C (-v_cm/2) = 0) and the pair's tail sees none of it. The averager's gain error and noise land equally on both gates. What remains is the mismatch between the two sides' C:2C ratios, which the trim removes: a series capacitor from a floating node X adds a step of 0.027 to 0.029 % of 2C per code to the gp side (``signoff run signoff/cedrel.toml``, trim bench, all five corners, extracted core), over 127 signed codes, while the gn side holds the same network at mid-scale.
 
 The pair is an NMOS pair with a PMOS mirror and an NMOS tail, followed by a Miller-compensated common-source stage with a res_high_po nulling resistor. The gates are biased by complementary pseudo-resistors, three hvt pfets at vbr beside an lvt nfet at vbrn, set by replicas in the bias block. The one from gn to the output closes a DC loop (the servo) that holds the output at vb plus the offset, and it conducts alike in both directions, so a large swing does not pull the output's mean. There is no clocked logic: the trim pins are static and settle is a level, so the macro has no logic testbench, reset test or digital flow.
 
@@ -70,9 +70,9 @@ Start-up
 
 The receiver raises VDD and ibias, holds settle high for 20 us after both are valid, and then releases it. While settle is high, gp is tied to vb and gn to out through the same wide pfet switch, so the amplifier settles as a follower of vb and each input capacitor stores its input's level less vb plus the sample's own offset. A second Miller capacitor is switched in meanwhile, because the follower carries gn's capacitance on out. The trim X nodes are tied to vb, and the averager gate and its pseudo-resistor's gate to the feedback return. Both inputs must be held at their mean level until settle has fallen. A tone that is already running when settle falls leaves the averager off-centre by up to half its swing, and only its pseudo-resistor recovers it.
 
-Out is within 10 mV of its operating point 44.2 us after the supply ramp starts at the slowest corner, 10.6 us in the buffer, and 58.4 us at worst over five mismatch samples at tt, ss_cold and ff_hot. The servo's bias vbr is still 28 to 60 mV from its level when settle falls and settles over the next 60 to 80 us. The output is held meanwhile, because the servo only acts on the stored offset.
+Out is within 10 mV of its operating point 44.2 us after the supply ramp starts at the slowest corner, 10.6 us in the buffer, and 58.4 us at worst over five mismatch samples at tt, ss_cold and ff_hot (``signoff run signoff/cedrel.toml`` and ``signoff sim signoff/cedrel.toml startup``, startup bench, extracted core). The servo's bias vbr is still 28 to 60 mV from its level when settle falls and settles over the next 60 to 80 us (start-up deck on the schematic, run outside the repository, in the note on the vbr start-up). The output is held meanwhile, because the servo only acts on the stored offset.
 
-After settle the inputs' mean level may move anywhere in the input range, up or down. The averager's pseudo-resistor is two devices in series about a middle node, each biased by a replica of the gp pseudo-resistor's device, so it carries at most about twice the replica current however far vf moves. vf therefore holds the level that the move puts it at, and the 2C capacitors keep cancelling. After a move across the whole range the rejection reads at least 78.2 dB (ff_cold, move up).
+After settle the inputs' mean level may move anywhere in the input range, up or down. The averager's pseudo-resistor is two devices in series about a middle node, each biased by a replica of the gp pseudo-resistor's device, so it carries at most about twice the replica current however far vf moves. vf therefore holds the level that the move puts it at, and the 2C capacitors keep cancelling. After a move across the whole range the rejection reads at least 78.2 dB (``signoff run signoff/cedrel.toml``, function bench with the moves of its level-move row, ff_cold, move up, extracted core).
 
 Trim procedure
 --------------
@@ -88,7 +88,7 @@ The trim is made once per part at 27 C and 1.8 V, with the part in open-loop use
 
 CMRR before trim is the differential gain over the common-mode gain at code 0, and after trim at the stored code, each read with the full 0.8 Vpp tone at both ends of the input range. The production trim record of ``make trim`` is in ``doc/trim/summary.rst`` with every sample in ``doc/trim/record.csv``.
 
-Over 200 fixed-seed mismatch samples at tt and 50 each at ss_cold and ff_hot on the extracted core, every sample trimmed above 66 dB, and none had its null beyond the trim range or failed to run. The worst sample after trim reads 76.8 dB at tt, 77.2 dB at ss_cold and 75.6 dB at ff_hot, against 61.1, 65.0 and 64.6 dB before trim. The codes found spread by 0.97 steps (sigma) at tt, all within -3 to +2.
+Over 200 fixed-seed mismatch samples at tt and 50 each at ss_cold and ff_hot on the extracted core (``make trim``), every sample trimmed above 66 dB, and none had its null beyond the trim range or failed to run. The worst sample after trim reads 76.8 dB at tt, 77.2 dB at ss_cold and 75.6 dB at ff_hot, against 61.1, 65.0 and 64.6 dB before trim. The codes found spread by 0.97 steps (sigma) at tt, all within -3 to +2.
 
 Characteristics
 ---------------
@@ -252,7 +252,7 @@ Model
 
 The model in ``model/`` writes each gate's residue charge per volt of common mode, C - (1 + eps)(C2 + t LSB)/2 on gp and C - (1 + eps) C2/2 on gn, and solves both gates' voltages through the gates' 2 x 2 capacitance matrix, because gn couples to out through the servo and the settle switch. The pair and mirror then turn the gates' difference and common mode into out. The parameters come from two block decks on the extracted core at the corner (``tools/model.py``). One reads the averager's gain with the gates held, the gain from each gate to out with the gates' capacitance matrix, and the amplifier's noise at the gates. The other holds vf and reads C, C2 and the trim step, and the gates' capacitance with out1 held. The MIM sigma is the kit's coefficient (0.47 % for a 1 um2 unit, falling as one over the square root of the area) over the drawn areas, and the pair's conversion uses the kit's threshold coefficients with gm/Id at its weak-inversion bound, so its term is an upper bound.
 
-The model's null sigma at tt is 1.86 fF of 2C, 1.57 steps, mostly from the conversion bound and the C units; the production trim record shows a spread of 0.97 steps over 200 samples at tt, so the bound makes the coverage figure conservative. The coverage reads 30.3 (ff_cold) to 48.8 (ss_hot), against at least 4.
+The model figures below come from the model bench of ``signoff run signoff/cedrel.toml`` at each corner (model view), and the transistor figures beside them from the same run on the extracted core. The model's null sigma at tt is 1.86 fF of 2C, 1.57 steps, mostly from the conversion bound and the C units; the production trim record (``make trim``, extracted core) shows a spread of 0.97 steps over 200 samples at tt, so the bound makes the coverage figure conservative. The coverage reads 30.3 (ff_cold) to 48.8 (ss_hot), against at least 4.
 
 At tt the model reads the in-phase common-mode gain at codes -32, +32 and +48 as +1.27, -1.27 and -1.90 V/V, and the transistors (the cmrr bench's tone and read-out on the whole macro) as +1.34, -1.34 and -2.02 V/V, within 0.52 dB. The model's noise sum at 100 kHz, the amplifier's noise at the gates referred through the gates' capacitance with out1 held plus the two 1 kOhm sources, reads 73.3 nV/rtHz at ss_hot and 74.6 nV/rtHz at ff_hot, where the noise bench reads 73.3 and 74.6 nV/rtHz on the transistors.
 
@@ -295,5 +295,5 @@ The core is drawn by ``layout/cedrel_core.tcl`` with the kit's device generators
 Known limits
 ------------
 
-- In the unity-gain buffer the servo resistor lies across C, and its fixed-gate devices bend the output at large swings: harmonics reach 1 % at 0.35 Vpp (ff_cold) to 0.60 Vpp (ss_hot). The own row output_swing (0.8 Vpp) is open. The buffer_swing_mean row drives the buffer at 0.8 Vpp, so it judges the output's mean with a tone already distorted by 8 to 14 %.
+- In the unity-gain buffer the servo resistor lies across C, and its fixed-gate devices bend the output at large swings: harmonics reach 1 % at 0.35 Vpp (ff_cold) to 0.60 Vpp (ss_hot) (``signoff run signoff/cedrel.toml``, distortion bench, extracted core). The own row output_swing (0.8 Vpp) is open. The buffer_swing_mean row drives the buffer at 0.8 Vpp, so it judges the output's mean with a tone already distorted by about 4 % (ss_hot) to 12 % (ff_cold), as the distortion bench's steps nearest 0.8 Vpp read in the same run.
 - The servo's bias vbr is not at its level when settle falls, as noted under Start-up.
