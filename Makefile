@@ -31,7 +31,8 @@ build/layout/cedrel_core.mag: layout/cedrel_core.tcl
 	    || { tail -20 magic.log; exit 1; }
 	@test -f $@ || { echo "magic wrote no cedrel_core.mag; see build/layout/magic.log"; exit 1; }
 
-test:
+# One test reads the drawn core's area, so the core is drawn first
+test: build/layout/cedrel_core.mag
 	python3 -m pytest -q tests
 
 signoff: netlist layout

@@ -119,8 +119,8 @@ def test_document_names_its_generator_and_box():
     assert any(line.split() == ["b", "metal2", "1.500", "1.000"] for line in text.splitlines())
 
 
-@pytest.mark.skipif(not LAYOUT.exists(), reason="run 'make layout' first")
 def test_drawn_core_area_matches_lvs():
+    # make test draws the core first; a missing drawing fails here
     cell = parse_mag(LAYOUT.read_text(), str(LAYOUT))
     unit = unit_um(cell, Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / cell.tech / "libs.tech" / "magic" / f"{cell.tech}.tech")
     area = (cell.box[2] - cell.box[0]) * (cell.box[3] - cell.box[1]) * unit ** 2

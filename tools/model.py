@@ -192,7 +192,8 @@ def transistor_null(readings):
     low, high = readings[PROBES[0]], readings[PROBES[1]]
     if low == high:
         raise ModelError("the common-mode gain does not move with the code on the transistors")
-    return PROBES[0] + (PROBES[1] - PROBES[0]) * low / (low - high)
+    slope = (high - low) / (PROBES[1] - PROBES[0])
+    return eq.null_code(low - PROBES[0] * slope, slope)
 
 
 def compare(model, read):

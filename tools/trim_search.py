@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass, field
 
+from model.equations import FULL_SCALE, null_code
 from model.equations import gp_residue as gate_residue  # kept here for the search's tests
 
-FULL_SCALE = 63
 PROBE = 16                # small enough that the probe codes keep out linear
 PINS = ["trim_sign", "trim_mag5", "trim_mag4", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
 
@@ -63,8 +63,7 @@ def search(measure, reference, probe=PROBE):
                         "where a positive code must lower the residue")
 
     # Residue is linear in the code, so the two probes give the null
-    offset = low + probe * slope
-    null = -(offset * slope.conjugate()).real / abs(slope) ** 2
+    null = null_code(low + probe * slope, slope)
     best = max(-FULL_SCALE, min(FULL_SCALE, round(null)))
 
     # Confirm on the neighbours, stepping on while an edge reads lower

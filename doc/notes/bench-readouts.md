@@ -9,3 +9,5 @@
 - The offset bench first read out less vb over 200 to 300 us. At ff_hot (`signoff sim signoff/cedrel.toml offset --corner ff_hot --samples 10`) samples 5 and 10 still moved by 0.36 and 0.20 mV between its two windows, so they printed no figure. A 5 ms run of sample 5 (`offlong/run.sp`, a block bench run outside the repository) showed out coming down from 2.74 mV at 300 us to 2.47 mV by 450 us, and then holding within 0.03 mV up to 5 ms. The bench now runs to 500 us and reads its windows over 400 to 500 us.
 - The slew bench first stepped the buffer's input from 0.4 V to 1.2 V at 1.62 V, scaled with the supply. At tt (`signoff sim signoff/cedrel.toml slew --corner tt`) out then moved by only 0.51 V for the 0.89 V step and drifted by 10 mV within the microsecond before an edge, because the step takes out beyond its linear swing, where the servo conducts hard (see the note on the buffer's distortion). At tt the falling edge read 13.0 V/us for a 0.2 V step and 15.3 V/us for a 0.6 V step (`slew_step_*.sp`, block bench runs outside the repository), and 16.3 V/us for 0.4 V in the bench itself, while the rising edge grew with the step (20.9, 43.5 and 61.3 V/us) and never slewed. The bench now steps by 0.22 VDD (0.4 V at 1.8 V), and prints no figure if out follows less than 80 % of the input's step.
 - With the redrawn averager, the start-up bench's five mismatch samples at tt all read 9.7 us (`signoff run signoff/cedrel.toml`, clean-clone CI run), because out enters its 10 mV window during the supply ramp and stays there, so the settle time only shows the time step. The sign-off then voided startup_mismatch and startup_buffer_mismatch, since nothing showed that mismatch acted. The deck now also prints the largest distance of each output from its operating point after release (release_mv and buffer_release_mv), which reads 2.1 to 6.8 mV and 1.47 to 1.55 mV over the same samples (`signoff sim signoff/cedrel.toml startup --corner tt --samples 5`).
+- The model bench's first amplifier deck ran `setplot noise1` after its `.noise` run and stopped with "no such plot named noise1" (`signoff sim signoff/cedrel.toml model --corner tt`), because earlier analyses in the same deck had taken the plot numbers. A one-point noise run leaves its spectrum as the current plot, so the deck now reads it there.
+- With the planted fault of one gn 2C unit on vss, the model's drawing reader first stopped with "expected one series node on gn, found vss and xtrim_xn" (the same command on a patched copy), since it took every capacitor from a gate to another net as the trim's series capacitor. A unit from a gate to vss is a load and belongs to no bank, so the reader now leaves vss out; the model then reads the fault's coverage as negative, as it must.
