@@ -181,8 +181,8 @@ Unless a row says otherwise, every figure is the worst over the corners that its
      - extracted
    * - Output offset from vb after settle, ten samples per corner (own row)
      - within 10 mV
-     - -2.76 mV (range -2.76 to +1.27 mV)
-     - tt, sample 10
+     - -6.70 mV (range -6.70 to +2.16 mV)
+     - ss_cold, sample 7
      - extracted
    * - Averager phase margin
      - at least 45 deg
@@ -245,7 +245,7 @@ Unless a row says otherwise, every figure is the worst over the corners that its
      - tt
      - model and extracted
 
-The start-up figures with mismatch come from ``signoff sim signoff/cedrel.toml startup`` on the same netlists. The core alone passes DRC in Magic and KLayout and matches its schematic in LVS (``signoff run signoff/cedrel_core.toml``). The ratio of one gate's C to its 2C against the other gate's, on the extracted core, differs by at most 3e-5 % of 2C at tt, ss_cold and ff_hot.
+The start-up figures with mismatch come from ``signoff sim signoff/cedrel.toml startup`` and the output offset's from ``signoff sim signoff/cedrel.toml offset`` (ten samples at each of the five corners), on the same netlists. The core alone passes DRC in Magic and KLayout and matches its schematic in LVS (``signoff run signoff/cedrel_core.toml``). The ratio of one gate's C to its 2C against the other gate's, on the extracted core, differs by at most 3e-5 % of 2C at tt, ss_cold and ff_hot.
 
 Model
 -----

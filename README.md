@@ -18,7 +18,7 @@ The input network (`cedrel_core`: pair, C and 2C, averager, trim array) is drawn
 
 ## Results
 
-All figures come from `signoff run signoff/cedrel.toml`, with the core simulated from its extracted layout (capacitance only) and stage 2 and bias from their schematics, except the two model rows, whose figures come from the Python model built from block simulations of that same netlist. Each is the worst over the corners that the row names: tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). CMRR uses ten fixed-seed mismatch samples at every corner, the output offset ten, and the start-up rows with mismatch five samples at tt, ss_cold and ff_hot. The sign-off's table labels every row "on the schematic", because stage 2 and bias are schematic; the core in those runs is the extracted one.
+All figures come from `signoff run signoff/cedrel.toml`, with the core simulated from its extracted layout (capacitance only) and stage 2 and bias from their schematics, except the two model rows, whose figures come from the Python model built from block simulations of that same netlist. Each is the worst over the corners that the row names: tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). CMRR and the output offset use ten fixed-seed mismatch samples at every corner, and the start-up rows with mismatch five samples at tt, ss_cold and ff_hot. The sign-off's table labels every row "on the schematic", because stage 2 and bias are schematic; the core in those runs is the extracted one.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -51,7 +51,7 @@ All figures come from `signoff run signoff/cedrel.toml`, with the core simulated
 | Supply rejection at 20 kHz (own row) | at least 50 dB | 59.3 dB | ss_hot |
 | Buffer output swing at 1 % distortion (own row) | at least 0.8 Vpp | 0.349 Vpp | ff_cold, missed |
 | Buffer slew rate (own row) | at least 8 V/us | 14.5 V/us | ss_hot |
-| Output offset after settle, with mismatch (own row) | within 10 mV | -2.76 mV | tt, sample 10 |
+| Output offset after settle, with mismatch (own row) | within 10 mV | -6.70 mV | ss_cold, sample 7 |
 
 The core alone (`signoff run signoff/cedrel_core.toml`) passes DRC in Magic and KLayout with no error and matches its schematic in LVS. Its own row, the C:2C ratio of one gate's side against the other's on the extracted core, reads at most 3e-5 % of 2C against a limit of 0.5 % at tt, ss_cold and ff_hot.
 
