@@ -11,3 +11,4 @@
 - With the redrawn averager, the start-up bench's five mismatch samples at tt all read 9.7 us (`signoff run signoff/cedrel.toml`, clean-clone CI run), because out enters its 10 mV window during the supply ramp and stays there, so the settle time only shows the time step. The sign-off then voided startup_mismatch and startup_buffer_mismatch, since nothing showed that mismatch acted. The deck now also prints the largest distance of each output from its operating point after release (release_mv and buffer_release_mv), which reads 2.1 to 6.8 mV and 1.47 to 1.55 mV over the same samples (`signoff sim signoff/cedrel.toml startup --corner tt --samples 5`).
 - The model bench's first amplifier deck ran `setplot noise1` after its `.noise` run and stopped with "no such plot named noise1" (`signoff sim signoff/cedrel.toml model --corner tt`), because earlier analyses in the same deck had taken the plot numbers. A one-point noise run leaves its spectrum as the current plot, so the deck now reads it there.
 - With the planted fault of one gn 2C unit on vss, the model's drawing reader first stopped with "expected one series node on gn, found vss and xtrim_xn" (the same command on a patched copy), since it took every capacitor from a gate to another net as the trim's series capacitor. A unit from a gate to vss is a load and belongs to no bank, so the reader now leaves vss out; the model then reads the fault's coverage as negative, as it must.
+- The output_offset row first had samples = 10 and no corners, so the sign-off drew its mismatch at tt alone (-2.76 to +1.27 mV, `signoff run signoff/cedrel.toml`) while the datasheet spoke of every corner. The row now names all five corners. ss_cold has the widest spread, -6.70 to +1.25 mV with a sigma of 2.4 mV (`signoff sim signoff/cedrel.toml offset`, extracted core).
