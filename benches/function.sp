@@ -8,13 +8,8 @@ ib rail ibias 1u
 ibd rail ibiasd 1u
 
 * INPUTS
-* Both inputs sit at their level until settle has fallen; the tones start at 40 us. With
-* move = 1 they settle at 0.45 V and move to VDD - 0.45 V between 25 and 35 us, with move = -1
-* the other way, so the 0.8 Vpp tone then spans the whole input range
-.param move=0
-.param level_start={move > 0 ? 0.45 : (move < 0 ? vdd - 0.45 : 0.9)}
-.param level_end={move > 0 ? vdd - 0.45 : (move < 0 ? 0.45 : 0.9)}
-vlevel level 0 pwl(0 {level_start} 25u {level_start} 35u {level_end})
+* Both inputs sit at their level until settle has fallen; the tones start at 40 us
+vlevel level 0 0.9
 vcm cm level dc 0 sin(0 0.4 20k 40u 0 0)
 vdm dm 0 dc 0 sin(0 5u 20k 40u 0 0)
 ecp cmp_s 0 vol='v(cm)'

@@ -20,17 +20,21 @@ cl out 0 2p
 .control
 set num_threads=1
 save out xdut.vb
-tran 0.1u 500u 0 0.5u uic
+* The floating nodes return over milliseconds when cold, so the run is long; nothing moves
+* fast after release, and the step is left free after 1 ms
+tran 0.1u 40m 0 20u uic
 let offset = out - xdut.vb
-meas tran earlier avg offset from=400u to=450u
-meas tran later avg offset from=450u to=500u
-let drift = abs(later - earlier)
+meas tran early avg offset from=0.4m to=0.5m
+meas tran before avg offset from=38m to=39m
+meas tran later avg offset from=39m to=40m
+let drift = abs(later - before)
+let early_mv = early * 1e3
 let offset_mv = later * 1e3
-echo "offset: out less vb $&earlier V over 400 to 450 us, $&later V over 450 to 500 us"
+echo "offset: out less vb $&early_mv mV at 0.5 ms, $&offset_mv mV over 39 to 40 ms"
 
-* A level still moving by more than 0.2 mV gives no figure
-if drift > 0.2e-3
-  echo "offset: out has not settled, no figure"
+* Out must drift by less than 0.1 mV in the last ms to count as settled
+if drift > 0.1e-3
+  echo "offset: out still drifts by more than 0.1 mV per ms at 40 ms, no figure"
 else
   echo "offset_mv = $&offset_mv"
 end

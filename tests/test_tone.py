@@ -57,3 +57,25 @@ def test_wrong_column_count_fails(tmp_path):
     path.write_text("0 1 0 2\n" * 20)
     with pytest.raises(ValueError, match="expected 6 fields"):
         tone.read_wrdata(path, 3)
+
+
+def test_tone_on_a_ramp():
+    time, value = waveform(0.05, -0.7)
+    drift = 0.3 * time / time[-1]
+    plain = tone.phasor(time, value + drift, 20e3, 200e-6, 4)
+    fitted = tone.phasor_on_ramp(time, value + drift, 20e3, 200e-6, 4)
+    assert abs(fitted - 0.05 * np.exp(-0.7j)) < 1e-4
+    assert abs(plain - 0.05 * np.exp(-0.7j)) > 1e-3
+
+
+def test_ramp_fit_keeps_sign_and_size():
+    time, value = waveform(0.2, 0.0)
+    _, inverted = waveform(-0.1, 0.0)
+    ratio = tone.phasor_on_ramp(time, inverted, 20e3, 200e-6, 4) / tone.phasor_on_ramp(time, value, 20e3, 200e-6, 4)
+    assert ratio.real == pytest.approx(-0.5, rel=1e-4)
+
+
+def test_ramp_fit_window_outside_waveform_fails():
+    time, value = waveform(0.1, 0.0, stop=250e-6)
+    with pytest.raises(ValueError, match="window"):
+        tone.phasor_on_ramp(time, value, 20e3, 200e-6, 4)

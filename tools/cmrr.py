@@ -1,7 +1,8 @@
 """CMRR after the production trim, for one corner and one mismatch sample.
 
 Trims at 27 C and 1.8 V on the corner's process, then measures at the corner's temperature
-and supply with the 0.8 Vpp common-mode tone at both ends of the input range.
+and supply with the 0.8 Vpp common-mode tone at both ends of the input range, reached by moving
+the level after settle, at 200 kHz, and after a move from one end of the range to the other.
 """
 
 import json
@@ -9,6 +10,8 @@ import math
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from tools import ngspice, tone
 from tools.trim_search import PINS, TrimError, bits, search
@@ -92,6 +95,142 @@ def cmrr_db(differential, common):
     return 20 * math.log10(abs(differential) / abs(common))
 
 
+# CORNER RUNS
+# The part settles with settle high and both inputs at one level, and the level then moves
+# after release, as a mixer's mean level wanders. Solving afresh at each level would read
+# the same at every level, because the inputs are AC-coupled.
+RELEASE = 20e-6
+BAND_FREQUENCY = 200e3
+BAND_START, BAND_WINDOW = 40e-6, (100e-6, 10)          # 200 kHz tone, read over 10 periods
+MOVE_DOWN = (150e-6, 160e-6)
+LOW_WINDOW = (260e-6, PERIODS)
+MOVE_UP = (460e-6, 470e-6)
+HIGH_WINDOW = (560e-6, PERIODS)
+TONE_START = 160e-6
+SWEEP_STOP = 760e-6
+END_MOVE = (30e-6, 40e-6)
+END_TONE_START = 40e-6
+END_WINDOW = (140e-6, PERIODS)
+END_STOP = 340e-6
+RAIL_MARGIN = 0.2           # out nearer a rail than this is clipped, and its tones mean nothing
+
+
+def copy_lines(tag, code, stimulus):
+    """One macro with its own bias source, inputs from the nodes stimulus_p and stimulus_n."""
+    lines = [f"ib_{tag} vdd ibias_{tag} 1u",
+             f"rp_{tag} {stimulus}_p inp_{tag} {SOURCE_OHMS:g}",
+             f"rn_{tag} {stimulus}_n inn_{tag} {SOURCE_OHMS:g}",
+             f"rset_{tag} settle_s settle_{tag} {SOURCE_OHMS:g}"]
+    pins = []
+    for pin, level_bit in zip(PINS, bits(code)):
+        lines.append(f"v{pin}_{tag} {pin}_{tag}_s 0 {{{level_bit} * vdd}}")
+        lines.append(f"r{pin}_{tag} {pin}_{tag}_s {pin}_{tag} {SOURCE_OHMS:g}")
+        pins.append(f"{pin}_{tag}")
+    lines.append(f"x_{tag} vdd 0 inp_{tag} inn_{tag} out_{tag} ibias_{tag} settle_{tag} {' '.join(pins)} cedrel")
+    lines.append(f"cl_{tag} out_{tag} 0 2p")
+    return lines
+
+
+def stimulus_lines(name, level, tone, differential):
+    """Inputs name_p and name_n: the level plus the tone node, common or split between the pins."""
+    if differential:
+        return [f"e{name}p {name}_p 0 vol='v({level}) + 0.5 * v({tone})'",
+                f"e{name}n {name}_n 0 vol='v({level}) - 0.5 * v({tone})'"]
+    return [f"e{name}p {name}_p 0 vol='v({level}) + v({tone})'",
+            f"e{name}n {name}_n 0 vol='v({level}) + v({tone})'"]
+
+
+def corner_deck(header, netlist, root, title, level_pwl, tones, copies, stop, columns):
+    """A transient of several copies; tones are (node, amplitude, frequency, start, stop) on the
+    common-mode and the differential tone nodes alike, scaled to DM_AMPLITUDE on the latter."""
+    lines = [title, header, f".include {netlist}", f".include {root}/spice/cedrel.spice",
+             "vdd vdd 0 {vdd}",
+             f"vsettle settle_s 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 10e-9:g} 0)",
+             f"vlevel level 0 pwl({level_pwl})"]
+    for node, frequency, begin, end in tones:
+        gate = f"pwl(0 0 {begin:g} 0 {begin + 1e-9:g} 1)" if end is None else \
+            f"pwl(0 0 {begin:g} 0 {begin + 1e-9:g} 1 {end:g} 1 {end + 1e-9:g} 0)"
+        lines += [f"v{node}_gate {node}_gate 0 {gate}",
+                  f"v{node}_sine {node}_sine 0 sin(0 1 {frequency:g} {begin:g} 0 0)",
+                  f"e{node}_cm {node}_cm 0 vol='{CM_AMPLITUDE} * v({node}_gate) * v({node}_sine)'",
+                  f"e{node}_dm {node}_dm 0 vol='{DM_AMPLITUDE} * v({node}_gate) * v({node}_sine)'"]
+    cm_sum = " + ".join(f"v({node}_cm)" for node, *_ in tones)
+    dm_sum = " + ".join(f"v({node}_dm)" for node, *_ in tones)
+    lines += [f"ecm cm 0 vol='{cm_sum}'", f"edm dm 0 vol='{dm_sum}'"]
+    lines += stimulus_lines("scm", "level", "cm", False) + stimulus_lines("sdm", "level", "dm", True)
+    for tag, code, mode in copies:
+        lines += copy_lines(tag, code, "scm" if mode == "cm" else "sdm")
+    lines += [".control", "set num_threads=1", f"save {' '.join(columns)}",
+              f"tran 0.1u {stop:g} 0 0.2u", f"wrdata corner.txt {' '.join(columns)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Reading:
+    """Tone phasors out of one corner transient, with out's level checked in each window."""
+
+    def __init__(self, path, columns, vdd, what):
+        self.time, values = tone.read_wrdata(path, len(columns))
+        self.values = dict(zip(columns, values))
+        self.vdd = vdd
+        self.what = what
+        self.levels = {}
+
+    def gain(self, out, source, frequency, window):
+        start, periods = window
+        stop = start + periods / frequency
+        inside = (self.time >= start) & (self.time <= stop)
+        level = float(np.mean(self.values[out][inside]))
+        self.levels[out] = level
+        if not RAIL_MARGIN < level < self.vdd - RAIL_MARGIN:
+            raise ValueError(f"{self.what}: {out} sits at {level:.3f} V, within {RAIL_MARGIN} V of a rail")
+        output = tone.phasor_on_ramp(self.time, self.values[out], frequency, start, periods)
+        if source == "dm":
+            tone.check_linear(output, f"{out} in {self.what}")
+        return output / tone.phasor_on_ramp(self.time, self.values[source], frequency, start, periods)
+
+
+def measure_moves(folder, header, netlist, root, vdd, code):
+    """Settle at mid-range, read 200 kHz there, move to the low end and read, move to the high end
+    and read. Returns CMRR at the trimmed code and at code 0 for each reading."""
+    low, mid, high = EDGE + CM_AMPLITUDE, vdd / 2, vdd - EDGE - CM_AMPLITUDE
+    level = (f"0 {mid} {MOVE_DOWN[0]:g} {mid} {MOVE_DOWN[1]:g} {low} "
+             f"{MOVE_UP[0]:g} {low} {MOVE_UP[1]:g} {high}")
+    tones = [("band", BAND_FREQUENCY, BAND_START, MOVE_DOWN[0]), ("base", FREQUENCY, TONE_START, None)]
+    copies = [("trimmed", code, "cm"), ("zero", 0, "cm"), ("dm", code, "dm")]
+    columns = ["out_trimmed", "out_zero", "out_dm", "cm", "dm"]
+    ngspice.run(corner_deck(header, netlist, root, f"cedrel level moves at code {code}", level, tones,
+                            copies, SWEEP_STOP, columns), folder, "moves")
+    reading = Reading(Path(folder) / "corner.txt", columns, vdd, "moves")
+    (Path(folder) / "corner.txt").rename(Path(folder) / "moves.txt")
+    result = {}
+    for name, frequency, window in (("band", BAND_FREQUENCY, BAND_WINDOW), ("low", FREQUENCY, LOW_WINDOW),
+                                    ("high", FREQUENCY, HIGH_WINDOW)):
+        differential = reading.gain("out_dm", "dm", frequency, window)
+        result[name] = {"trimmed": cmrr_db(differential, reading.gain("out_trimmed", "cm", frequency, window)),
+                        "zero": cmrr_db(differential, reading.gain("out_zero", "cm", frequency, window)),
+                        "out": reading.levels["out_trimmed"]}
+    return result
+
+
+def measure_end_to_end(folder, header, netlist, root, vdd, code):
+    """Settle at one end of the input range and move to the other, both ways, at the trimmed code."""
+    low, high = EDGE + CM_AMPLITUDE, vdd - EDGE - CM_AMPLITUDE
+    result = {}
+    for name, start, end in (("up", low, high), ("down", high, low)):
+        level = f"0 {start} {END_MOVE[0]:g} {start} {END_MOVE[1]:g} {end}"
+        tones = [("base", FREQUENCY, END_TONE_START, None)]
+        copies = [("cm", code, "cm"), ("dm", code, "dm")]
+        columns = ["out_cm", "out_dm", "cm", "dm"]
+        ngspice.run(corner_deck(header, netlist, root, f"cedrel level move {name} at code {code}", level, tones,
+                                copies, END_STOP, columns), folder, f"move_{name}")
+        reading = Reading(Path(folder) / "corner.txt", columns, vdd, f"move {name}")
+        (Path(folder) / "corner.txt").rename(Path(folder) / f"move_{name}.txt")
+        result[name] = {"trimmed": cmrr_db(reading.gain("out_dm", "dm", FREQUENCY, END_WINDOW),
+                                           reading.gain("out_cm", "cm", FREQUENCY, END_WINDOW)),
+                        "out": reading.levels["out_cm"]}
+    return result
+
+
 def write_record(folder, **fields):
     """The sample's line of the production trim record, read by tools.trim_record."""
     (Path(folder) / "record.json").write_text(json.dumps(fields, indent=1) + "\n")
@@ -114,20 +253,27 @@ def main(folder):
 
     # MEASURE AT THE CORNER
     corner_header = ngspice.corner_header(os.environ["SIGNOFF_HEADER"])
-    measure = Bench(folder / "corner", corner_header, netlist, root)
-    trimmed, untrimmed = [], []
-    for level in (EDGE + CM_AMPLITUDE, vdd - EDGE - CM_AMPLITUDE):
-        differential = measure.gain(result.code, "dm", level)
-        trimmed.append(cmrr_db(differential, measure.gain(result.code, "cm", level)))
-        untrimmed.append(cmrr_db(differential, measure.gain(0, "cm", level)))
-        print(f"input at {level:.3f} V: trimmed {trimmed[-1]:.2f} dB, untrimmed {untrimmed[-1]:.2f} dB",
-              file=sys.stderr)
+    moves = measure_moves(folder / "corner", corner_header, netlist, root, vdd, result.code)
+    ends = measure_end_to_end(folder / "corner", corner_header, netlist, root, vdd, result.code)
+    print(f"200 kHz at mid-range: trimmed {moves['band']['trimmed']:.2f} dB, code 0 "
+          f"{moves['band']['zero']:.2f} dB, out at {moves['band']['out']:.3f} V", file=sys.stderr)
+    for name in ("low", "high"):
+        print(f"moved from mid-range to the {name} end: trimmed {moves[name]['trimmed']:.2f} dB, "
+              f"code 0 {moves[name]['zero']:.2f} dB, out at {moves[name]['out']:.3f} V", file=sys.stderr)
+    for name in ("up", "down"):
+        print(f"moved {name} from end to end: trimmed {ends[name]['trimmed']:.2f} dB, "
+              f"out at {ends[name]['out']:.3f} V", file=sys.stderr)
 
+    trimmed = min(moves["low"]["trimmed"], moves["high"]["trimmed"])
+    untrimmed = min(moves["low"]["zero"], moves["high"]["zero"])
+    level_move = min(ends["up"]["trimmed"], ends["down"]["trimmed"])
     write_record(folder, status="beyond_range" if result.beyond_range else "ok", code=result.code,
-                 null=round(result.null, 2), untrimmed_db=round(min(untrimmed), 3),
-                 trimmed_db=round(min(trimmed), 3))
-    print(f"trimmed_db = {min(trimmed):.3f}")
-    print(f"untrimmed_db = {min(untrimmed):.3f}")
+                 null=round(result.null, 2), untrimmed_db=round(untrimmed, 3), trimmed_db=round(trimmed, 3),
+                 band_db=round(moves["band"]["trimmed"], 3), level_move_db=round(level_move, 3))
+    print(f"trimmed_db = {trimmed:.3f}")
+    print(f"untrimmed_db = {untrimmed:.3f}")
+    print(f"band_db = {moves['band']['trimmed']:.3f}")
+    print(f"level_move_db = {level_move:.3f}")
 
 
 if __name__ == "__main__":

@@ -59,6 +59,24 @@ def phasor(time, value, frequency, start, periods):
     return 2.0 * np.mean(sample * turn)
 
 
+def phasor_on_ramp(time, value, frequency, start, periods):
+    """As phasor, but fitted jointly with a straight line, so that a slow drift of the level
+    across the window (out recovering after a move) does not leak into the tone."""
+    if periods < 1 or int(periods) != periods:
+        raise ValueError("the window must hold a whole number of periods")
+    stop = start + periods / frequency
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise ValueError(f"waveform spans {time[0]:.3g} to {time[-1]:.3g} s, "
+                         f"window {start:.3g} to {stop:.3g} s")
+    count = int(64 * periods)
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    sample = np.interp(grid, time, value)
+    angle = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.ones(count), (grid - start) / (stop - start), np.cos(angle), np.sin(angle)])
+    (_, _, real, imaginary), *_ = np.linalg.lstsq(basis, sample, rcond=None)
+    return complex(real, -imaginary)
+
+
 def check_linear(amplitude, what):
     """Raise when a tone of complex `amplitude` swings more than LINEAR_SWING peak to peak."""
     swing = 2 * abs(amplitude)
