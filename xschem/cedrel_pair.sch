@@ -158,24 +158,59 @@ C {devices/lab_pin.sym} 220 650 0 1 {name=l75 lab=vb}
 C {devices/lab_pin.sym} 220 620 0 1 {name=l76 lab=vss}
 T {junction dummy for gn, the same as M14} 260 610 0 0 0.2 0.2 {}
 T {SETTLE SWITCHES} -200 660 0 0 0.3 0.3 {}
-T {pfet only: vb is at least 0.8 V at every corner, and an nfet's drain in the substrate leaks tens of pA into the gate at 125 C} -200 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 860 0 0 {name=M11 W=40 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {Each switch is a T: the gate-side pfet keeps its well at vb, the outer pfet has its well at vdd, and the middle node is held at vb while settle is low.
+out swings 0.4 V above vb in the buffer, and a p+ junction at out in a well at vb would then pass tenths of a uA at 125 C, part of it into gn as a lateral pnp} -200 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 860 0 0 {name=M11 W=40 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -180 830 0 1 {name=l57 lab=vb}
-C {devices/lab_pin.sym} -220 860 0 0 {name=l58 lab=settle_b}
-C {devices/lab_pin.sym} -180 890 0 1 {name=l59 lab=gp}
-C {devices/lab_pin.sym} -180 860 0 1 {name=l60 lab=vb}
-T {ties gp to vb while settle is high; lvt, 40 um for about 240 Ohm at ss_cold, which puts the pole with the gate near 100 MHz.
-The well is at vb, so no junction on gp is reverse biased, and at 125 C the switch only pulls gp towards vb} -140 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 860 0 0 {name=M13 W=40 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} -580 830 0 1 {name=l101 lab=tp}
+C {devices/lab_pin.sym} -620 860 0 0 {name=l102 lab=settle_b}
+C {devices/lab_pin.sym} -580 890 0 1 {name=l103 lab=gp}
+C {devices/lab_pin.sym} -580 860 0 1 {name=l104 lab=vb}
+T {gp side, well at vb, gp on the drain for the smaller junction; 40 um as before} -540 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 1000 0 0 {name=M16 W=80 L=0.35 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 830 0 1 {name=l65 lab=rfb}
-C {devices/lab_pin.sym} 180 860 0 0 {name=l66 lab=settle_b}
-C {devices/lab_pin.sym} 220 890 0 1 {name=l67 lab=gn}
-C {devices/lab_pin.sym} 220 860 0 1 {name=l68 lab=vb}
-T {ties gn to rfb while settle is high, so the amplifier settles as a follower and the input capacitors store its offset.
-The same device as on gp, so that their injected charges cancel. Its well is at vb as well} 260 850 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -580 970 0 1 {name=l105 lab=tp}
+C {devices/lab_pin.sym} -620 1000 0 0 {name=l106 lab=settle_b}
+C {devices/lab_pin.sym} -580 1030 0 1 {name=l107 lab=vb}
+C {devices/lab_pin.sym} -580 1000 0 1 {name=l108 lab=vdd}
+T {outer half, well at vdd, the same device as M17; 80 um offsets its body effect} -540 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 1140 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -580 1110 0 1 {name=l109 lab=tp}
+C {devices/lab_pin.sym} -620 1140 0 0 {name=l110 lab=settle_b}
+C {devices/lab_pin.sym} -580 1170 0 1 {name=l111 lab=vb}
+C {devices/lab_pin.sym} -580 1140 0 1 {name=l112 lab=vss}
+T {holds the middle node at vb while settle is low} -540 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 860 0 0 {name=M13 W=40 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l113 lab=tn}
+C {devices/lab_pin.sym} 580 860 0 0 {name=l114 lab=settle_b}
+C {devices/lab_pin.sym} 620 890 0 1 {name=l115 lab=gn}
+C {devices/lab_pin.sym} 620 860 0 1 {name=l116 lab=vb}
+T {gn side, the same device as M11 so that their injected charges cancel; gn on the drain} 660 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=M17 W=80 L=0.35 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 970 0 1 {name=l117 lab=tn}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l118 lab=settle_b}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l119 lab=rfb}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l120 lab=vdd}
+T {outer half at out; with its well at vdd its junction at out never conducts} 660 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1140 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1110 0 1 {name=l121 lab=tn}
+C {devices/lab_pin.sym} 580 1140 0 0 {name=l122 lab=settle_b}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l123 lab=vb}
+C {devices/lab_pin.sym} 620 1140 0 1 {name=l124 lab=vss}
+T {holds the middle node at vb while settle is low, and takes the outer well's leakage} 660 1130 0 0 0.2 0.2 {}
