@@ -35,9 +35,9 @@ clb outb 0 2p
 
 .control
 set num_threads=1
-save out outb
+save out outb xdut.vbr xdut.vbrn
 tran 0.1u 800u 0 0.5u uic
-linearize out outb
+linearize out outb xdut.vbr xdut.vbrn
 set transient = $curplot
 
 * OPERATING POINT AT THE FINAL SOURCE VALUES
@@ -45,9 +45,26 @@ set transient = $curplot
 op
 set target_out = $&out
 set target_outb = $&outb
+set target_vbr = $&xdut.vbr
+set target_vbrn = $&xdut.vbrn
 setplot $transient
 let target_out = $target_out
 let target_outb = $target_outb
+let target_vbr = $target_vbr
+let target_vbrn = $target_vbrn
+
+* SERVO BIAS AT RELEASE
+* vbr and vbrn against their own operating point when settle falls, and the last time
+* that each lies more than 2 mV from it
+foreach node vbr vbrn
+  let deviation = v(xdut.$node) - target_$node
+  meas tran at_release find deviation at=21u
+  let beyond = floor(abs(deviation) / 2e-3)
+  let outside = beyond / (beyond + 1e-30)
+  let within = vecmax(time * outside) * 1e6
+  let release_error_mv = at_release * 1e3
+  echo "startup: $node $&release_error_mv mV from its operating point at 21 us, within 2 mV after $&within us"
+end
 
 * Settle time: the last time that out lies more than 10 mV from its operating point.
 * Where out is inside the window from the ramp on, every sample reads the same time, so the
