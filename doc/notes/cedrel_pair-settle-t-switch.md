@@ -14,5 +14,5 @@ The fix is a T on each gate. The gate-side pfet (W=40 nf=4) keeps its well at vb
 
 On the schematic (`signoff sim signoff/cedrel.toml BENCH --corner ... --schematic`):
 - settle_follower reads 53.5 deg at ff_hot (54.6 deg with the single switch, same command), 58.9 to 73.8 deg at the other corners.
-- The start-up rows read at most 36.7 us, and 38.5 us with five mismatch samples at tt, ss_cold and ff_hot (a first sizing with 80 um gate-side devices, same command).
+- The start-up rows read at most 32.6 us (ss_cold), and 45.1 us with five mismatch samples at tt, ss_cold and ff_hot (tt, sample 4); in the buffer 9.9 and 10.1 us.
 - output_swing reads 0.345 Vpp at ff_cold against 0.347 Vpp with the single switch, because the servo, not the switch, bends the output.
