@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := cedrel_pair cedrel_avg cedrel_trim cedrel_stage2 cedrel_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist layout test signoff trim plots crossings clean
+.PHONY: all netlist layout test signoff trim band plots crossings clean
 
 all: netlist layout
 
@@ -53,6 +53,20 @@ trim: netlist layout
 	        || echo "   signoff sim reported a failure at $$corner; see build/trim/$$corner.log"; \
 	done
 	python3 -m tools.trim_record build/trim $(TRIM_PLAN)
+
+# CMRR from 1 kHz to 1 MHz at the code trimmed at 20 kHz, by AC analysis, outside CI; doc/band.rst
+# and doc/plots/cmrr_band.png keep the results
+BAND_PLAN := tt:10 ff_hot:10
+
+band: netlist layout
+	@rm -rf build/band && mkdir -p build/band
+	@for entry in $(BAND_PLAN); do corner=$${entry%%:*}; samples=$${entry##*:}; \
+	    echo "== band at $$corner, $$samples samples"; \
+	    signoff sim sweeps/cedrel.toml band --corner $$corner --samples $$samples -j $(TRIM_JOBS) \
+	        --out build/band/$$corner > build/band/$$corner.log 2>&1 \
+	        || echo "   signoff sim reported a failure at $$corner; see build/band/$$corner.log"; \
+	done
+	python3 -m tools.band_record build/band $(BAND_PLAN)
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI; doc/crossings.rst
 # keeps the results

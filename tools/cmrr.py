@@ -236,12 +236,8 @@ def write_record(folder, **fields):
     (Path(folder) / "record.json").write_text(json.dumps(fields, indent=1) + "\n")
 
 
-def main(folder):
-    root = Path.cwd()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # TRIM AT 27 C AND 1.8 V
+def production_trim(folder, netlist, root):
+    """The production trim at 27 C and 1.8 V on the corner's process and the sample's mismatch."""
     trim_header = ngspice.corner_header(os.environ["SIGNOFF_HEADER"], temp=27, vdd=1.8)
     trim = Bench(folder / "trim", trim_header, netlist, root, amplitude=TRIM_AMPLITUDE)
     reference = trim.gain(0, "dm", 0.9)
@@ -250,6 +246,14 @@ def main(folder):
     if result.beyond_range:
         print(f"the null at code {result.null:+.1f} lies beyond the trim range; the code is held at "
               f"{result.code:+d}", file=sys.stderr)
+    return result
+
+
+def main(folder):
+    root = Path.cwd()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    result = production_trim(folder, netlist, root)
 
     # MEASURE AT THE CORNER
     corner_header = ngspice.corner_header(os.environ["SIGNOFF_HEADER"])
