@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had not written it and who worked concrete cases through it by hand. The table keeps the faults that held, the fix taken and the run that covers each. A second reading of the plan added four cases, of which three held; they follow the first eight. Figures are from ``signoff run signoff/cedrel.toml`` with the core extracted from its layout, unless a row says otherwise.
+Before design work the plan was checked against concrete cases worked through on paper: headroom, range, stability and start-up at the worst corner, with the budgets recomputed. The table keeps the faults that held, the fix taken and the run that covers each. A second reading of the plan added four cases, of which three held; they follow the first eight. Figures are from ``signoff run signoff/cedrel.toml`` with the core extracted from its layout, unless a row says otherwise.
 
 Findings of the plan's review
 -----------------------------
@@ -84,7 +84,7 @@ Cases of the second reading
      - Fixed by finding 13: an nfet beside the pfets, its gate at vbrn from a replica string, balances the conduction.
      - own row buffer_swing_mean, swing bench: -4.3 to 14.4 mV over the five corners.
 
-The fourth case claimed that no averager Vgs fits both the trim switches at ss_cold and the swing at ff_hot. In a copy of the supply bench with vf probed, run by hand at ss_cold and ff_hot on the schematic, vf rests 40 us after settle falls at 0.49 V at ss_cold and 0.34 V at ff_hot, not 0.23 V, because the lvt driver runs at about 2 uA. The averager's own block bench on the schematic, run once outside CI with the first pair's loads, left the driver 0.11 V above its saturation voltage at the trough of a 0.8 Vpp tone at ff_hot. The case did not hold and is not in the table. That bench also showed vf's mean creeping up by about 0.14 V over 10 ms under the tone at 125 C, which is in the notes.
+The fourth case claimed that no averager Vgs fits both the trim switches at ss_cold and the swing at ff_hot. In a copy of the supply bench with vf probed, run once at ss_cold and ff_hot on the schematic outside the repository, vf rests 40 us after settle falls at 0.49 V at ss_cold and 0.34 V at ff_hot, not 0.23 V, because the lvt driver runs at about 2 uA. The averager's own block bench on the schematic, run once outside CI with the first pair's loads, left the driver 0.11 V above its saturation voltage at the trough of a 0.8 Vpp tone at ff_hot. The case did not hold and is not in the table. That bench also showed vf's mean creeping up by about 0.14 V over 10 ms under the tone at 125 C, which is in the notes.
 
 Findings of the first cut's review
 -----------------------------------
