@@ -98,7 +98,8 @@ def to_rst(rows, table, command):
         "",
         f"``{command}`` trims every sample at 27 C and 1.8 V on its corner's process with the search of the cmrr "
         "bench, then reads CMRR at 20 kHz at the corner's supply and temperature with the 0.8 Vpp tone at "
-        "both ends of the input range, before trim (code 0) and after. The core is simulated from its "
+        "both ends of the input range, reached by moving the level from mid-range after settle, before trim "
+        "(code 0) and after. The core is simulated from its "
         "extracted layout, stage 2 and bias from their schematics, with fixed-seed mismatch. "
         "Every sample is in ``record.csv`` beside this file.",
         "",
