@@ -8,7 +8,10 @@ OUT = os.path.join(HERE, "cedrel_trim.sch")
 
 SERIES_SIZE = 9.15      # Cs, W = L in um
 UNIT_SIZE = 2           # Cu, W = L in um
-ON_FINGER = 0.84        # vf switch, um per unit
+PASS_N = 1.26           # vf gate nfet_01v8_lvt, um per unit
+PASS_N_LENGTH = 0.25
+PASS_P = 1.26           # vf gate pfet_01v8_lvt, um per unit
+PASS_P_LENGTH = 0.42
 OFF_FINGER = 0.42       # vss switch, um per unit
 UNITS_PER_ROW = 32
 WIDE_FINGER = 13.44     # the kit bins on total W, so a finger must stay in the bin of the total (7 um and up)
@@ -44,7 +47,7 @@ def label(net, x, y, flip=0):
 
 
 def mos(kind, name, x, y, drain, gate, source, bulk, width, length, fingers=1):
-    """kind is nfet_01v8 or pfet_01v8; for a pfet the top pin is the source."""
+    """kind is an nfet_01v8 or pfet_01v8 flavour; for a pfet the top pin is the source."""
     lines.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{name={name} W={fmt(width)} L={fmt(length)} "
                  f"nf={fingers} mult=1 model={kind} spiceprefix=X\n{MOS_AREAS}")
     top, bottom = (drain, source) if kind.startswith("nfet") else (source, drain)
@@ -98,12 +101,18 @@ def side(prefix, gate_net, x_net, bottom_prefix, gates, x0, y0):
             mim(f"CU{prefix}{group}_{unit + 1}", x0 + 60 * column, y + 140 * row, x_net, bottom, UNIT_SIZE)
         xs = x0 + 60 * UNITS_PER_ROW + 100
         on_gate, off_gate = gates[group]
-        on_width, off_width = ON_FINGER * count, OFF_FINGER * count
-        mos("nfet_01v8", f"MON{prefix}{group}", xs, y, "vf", on_gate, bottom, "vss",
-            on_width, 0.15, fingers(on_width))
-        mos("nfet_01v8", f"MOFF{prefix}{group}", xs + 200, y, bottom, off_gate, "vss", "vss",
+        n_width, p_width, off_width = PASS_N * count, PASS_P * count, OFF_FINGER * count
+        mos("nfet_01v8_lvt", f"MON{prefix}{group}", xs, y, "vf", on_gate, bottom, "vss",
+            n_width, PASS_N_LENGTH, fingers(n_width))
+        mos("pfet_01v8_lvt", f"MOP{prefix}{group}", xs + 200, y, bottom, off_gate, "vf", "vdd",
+            p_width, PASS_P_LENGTH, fingers(p_width))
+        mos("nfet_01v8", f"MOFF{prefix}{group}", xs + 400, y, bottom, off_gate, "vss", "vss",
             off_width, 0.15, fingers(off_width))
-        text(f"W scales with the group: {ON_FINGER} um per unit to vf (under 30 kOhm per unit at ss_cold, vf 0.7 V), {OFF_FINGER} um to vss", xs + 40, y + 40)
+        text(f"vf gate nfet, {PASS_N} um per unit at L {PASS_N_LENGTH}: stronger near mid-supply at ss_cold "
+             f"than L 0.15 and a quarter of its leakage at 125 C", xs - 40, y + 50)
+        text(f"vf gate pfet, {PASS_P} um per unit at L {PASS_P_LENGTH}: gate under 27 kOhm per unit at ss_cold "
+             f"from 0.05 V to VDD - 0.05 V, L 0.35 leaks 4x more near VDD at 125 C", xs + 160, y + 80)
+        text(f"vss switch, {OFF_FINGER} um per unit: full gate drive at 0 V", xs + 440, y + 50)
         y += 140 * ((count - 1) // UNITS_PER_ROW + 1) + 80
     return y
 
@@ -120,6 +129,7 @@ text("DECODE", -1400, -500, 0.3)
 inverter("S1", -1400, -400, "trim_sign", "sign_b")
 inverter("S2", -1280, -400, "sign_b", "sign_buf")
 text("sign inverters: minimum, the load is static", -1400, -200)
+text("Each group's on drives the vf gate's nfet and its off drives that gate's pfet and the vss switch", -1400, -170)
 on_off = {"64": ("sign_b", "sign_buf"), "x": ("sign_buf", "sign_b")}
 xd = -1100
 for group, count, bit in GROUPS:
@@ -129,7 +139,7 @@ for group, count, bit in GROUPS:
     inverter(f"I{group}", xd, -400, pin, f"mag_b{group}")
     xnor(group, xd + 120, -400, pin, f"mag_b{group}", "sign_buf", "sign_b", f"off{group}")
     inverter(f"O{group}", xd + 360, -400, f"off{group}", f"on{group}")
-    text(f"bit {bit}: on{group} = {pin} xor trim_sign, minimum static CMOS", xd, -480)
+    text(f"bit {bit}: on{group} = {pin} xor trim_sign, off{group} its complement, minimum static CMOS", xd, -480)
     on_off[group] = (f"on{group}", f"off{group}")
     xd += 500
 
@@ -141,6 +151,7 @@ y_end = side("P", "gp", "xp", "bp", on_off, 0, 0)
 dummy = {group: ("vdd", "vss") if group == "64" else ("vss", "vdd") for group, _, _ in GROUPS}
 y_dummy = y_end + 200
 text("DUMMY SIDE, held at mid-scale so gn sees the same load and switch drift", 0, y_dummy - 100, 0.3)
+text("Same three switches per group as the trim side, gates tied to the rails, so vf and the bottom plates carry the same junctions", 0, y_dummy - 60)
 side("N", "gn", "xn", "bn", dummy, 0, y_dummy)
 
 # X NODE BIAS
