@@ -14,4 +14,4 @@ At VDD - 0.05 V (1.93 V) it still draws 6 to 17 uA, so vf must not be parked nea
 The longer channels load vf.
 The array's capacitance at vf (0.9 V, code 0, 20 kHz) rose from 1.08 pF at ss_cold and 0.86 pF at ff_hot with the nfet switches to 1.75 and 1.84 pF.
 On the schematic, the averager bench's crossover falls from 684 to 633 kHz at ss_cold and from 677 to 601 kHz at ff_hot, with its phase margin unchanged near 91 degrees (`signoff sim signoff/cedrel.toml averager --corner ss_cold --schematic`).
-A pfet at L = 0.5 um and 2.1 um per unit would have drawn 0.23 uA at 1.77 V but added 2.49 pF at ff_hot.
+A pfet at L = 0.5 um and 2.1 um per unit would have drawn at most 0.23 uA at 1.77 V but added 2.49 pF at ff_hot.
