@@ -67,11 +67,12 @@ The sign-off benches on the schematic:
 | gain, five corners | 66.8 dB at worst (ff_hot) | |
 | buffer, five corners | 19.7 MHz and 65.7 deg at worst | |
 | trim, five corners | range 1.82 % at worst, monotonic | |
+| cmrr, `--corner tt,ss_cold,ff_cold,ff_hot --samples 2 --schematic` | trimmed 87.2 dB at worst (ss_cold, sample 1) | |
 
 ## Open points
 
 vf leaves settle at vret's level with ga tied to it, not at the settled rest, and drifts by the pair's own offset over its return time: 29 mV down at tt, 25 mV down at ss_cold and about 20 mV up at 125 C. This is a slow common-mode step at the gates.
 
-The trim array's nfet switches now pass vf at 0.74 to 0.96 V. Without mismatch the function rows do not show it, since both sides clip alike. The cmrr bench with mismatch at the trimmed code is where a switch that stops conducting at a high vf would show.
+The trim array's nfet switches now pass vf at 0.74 to 0.96 V. Without mismatch the function rows do not show it, since both sides clip alike. The cmrr bench in this checkout solves each input level afresh, so a level move with mismatch at the trimmed code, where a switch that stops conducting at a high vf would show, has not been run.
 
 The supply spread over ten samples comes mainly from vbp, which sets MP1's current, so the averager's current follows the bias block's mirror matching.
