@@ -115,100 +115,85 @@ END_STOP = 340e-6
 RAIL_MARGIN = 0.2           # out nearer a rail than this is clipped, and its tones mean nothing
 
 
-def copy_lines(tag, code, stimulus):
-    """One macro with its own bias source, inputs from the nodes stimulus_p and stimulus_n."""
-    lines = [f"ib_{tag} vdd ibias_{tag} 1u",
-             f"rp_{tag} {stimulus}_p inp_{tag} {SOURCE_OHMS:g}",
-             f"rn_{tag} {stimulus}_n inn_{tag} {SOURCE_OHMS:g}",
-             f"rset_{tag} settle_s settle_{tag} {SOURCE_OHMS:g}"]
-    pins = []
-    for pin, level_bit in zip(PINS, bits(code)):
-        lines.append(f"v{pin}_{tag} {pin}_{tag}_s 0 {{{level_bit} * vdd}}")
-        lines.append(f"r{pin}_{tag} {pin}_{tag}_s {pin}_{tag} {SOURCE_OHMS:g}")
-        pins.append(f"{pin}_{tag}")
-    lines.append(f"x_{tag} vdd 0 inp_{tag} inn_{tag} out_{tag} ibias_{tag} settle_{tag} {' '.join(pins)} cedrel")
-    lines.append(f"cl_{tag} out_{tag} 0 2p")
-    return lines
+def corner_deck(header, netlist, root, title, level_pwl, tones, code, mode, stop):
+    """One transient of one macro with its own bias source. tones are (node, frequency, start, stop)
+    gated sines of 0.8 Vpp common mode (mode 'cm') or of DM_AMPLITUDE between the inputs ('dm').
 
-
-def stimulus_lines(name, level, tone, differential):
-    """Inputs name_p and name_n: the level plus the tone node, common or split between the pins."""
-    if differential:
-        return [f"e{name}p {name}_p 0 vol='v({level}) + 0.5 * v({tone})'",
-                f"e{name}n {name}_n 0 vol='v({level}) - 0.5 * v({tone})'"]
-    return [f"e{name}p {name}_p 0 vol='v({level}) + v({tone})'",
-            f"e{name}n {name}_n 0 vol='v({level}) + v({tone})'"]
-
-
-def corner_deck(header, netlist, root, title, level_pwl, tones, copies, stop, columns):
-    """A transient of several copies; tones are (node, amplitude, frequency, start, stop) on the
-    common-mode and the differential tone nodes alike, scaled to DM_AMPLITUDE on the latter."""
+    Every deck of a sample holds the same single macro, so each draws the same mismatch; a second
+    copy in one deck would be another part."""
+    amplitude = CM_AMPLITUDE if mode == "cm" else DM_AMPLITUDE
     lines = [title, header, f".include {netlist}", f".include {root}/spice/cedrel.spice",
-             "vdd vdd 0 {vdd}",
+             "vdd vdd 0 {vdd}", "ib vdd ibias 1u",
              f"vsettle settle_s 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 10e-9:g} 0)",
+             f"rset settle_s settle {SOURCE_OHMS:g}",
              f"vlevel level 0 pwl({level_pwl})"]
     for node, frequency, begin, end in tones:
         gate = f"pwl(0 0 {begin:g} 0 {begin + 1e-9:g} 1)" if end is None else \
             f"pwl(0 0 {begin:g} 0 {begin + 1e-9:g} 1 {end:g} 1 {end + 1e-9:g} 0)"
         lines += [f"v{node}_gate {node}_gate 0 {gate}",
-                  f"v{node}_sine {node}_sine 0 sin(0 1 {frequency:g} {begin:g} 0 0)",
-                  f"e{node}_cm {node}_cm 0 vol='{CM_AMPLITUDE} * v({node}_gate) * v({node}_sine)'",
-                  f"e{node}_dm {node}_dm 0 vol='{DM_AMPLITUDE} * v({node}_gate) * v({node}_sine)'"]
-    cm_sum = " + ".join(f"v({node}_cm)" for node, *_ in tones)
-    dm_sum = " + ".join(f"v({node}_dm)" for node, *_ in tones)
-    lines += [f"ecm cm 0 vol='{cm_sum}'", f"edm dm 0 vol='{dm_sum}'"]
-    lines += stimulus_lines("scm", "level", "cm", False) + stimulus_lines("sdm", "level", "dm", True)
-    for tag, code, mode in copies:
-        lines += copy_lines(tag, code, "scm" if mode == "cm" else "sdm")
-    lines += [".control", "set num_threads=1", f"save {' '.join(columns)}",
-              f"tran 0.1u {stop:g} 0 0.2u", f"wrdata corner.txt {' '.join(columns)}", ".endc", ".end"]
+                  f"v{node}_sine {node}_sine 0 sin(0 1 {frequency:g} {begin:g} 0 0)"]
+    tone_sum = " + ".join(f"v({node}_gate) * v({node}_sine)" for node, *_ in tones)
+    lines.append(f"esource source 0 vol='{amplitude} * ({tone_sum})'")
+    half = 1.0 if mode == "cm" else 0.5
+    lines += [f"ep inp_s 0 vol='v(level) + {half} * v(source)'",
+              f"en inn_s 0 vol='v(level) {'+' if mode == 'cm' else '-'} {half} * v(source)'",
+              f"rp inp_s inp {SOURCE_OHMS:g}", f"rn inn_s inn {SOURCE_OHMS:g}"]
+    for pin, level_bit in zip(PINS, bits(code)):
+        lines += [f"v{pin} {pin}_s 0 {{{level_bit} * vdd}}", f"r{pin} {pin}_s {pin} {SOURCE_OHMS:g}"]
+    lines += ["xdut vdd 0 inp inn out ibias settle " + " ".join(PINS) + " cedrel", "cl out 0 2p",
+              ".control", "set num_threads=1", "save out source",
+              f"tran 0.1u {stop:g} 0 0.2u", "wrdata corner.txt out source", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 class Reading:
     """Tone phasors out of one corner transient, with out's level checked in each window."""
 
-    def __init__(self, path, columns, vdd, what):
-        self.time, values = tone.read_wrdata(path, len(columns))
-        self.values = dict(zip(columns, values))
+    def __init__(self, path, vdd, what):
+        self.time, (self.out, self.source) = tone.read_wrdata(path, 2)
         self.vdd = vdd
         self.what = what
-        self.levels = {}
+        self.level = None
 
-    def gain(self, out, source, frequency, window):
+    def gain(self, frequency, window, differential=False):
         start, periods = window
         stop = start + periods / frequency
         inside = (self.time >= start) & (self.time <= stop)
-        level = float(np.mean(self.values[out][inside]))
-        self.levels[out] = level
-        if not RAIL_MARGIN < level < self.vdd - RAIL_MARGIN:
-            raise ValueError(f"{self.what}: {out} sits at {level:.3f} V, within {RAIL_MARGIN} V of a rail")
-        output = tone.phasor_on_ramp(self.time, self.values[out], frequency, start, periods)
-        if source == "dm":
-            tone.check_linear(output, f"{out} in {self.what}")
-        return output / tone.phasor_on_ramp(self.time, self.values[source], frequency, start, periods)
+        self.level = float(np.mean(self.out[inside]))
+        if not RAIL_MARGIN < self.level < self.vdd - RAIL_MARGIN:
+            raise ValueError(f"{self.what}: out sits at {self.level:.3f} V, within {RAIL_MARGIN} V of a rail")
+        output = tone.phasor_on_ramp(self.time, self.out, frequency, start, periods)
+        if differential:
+            tone.check_linear(output, f"out in {self.what}")
+        return output / tone.phasor_on_ramp(self.time, self.source, frequency, start, periods)
+
+
+def run_copy(folder, name, deck, vdd):
+    ngspice.run(deck, folder, name)
+    path = Path(folder) / f"{name}.txt"
+    (Path(folder) / "corner.txt").rename(path)
+    return Reading(path, vdd, name)
 
 
 def measure_moves(folder, header, netlist, root, vdd, code):
     """Settle at mid-range, read 200 kHz there, move to the low end and read, move to the high end
-    and read. Returns CMRR at the trimmed code and at code 0 for each reading."""
+    and read. Returns CMRR at the trimmed code and at code 0 for each reading, and out's level."""
     low, mid, high = EDGE + CM_AMPLITUDE, vdd / 2, vdd - EDGE - CM_AMPLITUDE
     level = (f"0 {mid} {MOVE_DOWN[0]:g} {mid} {MOVE_DOWN[1]:g} {low} "
              f"{MOVE_UP[0]:g} {low} {MOVE_UP[1]:g} {high}")
     tones = [("band", BAND_FREQUENCY, BAND_START, MOVE_DOWN[0]), ("base", FREQUENCY, TONE_START, None)]
-    copies = [("trimmed", code, "cm"), ("zero", 0, "cm"), ("dm", code, "dm")]
-    columns = ["out_trimmed", "out_zero", "out_dm", "cm", "dm"]
-    ngspice.run(corner_deck(header, netlist, root, f"cedrel level moves at code {code}", level, tones,
-                            copies, SWEEP_STOP, columns), folder, "moves")
-    reading = Reading(Path(folder) / "corner.txt", columns, vdd, "moves")
-    (Path(folder) / "corner.txt").rename(Path(folder) / "moves.txt")
+    readings = {}
+    for name, run_code, mode in (("trimmed", code, "cm"), ("zero", 0, "cm"), ("dm", code, "dm")):
+        deck = corner_deck(header, netlist, root, f"cedrel level moves, {mode} tone at code {run_code}",
+                           level, tones, run_code, mode, SWEEP_STOP)
+        readings[name] = run_copy(folder, f"moves_{name}", deck, vdd)
     result = {}
     for name, frequency, window in (("band", BAND_FREQUENCY, BAND_WINDOW), ("low", FREQUENCY, LOW_WINDOW),
                                     ("high", FREQUENCY, HIGH_WINDOW)):
-        differential = reading.gain("out_dm", "dm", frequency, window)
-        result[name] = {"trimmed": cmrr_db(differential, reading.gain("out_trimmed", "cm", frequency, window)),
-                        "zero": cmrr_db(differential, reading.gain("out_zero", "cm", frequency, window)),
-                        "out": reading.levels["out_trimmed"]}
+        differential = readings["dm"].gain(frequency, window, differential=True)
+        result[name] = {"trimmed": cmrr_db(differential, readings["trimmed"].gain(frequency, window)),
+                        "out": readings["trimmed"].level,
+                        "zero": cmrr_db(differential, readings["zero"].gain(frequency, window))}
     return result
 
 
@@ -219,15 +204,13 @@ def measure_end_to_end(folder, header, netlist, root, vdd, code):
     for name, start, end in (("up", low, high), ("down", high, low)):
         level = f"0 {start} {END_MOVE[0]:g} {start} {END_MOVE[1]:g} {end}"
         tones = [("base", FREQUENCY, END_TONE_START, None)]
-        copies = [("cm", code, "cm"), ("dm", code, "dm")]
-        columns = ["out_cm", "out_dm", "cm", "dm"]
-        ngspice.run(corner_deck(header, netlist, root, f"cedrel level move {name} at code {code}", level, tones,
-                                copies, END_STOP, columns), folder, f"move_{name}")
-        reading = Reading(Path(folder) / "corner.txt", columns, vdd, f"move {name}")
-        (Path(folder) / "corner.txt").rename(Path(folder) / f"move_{name}.txt")
-        result[name] = {"trimmed": cmrr_db(reading.gain("out_dm", "dm", FREQUENCY, END_WINDOW),
-                                           reading.gain("out_cm", "cm", FREQUENCY, END_WINDOW)),
-                        "out": reading.levels["out_cm"]}
+        readings = {mode: run_copy(folder, f"move_{name}_{mode}",
+                                   corner_deck(header, netlist, root, f"cedrel level move {name}, {mode} tone "
+                                               f"at code {code}", level, tones, code, mode, END_STOP), vdd)
+                    for mode in ("cm", "dm")}
+        common = readings["cm"].gain(FREQUENCY, END_WINDOW)
+        result[name] = {"trimmed": cmrr_db(readings["dm"].gain(FREQUENCY, END_WINDOW, differential=True), common),
+                        "out": readings["cm"].level}
     return result
 
 
