@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 180 80 0 0 {name=l30 lab=gn}
 C {devices/lab_pin.sym} 220 110 0 1 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 220 80 0 1 {name=l32 lab=vss}
 T {gn device, same as M1} 260 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M5 W=80 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M5 W=320 L=2 nf=40 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l33 lab=tail}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l34 lab=vbn}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l36 lab=vss}
-T {tail, 80 uA by the vbn contract, for gm and GBW} 60 210 0 0 0.2 0.2 {}
+T {tail, 80 uA by the vbn contract, for gm and GBW; 8 um fingers at L=2 like the vbn diode in the bias block, for 0.7 % of current mismatch} 60 210 0 0 0.2 0.2 {}
 T {GATE BIAS AND SERVO RESISTOR} -200 340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 420 0 0 {name=M6 W=0.42 L=0.7 nf=1 mult=3 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=out1}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=out}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdd}
 T {common source, 100 uA; lvt so out1 sits near the mirror's own Vgs} 60 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M2 W=100 L=1 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M2 W=400 L=2 nf=50 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l6 lab=vbn}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l8 lab=vss}
-T {current sink, 100 uA by the vbn contract} 60 50 0 0 0.2 0.2 {}
+T {current sink, 100 uA by the vbn contract; 8 um fingers at L=2 like the vbn diode, for 0.7 % of current mismatch. L=4 raised the stage gain and cost 5 degrees of servo margin at ss_cold} 60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -100 0 0 {name=R1 W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l9 lab=out1}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=l10 lab=zc}
