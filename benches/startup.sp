@@ -55,10 +55,11 @@ let target_vbrn = $target_vbrn
 
 * SERVO BIAS AT RELEASE
 * vbr and vbrn against their own operating point when settle falls, and the last time
-* that each lies more than 2 mV from it
+* that each lies more than 2 mV from it. The linearized grid has the tran step of 0.1 us,
+* so point 210 is 21 us.
 foreach node vbr vbrn
   let deviation = v(xdut.$node) - target_$node
-  meas tran at_release find deviation at=21u
+  let at_release = deviation[210]
   let beyond = floor(abs(deviation) / 2e-3)
   let outside = beyond / (beyond + 1e-30)
   let within = vecmax(time * outside) * 1e6
