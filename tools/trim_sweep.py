@@ -1,7 +1,8 @@
 """Trim array against all 127 signed codes: effective vf-to-gp capacitance at 20 kHz.
 
-The core's vf is driven from an ideal source and both gates are held, so the AC current
-into the gp holder gives the capacitance that vf sees into gp: 2C and the trim array. Driving
+The core's vf is driven from an ideal source at its rest near half the supply, and both gates are
+held, so the AC current into the gp holder gives the capacitance that vf sees into gp: 2C and the
+trim array. Driving
 inp instead gives C, and 2C is twice that, since both are built from the same unit. A bias cell
 supplies vb and vbr, so the X pseudo-resistors sit at the corner's own bias.
 """
@@ -31,7 +32,7 @@ def deck(header, netlist, vdd):
         "ib vdd ibias 1u",
         "vsettle settle 0 0",
         "xbias ibias settle vb vbn vbp vbr vbrn settle_b vdd 0 cedrel_bias",
-        "vvf vf_s 0 dc 0.5 ac 0",
+        "vvf vf_s 0 dc {vdd / 2} ac 0",
         "rvf vf_s vf 100",
         "vinp inp 0 dc 0.9 ac 1",
         "vinn inn 0 0.9",
