@@ -2,9 +2,8 @@
 
 The core's vf is driven from an ideal source at its rest near half the supply, and both gates are
 held, so the AC current into the gp holder gives the capacitance that vf sees into gp: 2C and the
-trim array. Driving
-inp instead gives C, and 2C is twice that, since both are built from the same unit. A bias cell
-supplies vb and vbr, so the X pseudo-resistors sit at the corner's own bias.
+trim array. Driving inp instead gives C, and 2C is twice that, since both are built from the
+same unit. A bias cell supplies vb and vbr, so the X pseudo-resistors sit at the corner's own bias.
 """
 
 import math
