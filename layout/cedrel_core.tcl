@@ -164,56 +164,93 @@ set gn_trunk [expr {2 * $centre - $gp_trunk}]
 array set bus {vss 1.0 vdd 2.0 vb 3.0 vbr 4.0 vbrn 5.0 settle_b 6.0 rfb 7.0}
 
 
+# Origin of a device in the side row, offset from gp's trunk or reflected for gn's side
+proc side_x {offset width mirror} {
+    expr {$mirror ? 2 * $::centre - ($::gp_trunk + $offset) - ($width - 0.53) : $::gp_trunk + $offset}
+}
+
 # Gate resistors and settle switch of one side, in a row below the buses. Every terminal rises
 # on metal4 to its bus; the gate's own terminals go to a metal3 line that joins its trunk
 proc side {gate trunk mirror} {
     if {$gate eq "gp"} {
-        set devices {m11 m6a m6b m6c m7 m14}
-        set far {vb vb vb vb vb vb}
-        set body_net vb
+        set switch {m11 m16 m18}
+        set outer vb
+        set devices {m6a m6b m6c m7 m14}
+        set far {vb vb vb vb vb}
     } else {
-        set devices {m13 m8a m8b m8c m9 m15}
-        set far {rfb rfb rfb rfb rfb vb}
+        set switch {m13 m17 m19}
+        set outer rfb
+        set devices {m8a m8b m8c m9 m15}
+        set far {rfb rfb rfb rfb vb}
     }
-    set generators {sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8_hvt
-                    sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt}
-    set sizes {{10 0.35 4} {0.42 0.7 1} {0.42 0.7 1} {0.42 0.7 1} {0.42 4 1} {1.34 4 1}}
-    set offsets {2.0 8.0 12.0 16.0 19.5 27.0}
-    set widths {4.23 2.66 2.66 2.66 5.96 5.96}
     set y0 -16.0
-    set gate_risers {}
+    set dir [expr {$mirror ? -1 : 1}]
+    lassign $switch inner outer_pfet hold
+
+    # SETTLE SWITCH
+    # gate-side pfet, well at vb, with the gate on its two inner strips and the middle node on the other three
+    lassign [pair_mos $inner sky130_fd_pr__pfet_01v8_lvt [side_x 2.0 4.23 $mirror] $y0 10 0.35 4 bottom] strips bars
+    if {$mirror} {set strips [lreverse $strips]}
+    set inner_strips $strips
+    set pads [lrange $bars 0 end-1]
+    set guard [lindex $bars end]
+    track $strips {1 3} [expr {$y0 + 8.0}]
+    track $strips {0 2 4} [expr {$y0 + 2.0}]
+    wire metal2 0.44 [cx [lindex $strips 1]] [expr {$y0 + 8.0}] $trunk [expr {$y0 + 8.0}]
+    stack $trunk [expr {$y0 + 8.0}] metal2 metal4
+    drop [cx [lindex $strips 2]] [cy $guard] metal1 vb
+    join_pads $pads
+    set xs [expr {$mirror ? [lindex $guard 2] + 0.6 : [lindex $guard 0] - 0.6}]
+    rect metal1 [expr {min($xs, [lindex [lindex $pads 0] 0])}] [lindex [lindex $pads 0] 1] [expr {max($xs, [lindex [lindex $pads end] 2])}] [lindex [lindex $pads 0] 3]
+    drop $xs [cy [lindex $pads 0]] metal1 settle_b
+
+    # outer pfet across the trunk, in its own well at vdd 3.8 um from the gate-side well. It and the
+    # hold nfet stay clear of x = 12.03 on gp's side, where the dummy ring drops to vss on metal4
+    lassign [pair_mos $outer_pfet sky130_fd_pr__pfet_01v8_lvt [side_x -8.6 6.79 $mirror] $y0 10 0.35 8 bottom] strips bars
+    if {$mirror} {set strips [lreverse $strips]}
+    set pads [lrange $bars 0 end-1]
+    set guard [lindex $bars end]
+    track $strips {0 2 4 6 8} [expr {$y0 + 2.0}]
+    track $strips {1 3 5 7} [expr {$y0 + 5.0}]
+    drop [cx [lindex $strips 3]] [expr {$y0 + 5.0}] metal2 $outer
+    drop [cx [lindex $strips 5]] [cy $guard] metal1 vdd
+    join_pads $pads
+    set xs [expr {$mirror ? [lindex $guard 2] + 0.6 : [lindex $guard 0] - 0.6}]
+    set gate_bar [lindex $pads 0]
+    rect metal1 [expr {min($xs, [lindex $gate_bar 0])}] [lindex $gate_bar 1] [expr {max($xs, [lindex [lindex $pads end] 2])}] [lindex $gate_bar 3]
+    drop $xs [cy $gate_bar] metal1 settle_b
+
+    # hold nfet, raised so that its strips meet the middle node's track. Its strips are too close
+    # for a via each, so both leave sideways on metal1 over the guard
+    lassign [pair_mos $hold sky130_fd_pr__nfet_01v8_lvt [side_x -12.8 2.11 $mirror] [expr {$y0 + 1.005}] 0.42 0.15 1 bottom] strips bars
+    if {$mirror} {set strips [lreverse $strips]}
+    lassign $bars pad guard
+    set y [cy [lindex $strips 0]]
+    set xv [expr {[cx [lindex $strips 0]] - $dir * 1.3}]
+    set xm [expr {[cx [lindex $strips 1]] + $dir * 1.3}]
+    rect metal1 [cx [lindex $strips 0]] [expr {$y - 0.115}] $xv [expr {$y + 0.115}]
+    rect metal1 [cx [lindex $strips 1]] [expr {$y - 0.115}] $xm [expr {$y + 0.115}]
+    drop $xv $y metal1 vb
+    stack $xm $y metal1 metal2
+    wire metal2 0.44 $xm $y [cx [lindex $inner_strips 4]] $y
+    drop [cx $guard] [cy $guard] metal1 vss
+    rect metal1 [lindex $pad 0] [lindex $gate_bar 1] [lindex $pad 2] [lindex $pad 3]
+    rect metal1 [expr {min($xs, [lindex $pad 0])}] [lindex $gate_bar 1] [expr {max($xs, [lindex $pad 2])}] [lindex $gate_bar 3]
+
+    # RESISTORS AND GATE TIES
+    set generators {sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8_hvt
+                    sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt}
+    set sizes {{0.42 0.7 1} {0.42 0.7 1} {0.42 0.7 1} {0.42 4 1} {1.34 4 1}}
+    set offsets {8.0 12.0 16.0 19.5 27.0}
+    set widths {2.66 2.66 2.66 5.96 5.96}
     set resistor_gates {}
     set resistor_guards {}
     foreach name $devices generator $generators size $sizes offset $offsets width $widths net $far {
         lassign $size w l nf
-        set x [expr {$mirror ? 2 * $::centre - ($::gp_trunk + $offset) - ($width - 0.53) : $::gp_trunk + $offset}]
-        lassign [pair_mos $name $generator $x $y0 $w $l $nf bottom] strips bars
+        lassign [pair_mos $name $generator [side_x $offset $width $mirror] $y0 $w $l $nf bottom] strips bars
         if {$mirror} {set strips [lreverse $strips]}
         set pads [lrange $bars 0 end-1]
         set guard [lindex $bars end]
-        if {[llength $strips] > 2} {
-            # settle switch: gate-side strips on a track that runs to the trunk, the others to the bus
-            track $strips {1 3} [expr {$y0 + 8.0}]
-            track $strips {0 2 4} [expr {$y0 + 2.0}]
-            wire metal2 0.44 [cx [lindex $strips 1]] [expr {$y0 + 8.0}] $trunk [expr {$y0 + 8.0}]
-            stack $trunk [expr {$y0 + 8.0}] metal2 metal4
-            set xf [cx [lindex $strips 4]]
-            stack $xf [expr {$y0 + 2.0}] metal2 metal4
-            wire metal4 0.5 $xf [expr {$y0 + 2.0}] $xf $::bus($net)
-            stack $xf $::bus($net) metal3 metal4
-            # well tie on vb
-            set xw [cx [lindex $strips 2]]
-            stack $xw [cy $guard] metal1 metal4
-            wire metal4 0.5 $xw [cy $guard] $xw $::bus(vb)
-            stack $xw $::bus(vb) metal3 metal4
-            join_pads $pads
-            set xs [expr {$mirror ? [lindex $guard 2] + 0.6 : [lindex $guard 0] - 0.6}]
-            rect metal1 [expr {min($xs, [lindex [lindex $pads 0] 0])}] [lindex [lindex $pads 0] 1] [expr {max($xs, [lindex [lindex $pads end] 2])}] [lindex [lindex $pads 0] 3]
-            stack $xs [cy [lindex $pads 0]] metal1 metal4
-            wire metal4 0.5 $xs [cy [lindex $pads 0]] $xs $::bus(settle_b)
-            stack $xs $::bus(settle_b) metal3 metal4
-            continue
-        }
         foreach strip $strips terminal [list $gate $net] {
             set xs [cx $strip]
             set ys [cy $strip]
@@ -376,7 +413,7 @@ proc pair {} {
     foreach y {24.5 27.5} {wire metal2 0.44 $xa $y $xb $y}
     wire metal2 0.44 [expr {$xa + 14.12}] 30.5 [expr {$xb - 14.12}] 30.5
 
-    # MIRROR, ABBA, AND TAIL
+    # MIRROR, ABBA
     set x [expr {$::centre - 2 * 5.75 + 0.75}]
     set gates {}
     foreach name {m3a m4a m4b m3b} drain {dn out1 out1 dn} {
@@ -399,21 +436,40 @@ proc pair {} {
     wire metal2 0.44 $xd 14.0 [tcl::mathfunc::max {*}$::mirror(dn)] 14.0
     wire metal2 0.44 [tcl::mathfunc::min {*}$::mirror(out1)] 17.0 [tcl::mathfunc::max {*}$::mirror(out1)] 17.0
 
-    lassign [pair_mos m5 sky130_fd_pr__nfet_01v8 90.0 9.0 10 1 8 top] strips bars
-    track $strips {0 2 4 6 8} 11.0
-    track $strips {1 3 5 7} 14.0
-    drop [cx [lindex $strips 8]] 11.0 metal2 vss
-    set guard [lindex $bars 0]
-    drop 95.0 [cy $guard] metal1 vss
-    set pads [lrange $bars 1 end]
-    join_pads $pads
-    set xn [expr {[lindex [lindex $pads 0] 0] + 0.3}]
-    stack $xn [cy [lindex $pads 0]] metal1 metal4
-    wire metal4 0.5 $xn [cy [lindex $pads 0]] $xn 8.0
-    pin vbn metal4 $xn 8.0
+    # TAIL
+    # Four rows of ten 8 um fingers right of the array, the fingers of the vbn diode. Sources and
+    # guards reach the vss bus on metal3 over the last strip, drains join on metal3 at the left edge
+    set x5 154.0
+    set xt [expr {$x5 - 1.0}]
+    set xg [expr {$x5 + 10.875}]   ;# between strips 4 and 5
+    set tail_ys {}
+    set gate_ys {}
+    foreach name {m5a m5b m5c m5d} y {8.7 19.0 29.3 39.6} {
+        lassign [pair_mos $name sky130_fd_pr__nfet_01v8 $x5 $y 8 2 10 top] strips bars
+        set ys [expr {$y + 2.0}]
+        set yd [expr {$y + 5.5}]
+        track $strips {0 2 4 6 8 10} $ys
+        track $strips {1 3 5 7 9} $yd
+        set xs [cx [lindex $strips 10]]
+        stack $xs $ys metal2 metal3
+        set guard [lindex $bars 0]
+        stack $xs [cy $guard] metal1 metal3
+        wire metal2 0.44 $xt $yd [cx [lindex $strips 1]] $yd
+        stack $xt $yd metal2 metal3
+        lappend tail_ys $yd
+        set pads [lrange $bars 1 end]
+        join_pads $pads
+        stack $xg [cy [lindex $pads 0]] metal1 metal4
+        lappend gate_ys [cy [lindex $pads 0]]
+    }
+    wire metal3 0.5 $xt [lindex $tail_ys 0] $xt [lindex $tail_ys end]
+    wire metal3 0.5 149.5 $::bus(vss) $xs $ys
+    wire metal4 0.5 $xg 7.5 $xg [lindex $gate_ys end]
+    pin vbn metal4 $xg 7.5
+    wire metal2 0.44 $xb 24.5 $xt 24.5
 
-    # rows joined on metal3: out1, dn and the tail
-    foreach x {75.0 82.0 96.0} y0 {17.0 14.0 14.0} y1 {27.5 30.5 24.5} {
+    # rows joined on metal3: out1 and dn
+    foreach x {75.0 82.0} y0 {17.0 14.0} y1 {27.5 30.5} {
         stack $x $y0 metal2 metal3
         stack $x $y1 metal2 metal3
         wire metal3 0.5 $x $y0 $x $y1
