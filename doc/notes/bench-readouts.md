@@ -12,3 +12,6 @@
 - The model bench's first amplifier deck ran `setplot noise1` after its `.noise` run and stopped with "no such plot named noise1" (`signoff sim signoff/cedrel.toml model --corner tt`), because earlier analyses in the same deck had taken the plot numbers. A one-point noise run leaves its spectrum as the current plot, so the deck now reads it there.
 - With the planted fault of one gn 2C unit on vss, the model's drawing reader first stopped with "expected one series node on gn, found vss and xtrim_xn" (the same command on a patched copy), since it took every capacitor from a gate to another net as the trim's series capacitor. A unit from a gate to vss is a load and belongs to no bank, so the reader now leaves vss out; the model then reads the fault's coverage as negative, as it must.
 - The output_offset row first had samples = 10 and no corners, so the sign-off drew its mismatch at tt alone (-2.76 to +1.27 mV, `signoff run signoff/cedrel.toml`) while the datasheet spoke of every corner. The row now names all five corners. ss_cold has the widest spread, -6.70 to +1.25 mV with a sigma of 2.4 mV (`signoff sim signoff/cedrel.toml offset`, extracted core).
+- The cmrr bench's first level-move decks held three macros in one transient: a common-mode copy at the trimmed code, one at code 0 and a differential copy. With mismatch each copy draws its own devices, so the three were different parts. At tt (`signoff sim signoff/cedrel.toml cmrr --corner tt --samples 3 --schematic`) sample 2 trimmed to code 0 but read 104.4 dB on its trimmed copy and 73.7 dB on its code-0 copy. Each reading now runs a deck of its own with the single macro, as the trim search does, so every deck of a sample draws the same mismatch, and the two copies of code 0 read alike.
+- The output offset was read 0.5 ms after the ramp, and the worst sample at ss_cold (sample 7, extracted core) moved from -6.78 mV there to +1.07 mV after 40 ms (`offset_long.sp`, a copy of the offset deck run to 40 ms outside the repository). Its gn-side trim X node left settle 24 mV short of vb and crept back over about 5 ms through its pseudo-resistor, and the averager's gr took several ms more, so out followed the current that xn's drift pushed through Cs into gn and the servo resistor. The bench now runs 40 ms (about 3.5 s a sample, since nothing moves fast after release) and prints a figure only if out moved by less than 0.1 mV over the last ms.
+- The start-up bench's first print of vbr and vbrn at release used `meas ... at=21u`, whose result ngspice prints as a figure of its own, twice under one name. It now reads the value off the linearized grid.
