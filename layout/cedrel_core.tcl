@@ -1013,52 +1013,63 @@ proc trim_half {side switches} {
     }
 
     # SWITCHES
-    # MON scales at 0.84 um a unit and MOFF at 0.42 um, with no finger over 13.44 um. Each pair stands
-    # under the first of two columns, where its bus drop meets no line.
-    set index 0
+    # Each group's vf gate (MON, MOP) and vss switch (MOFF) stand side by side, packed from the left.
+    # Widths scale with the unit count, with no finger over 13.44 um. A group's bus drop leaves from
+    # the first point right of its MON that meets no line of the array.
+    set lines [lsort -real [lmap key [array names reach] {lindex $reach($key) 0}]]
+    set x [expr {[lindex $columns 0] + 1.5}]
     set first {}
+    set index 0
     foreach group $::trim_groups {
-        set level [expr {$base - 1.4 - 0.85 * $index}]
-        set drop [expr {[lindex $columns [expr {1 + 2 * $index}]] + 1.5}]
-        lappend extent($group) $drop
-        set extent($group) [lsort -real $extent($group)]
-        trim_rect metal3 [expr {[lindex $extent($group) 0] - 0.26}] [expr {$level - 0.15}] \
-            [expr {[lindex $extent($group) end] + 0.26}] [expr {$level + 0.15}]
-        trim_stack $drop $level metal3 metal4
-        trim_rect metal4 [expr {$drop - 0.15}] $join [expr {$drop + 0.15}] $level
-
         set units [expr {$group eq "x" ? 1 : $group}]
-        set x [expr {$drop - 0.57}]
-        foreach kind {ON OFF} scale {0.84 0.42} {
+        set rises {}
+        foreach kind {ON OP OFF} generator {nfet_01v8_lvt pfet_01v8_lvt nfet_01v8} \
+                scale {1.26 1.26 0.42} length {0.25 0.42 0.15} {
             set name M$kind$side$group
             set width [expr {$scale * $units}]
             set fingers [expr {max(1, round($width / 13.44))}]
-            lassign [trim_device $name sky130_fd_pr__nfet_01v8 $x $switches \
-                w [format %.2f [expr {$width / $fingers}]] l 0.15 nf $fingers guard 1 viagb 100] x0 y0 x1 y1
+            # The pfet stands higher so that its guard and well tie clear the vss rail.
+            set y [expr {$kind eq "OP" ? $switches + 0.45 : $switches}]
+            lassign [trim_device $name sky130_fd_pr__$generator $x $y \
+                w [format %.2f [expr {$width / $fingers}]] l $length nf $fingers guard 1 viagb 100] x0 y0 x1 y1
             set even {}
             set odd {}
             for {set strip 0} {$strip <= $fingers} {incr strip} {
                 if {$strip % 2} {lappend odd $strip} else {lappend even $strip}
             }
-            if {$kind eq "ON"} {
-                lassign [trim_switch $name $fingers $even $odd $join] gate level fall low rise
+            switch $kind {
+                ON {set strips [list $even $odd]}
+                OP {set strips [list $odd $even]}
+                OFF {set strips [expr {$fingers == 1 ? {0 1} : [list $odd $even]}]}
+            }
+            lassign [trim_switch $name $fingers {*}$strips $join] gate level fall low rise
+            lappend rises $rise
+            if {$kind eq "OFF"} {
+                trim_rect metal2 [expr {$fall - 0.07}] $switches [expr {$fall + 0.07}] $low
+                trim_via $fall $switches
+            } else {
                 trim_rect metal2 [expr {$fall - 0.07}] [expr {$switches - 0.9}] [expr {$fall + 0.07}] $low
                 trim_stack $fall [expr {$switches - 0.9}] metal2 metal3
                 if {$first eq ""} {set first $fall}
-            } else {
-                if {$fingers == 1} {set strips {0 1}} else {set strips [list $odd $even]}
-                lassign [trim_switch $name $fingers {*}$strips $join] gate level fall low rise
-                trim_rect metal2 [expr {$fall - 0.07}] $switches [expr {$fall + 0.07}] $low
-                trim_via $fall $switches
             }
+
+            # well tie
+            if {$kind eq "OP"} {
+                set tie [expr {$x1 - 0.395}]
+                trim_via $tie $y
+                trim_rect metal2 [expr {$tie - 0.07}] [expr {$switches - 1.7}] [expr {$tie + 0.07}] $y
+                trim_via $tie [expr {$switches - 1.7}]
+            }
+
+            set role [expr {$kind eq "ON" ? "ON" : "OFF"}]
             if {$side eq "N"} {
-                set high [expr {($kind eq "ON") == ($group eq "64")}]
+                set high [expr {($role eq "ON") == ($group eq "64")}]
                 set tie [expr {$high ? $switches - 1.7 : $switches}]
                 trim_rect metal2 [expr {$gate - 0.07}] $tie [expr {$gate + 0.07}] $level
                 trim_via $gate $tie
             } else {
                 # Take the gate down on metal4, since the decode's outputs rise on metal2 at any x.
-                set track [lsearch $::trim_gate_nets [dict get $::trim_gate_of $kind$group]]
+                set track [lsearch $::trim_gate_nets [dict get $::trim_gate_of $role$group]]
                 set y [expr {$switches - 2.6 - 0.85 * $track}]
                 trim_stack $gate $level metal1 metal4
                 trim_rect metal4 [expr {$gate - 0.15}] $y [expr {$gate + 0.15}] $level
@@ -1067,7 +1078,22 @@ proc trim_half {side switches} {
             }
             set x [expr {$x1 + 1.265}]
         }
-        trim_rect metal4 [expr {$drop - 0.15}] [expr {$join - 0.15}] [expr {$rise + 0.15}] [expr {$join + 0.15}]
+
+        # bus drop and join
+        set drop [lindex $rises 0]
+        foreach line $lines {
+            if {abs($line - $drop) < 0.9} {set drop [expr {$line + 0.9}]}
+        }
+        set level [expr {$base - 1.4 - 0.85 * $index}]
+        lappend extent($group) $drop
+        set extent($group) [lsort -real $extent($group)]
+        trim_rect metal3 [expr {[lindex $extent($group) 0] - 0.26}] [expr {$level - 0.15}] \
+            [expr {[lindex $extent($group) end] + 0.26}] [expr {$level + 0.15}]
+        trim_stack $drop $level metal3 metal4
+        trim_rect metal4 [expr {$drop - 0.15}] $join [expr {$drop + 0.15}] $level
+        set rises [lsort -real [lappend rises $drop]]
+        trim_rect metal4 [expr {[lindex $rises 0] - 0.15}] [expr {$join - 0.15}] \
+            [expr {[lindex $rises end] + 0.15}] [expr {$join + 0.15}]
         incr index
     }
 
