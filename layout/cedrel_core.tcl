@@ -441,9 +441,10 @@ proc pair {} {
 }
 
 # AVERAGER
-# Units of 11 um, listed column by column from the lower left. A ring of dummies surrounds
-# the rows Cf Cd Cf, Ca1 Ca3 Ca2 and Cf Cd Cf, which puts the centroid of the inputs and that
-# of the four Cf at the centre.
+# Units listed column by column from the lower left. A ring of dummies surrounds the rows
+# Cf Cd Cf, Ca1 Ca3 Ca2 and Cf Cd Cf, which puts the centroid of the inputs and that of the
+# four Cf at the centre. The input units are 11.25 um against 11 um for the rest, and each is
+# centred on its grid point.
 set avg_grid {
     {Cd1 Cd2 Cd3 Cd4 Cd5}
     {Cd6 Cf1 Ca1 Cf3 Cd7}
@@ -458,14 +459,15 @@ set avg_origin 3.0
 proc avg_unit_x {column} {expr {$::avg_origin + $column * $::avg_pitch_x}}
 proc avg_unit_y {row} {expr {$::avg_origin + $row * $::avg_pitch_y}}
 
-# Plates from a unit's lower left corner: metal3 0 to 12.86, top plate 0.395 to 11.005 and
-# the bottom plate's metal4 strip 12.36 to 12.84
+# Plates from an 11 um unit's lower left corner: metal3 0 to 12.86, top plate 0.395 to 11.005 and
+# the bottom plate's metal4 strip 12.36 to 12.84. The strip jumper keeps to 12.485 to 12.84,
+# where the strips of both unit sizes lie.
 proc avg_jumper {plate column y0 y1} {
     set x [avg_unit_x $column]
     if {$plate eq "top"} {
         rect metal4 [expr {$x + 5.2}] $y0 [expr {$x + 6.2}] $y1
     } else {
-        rect metal4 [expr {$x + 12.36}] $y0 [expr {$x + 12.84}] $y1
+        rect metal4 [expr {$x + 12.485}] $y0 [expr {$x + 12.84}] $y1
     }
 }
 proc avg_link {plates column row} {
@@ -474,8 +476,7 @@ proc avg_link {plates column row} {
     }
 }
 
-# Metal1 bars of a device merged by height, from the bottom: a tapped guard side, the lower
-# gate pads, the upper gate pads, and so on
+# Metal1 bars of a device merged by height, from the bottom
 proc avg_rows {bars} {
     set rows {}
     foreach bar $bars {
@@ -490,11 +491,43 @@ proc avg_rows {bars} {
     return $rows
 }
 
-# Vertical metal2 from a strip's via to another point on metal1
-proc avg_drop {x y0 y1} {
-    stack $x $y0 metal1 metal2
-    stack $x $y1 metal1 metal2
-    rect metal2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+proc avg_series {first last step} {
+    set values {}
+    for {set k $first} {$k <= $last} {incr k $step} {lappend values $k}
+    return $values
+}
+
+# Metal2 line from a point out to the cell's right edge
+proc avg_out {x y edge} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
+}
+
+# Strips of a device drawn on to a bar above or below them
+proc avg_reach {strips indices bar} {
+    lassign $bar - y0 - y1
+    foreach k $indices {
+        lassign [lindex $strips $k] sx0 sy0 sx1 sy1
+        rect metal1 $sx0 [expr {min($sy0, $y0)}] $sx1 [expr {max($sy1, $y1)}]
+    }
+}
+
+# Metal1 bar over some gate pads of a device, given by finger
+proc avg_gates {pads fingers} {
+    set x0 [tcl::mathfunc::min {*}[lmap k $fingers {lindex $pads $k 0}]]
+    set x1 [tcl::mathfunc::max {*}[lmap k $fingers {lindex $pads $k 2}]]
+    lassign [lindex $pads [lindex $fingers 0]] - y0 - y1
+    rect metal1 $x0 $y0 $x1 $y1
+    list $x0 $y0 $x1 $y1
+}
+
+# Via from a gate pad's metal1 up to metal2 or above, set off the pad away from the strips
+proc avg_pad_via {pad side to} {
+    lassign $pad x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2.0}]
+    set y [expr {$side eq "up" ? $y1 + 0.1 : $y0 - 0.1}]
+    rect metal1 [expr {$x - 0.22}] [expr {min($y, $y0)}] [expr {$x + 0.22}] [expr {max($y, $y1)}]
+    stack $x $y metal1 $to
+    list $x $y
 }
 
 proc averager {} {
@@ -503,10 +536,15 @@ proc averager {} {
     # CAPACITOR ARRAY
     foreach column {0 1 2 3 4} names $::avg_grid {
         foreach row {0 1 2 3 4} name $names {
-            device $name sky130_fd_pr__cap_mim_m3_1 [avg_unit_x $column] [avg_unit_y $row] w 11 l 11
+            set x [avg_unit_x $column]
+            set y [avg_unit_y $row]
+            if {[string match Ca* $name]} {
+                device $name sky130_fd_pr__cap_mim_m3_1 [expr {$x - 0.125}] [expr {$y - 0.125}] w 11.25 l 11.25
+            } else {
+                device $name sky130_fd_pr__cap_mim_m3_1 $x $y w 11 l 11
+            }
         }
     }
-    set left [avg_unit_x 0]
     set bottom [avg_unit_y 0]
     set top [expr {[avg_unit_y 4] + 11.4}]
 
@@ -514,8 +552,8 @@ proc averager {} {
     set vss_low [expr {$bottom - 1.8}]
     set vss_high [expr {$top + 1.0}]
     set ceiling [expr {$vss_high + 1.4}]
-    rect metal4 0 [expr {$vss_low - 0.5}] 101.5 [expr {$vss_low + 0.5}]
-    rect metal4 $left [expr {$vss_high - 0.5}] [expr {[avg_unit_x 4] + 13.0}] [expr {$vss_high + 0.5}]
+    rect metal4 0 [expr {$vss_low - 0.5}] 80.9 [expr {$vss_low + 0.5}]
+    rect metal4 [avg_unit_x 0] [expr {$vss_high - 0.5}] [expr {[avg_unit_x 4] + 13.0}] [expr {$vss_high + 0.5}]
     foreach column {0 1 2 3 4} {
         foreach plate {top strip} {
             avg_jumper $plate $column $vss_low [expr {$bottom + 1.0}]
@@ -531,25 +569,28 @@ proc averager {} {
     # Ca3's bottom plate joins the dummy below it
     avg_link strip 2 1
 
-    # Gate node ga on metal4, in the channel above Ca1, Ca3 and Ca2
+    # Gate node ga on metal4, in the channel above Ca1, Ca3 and Ca2, then down the right side
     set ga_y [expr {[avg_unit_y 2] + 13.2}]
+    set ga_x 82.0
     foreach column {1 3} {
         avg_link top $column 1
         avg_link top $column 2
     }
     set x [avg_unit_x 2]
     rect metal4 [expr {$x + 5.2}] [expr {[avg_unit_y 2] + 10.5}] [expr {$x + 6.2}] $ga_y
-    wire metal4 1.0 [expr {[avg_unit_x 1] + 5.7}] $ga_y 87.5 $ga_y
+    wire metal4 1.0 [expr {[avg_unit_x 1] + 5.7}] $ga_y $ga_x $ga_y
 
-    # Bottom plates on metal3 in the channels: inputs down to the lower edge, the four Cf
-    # joined below and above the core
+    # Bottom plates on metal3 in the channels: inputs down past the lower edge, the four Cf
+    # joined below and above the core and taken down the second channel as vfb
     set channel [expr {$::avg_pitch_x - 1.94}]
     set inp_x [expr {[avg_unit_x 0] + $channel}]
     set inn_x [expr {[avg_unit_x 3] + $channel}]
+    set inp_y -3.0
+    set inn_y -2.0
     set mid [expr {[avg_unit_y 2] + 5.7}]
-    rect metal3 [expr {$inp_x - 0.3}] 0 [expr {$inp_x + 0.3}] [expr {$mid + 0.5}]
+    rect metal3 [expr {$inp_x - 0.3}] $inp_y [expr {$inp_x + 0.3}] [expr {$mid + 0.5}]
     rect metal3 [expr {$inp_x - 0.3}] [expr {$mid - 0.5}] [expr {[avg_unit_x 1] + 0.1}] [expr {$mid + 0.5}]
-    rect metal3 [expr {$inn_x - 0.3}] 0 [expr {$inn_x + 0.3}] [expr {$mid + 0.5}]
+    rect metal3 [expr {$inn_x - 0.3}] $inn_y [expr {$inn_x + 0.3}] [expr {$mid + 0.5}]
     rect metal3 [expr {[avg_unit_x 3] + 12.76}] [expr {$mid - 0.5}] [expr {$inn_x + 0.3}] [expr {$mid + 0.5}]
 
     set low [expr {[avg_unit_y 0] + 13.2}]
@@ -559,228 +600,393 @@ proc averager {} {
         rect metal3 [expr {$x - 0.5}] [expr {$low - 0.3}] [expr {$x + 0.5}] [expr {[avg_unit_y 1] + 0.1}]
         rect metal3 [expr {$x - 0.5}] [expr {[avg_unit_y 3] + 11.3}] [expr {$x + 0.5}] [expr {$high + 0.3}]
     }
-    set link_x [expr {[avg_unit_x 1] + $channel}]
+    set vfb_x [expr {[avg_unit_x 1] + $channel}]
     rect metal3 [expr {[avg_unit_x 1] + 5.2}] [expr {$low - 0.3}] [expr {[avg_unit_x 3] + 6.2}] [expr {$low + 0.3}]
-    rect metal3 [expr {$link_x - 0.3}] [expr {$low - 0.3}] [expr {$link_x + 0.3}] [expr {$high + 0.3}]
-    rect metal3 [expr {[avg_unit_x 1] + 5.2}] [expr {$high - 0.3}] 82.0 [expr {$high + 0.3}]
+    rect metal3 [expr {[avg_unit_x 1] + 5.2}] [expr {$high - 0.3}] [expr {$inn_x + 0.3}] [expr {$high + 0.3}]
+    rect metal3 [expr {$vfb_x - 0.3}] [expr {$low - 0.3}] [expr {$vfb_x + 0.3}] [expr {$high + 0.3}]
     rect metal3 [expr {$inn_x - 0.3}] [expr {$high - 0.3}] [expr {$inn_x + 0.3}] $ceiling
 
-    pin inp metal3 $inp_x 0.3
-    pin inn metal3 $inn_x 0.3
-    pin vfb metal3 $inn_x [expr {$ceiling - 0.3}]
-    pin vss metal4 0.3 $vss_low
-
-    # DRIVER, PSEUDO-RESISTOR AND DIVIDER
-    set spine_x 81.7
+    # inputs on metal2 under the array to the right edge
     set edge 104.0
+    foreach net {inp inn} x [list $inp_x $inn_x] y [list $inp_y $inn_y] {
+        stack $x $y metal2 metal3
+        avg_out $x $y $edge
+        pin $net metal2 [expr {$edge - 0.2}] $y
+    }
+    pin vfb metal3 $inn_x [expr {$ceiling - 0.3}]
 
-    # MN1: W=30 L=3 as three 10 um fingers, gates joined below
-    device MN1 sky130_fd_pr__nfet_01v8_lvt 85.0 45.7 w 10 l 3 nf 3 guard 1 viagb 100
+    # DRIVER
+    # MN1 in 20 fingers with MNG as one more finger on its left end, sharing the diffusion,
+    # so that MNG copies the driver's Vgs: strip 0 is vret, odd strips vss, even strips vf
+    device MN1 sky130_fd_pr__nfet_01v8_lvt 55.0 -10.5 w 3 l 1 nf 21 guard 1 topc 1 botc 0 viagb 100
     lassign [pads MN1] strips bars
-    lassign [avg_rows $bars] guard gates
-    rect metal1 {*}$gates
-    set guard_y [lindex [centre $guard] 1]
-    foreach index {0 2} {
-        lassign [lindex $strips $index] x0 y0 x1 y1
-        avg_drop [expr {($x0 + $x1) / 2.0}] $guard_y [expr {$y0 + 0.5}]
-    }
-    set drain_y [expr {[lindex $strips 1 3] - 0.5}]
-    foreach index {1 3} {
-        lassign [centre [lindex $strips $index]] x
-        stack $x $drain_y metal1 metal2
-    }
-    wire metal2 0.3 [lindex [centre [lindex $strips 1]] 0] $drain_y [lindex [centre [lindex $strips 3]] 0] $drain_y
-    set ga_x 87.5
-    lassign [centre $gates] - ga_gate_y
-    stack $ga_x $ga_gate_y metal1 metal4
-    rect metal1 [lindex $guard 2] [lindex $guard 1] 101.0 [lindex $guard 3]
+    set guard [lindex $bars 0]
+    set gate_pads [lsort -real -index 0 [lrange $bars 1 end]]
+    set gate_pads_mn $gate_pads
+    set strips_mn $strips
+    set guard_mn $guard
+    avg_reach $strips [avg_series 1 21 2] $guard
+    set ga_bar [avg_gates $gate_pads [avg_series 1 20 1]]
+    lassign [lindex $gate_pads 0] gx0 gy0 gx1 gy1
+    lassign [lindex $strips 0] sx0 sy0 sx1 sy1
+    rect metal1 $sx0 $sy0 $sx1 $gy1
+    rect metal1 $sx0 $gy0 $gx1 $gy1
+    set vf_mn [expr {[lindex $strips 0 1] + 1.5}]
+    track $strips [avg_series 2 20 2] $vf_mn
+    set vret_x [cx [lindex $strips 0]]
+    set ga_via_y [expr {[lindex $ga_bar 3] + 0.2}]
+    stack $ga_x $ga_via_y metal1 metal4
+    rect metal1 [expr {$ga_x - 0.22}] [lindex $ga_bar 1] [expr {$ga_x + 0.22}] $ga_via_y
+    rect metal4 [expr {$ga_x - 0.5}] $ga_via_y [expr {$ga_x + 0.5}] $ga_y
+    set mn_guard_y [cy $guard]
 
-    # MP1: vf load at vbp
-    device MP1 sky130_fd_pr__pfet_01v8 93.0 60.5 w 1 l 1 nf 1 guard 1 viagb 100
+    # MP1 in 10 fingers with MPT, the return amplifier's tail source, as one more on its left end:
+    # strip 0 is tail_ref, odd strips vdd, even strips vf; gates at vbp below
+    device MP1 sky130_fd_pr__pfet_01v8 56.0 -18.7 w 5 l 2 nf 11 guard 1 topc 0 botc 1 viagt 100
     lassign [pads MP1] strips bars
-    lassign [avg_rows $bars] ring - gate
-    lassign [centre [lindex $strips 0]] source_x source_y
-    lassign [centre [lindex $strips 1]] vf_x vf_y
-    avg_drop $source_x [lindex [centre $ring] 1] $source_y
-    stack $vf_x $vf_y metal1 metal2
-    rect metal2 [expr {$vf_x - 0.15}] $drain_y [expr {$vf_x + 0.15}] $ceiling
-    set vdd_y [lindex [centre $ring] 1]
-    rect metal1 [lindex $ring 2] [lindex $ring 1] 103.4 [lindex $ring 3]
-    lassign [centre $gate] vbp_gate_x vbp_gate_y
-    stack $vbp_gate_x $vbp_gate_y metal1 metal3
+    set gate_pads [lsort -real -index 0 [lrange $bars 0 end-1]]
+    set ring [lindex $bars end]
+    avg_reach $strips [avg_series 1 11 2] $ring
+    set vbp_bar [avg_gates $gate_pads [avg_series 0 10 1]]
+    set vf_mp [expr {[lindex $strips 0 1] + 2.5}]
+    track $strips {2 4 6 8 10} $vf_mp
+    set tail_ref_x [cx [lindex $strips 0]]
+    set tail_ref_y [expr {[lindex $strips 0 1] + 1.0}]
+    set mp_ring_y [cy $ring]
 
-    # MS1, the pseudo-resistor pair MNR (two fingers in series about mid) and MNQ in a row under
-    # MN1, taps on top
-    device MS1 sky130_fd_pr__nfet_01v8 85.0 42.0 w 0.42 l 0.15 nf 1 guard 1 viagt 100
-    device MNR sky130_fd_pr__nfet_01v8_lvt 88.5 42.0 w 0.42 l 1 nf 2 guard 1 viagt 100
-    device MNQ sky130_fd_pr__nfet_01v8_lvt 93.0 42.0 w 0.42 l 1 nf 1 guard 1 viagt 100
-    lassign [pads MS1] ms_strips ms_bars
-    lassign [pads MNR] mr_strips mr_bars
-    lassign [pads MNQ] mq_strips mq_bars
-    lassign [avg_rows $ms_bars] ms_settle ms_spare ms_tap
-    lassign [avg_rows $mr_bars] - mr_gate
-    lassign [avg_rows $mq_bars] - mq_gate
-    lassign [lindex $ms_strips 0] x0 y0 x1 y1
-    set strip_y0 $y0
-    set strip_y1 $y1
-    set row_y [expr {($y0 + $y1) / 2.0}]
+    # vf: both tracks to a riser right of the driver, up the right side to the top
+    set vf_x 93.0
+    wire metal2 0.44 [lindex [centre [lindex $strips 10]] 0] $vf_mp $vf_x $vf_mn
+    wire metal2 0.44 80.0 $vf_mn $vf_x $vf_mn
+    stack $vf_x $vf_mn metal2 metal3
+    wire metal3 0.6 $vf_x $vf_mn $vf_x [expr {$ceiling - 0.3}]
+    stack $vf_x [expr {$ceiling - 0.3}] metal2 metal3
+    pin vf metal2 $vf_x [expr {$ceiling - 0.3}]
 
-    # ga: MS1 source to MNR's outer drain on metal1, up to the MN1 gates on metal2
-    rect metal1 [lindex $ms_strips 1 0] $strip_y0 [lindex $mr_strips 0 2] $strip_y1
-    avg_drop $ga_x $row_y $ga_gate_y
+    # vbp: the gate bar out to the right edge
+    lassign $vbp_bar bx0 by0 bx1 by1
+    set vbp_y [expr {($by0 + $by1) / 2.0}]
+    rect metal1 $bx1 $by0 83.6 $by1
+    rect metal1 83.0 [expr {$vbp_y - 0.22}] 83.6 [expr {$vbp_y + 0.22}]
+    stack 83.3 $vbp_y metal1 metal2
+    avg_out 83.3 $vbp_y $edge
+    pin vbp metal2 [expr {$edge - 0.2}] $vbp_y
 
-    # vfb: MS1 drain out to the left, MNR's other outer strip on metal3, both to the spine
-    rect metal1 83.9 $strip_y0 [lindex $ms_strips 0 2] $strip_y1
-    stack 84.1 $row_y metal1 metal3
-    set vfb_x [cx [lindex $mr_strips 2]]
-    stack $vfb_x $row_y metal1 metal3
-    rect metal3 [expr {$spine_x - 0.3}] [expr {$row_y - 0.3}] $vfb_x [expr {$row_y + 0.3}]
+    # PSEUDO-RESISTOR
+    # MNQ, MNR (two fingers in series about mid) and MS1 in a row left of MNG, taps on top.
+    # Strips from the left: MNQ gr mid, MNR vret mid ga, MS1 ga vret
+    device MNQ sky130_fd_pr__nfet_01v8_lvt 42.5 -10.0 w 0.42 l 1 nf 1 guard 1 viagt 100
+    device MNR sky130_fd_pr__nfet_01v8_lvt 46.0 -10.0 w 0.42 l 1 nf 2 guard 1 viagt 100
+    device MS1 sky130_fd_pr__nfet_01v8 51.0 -10.0 w 0.42 l 0.15 nf 1 guard 1 viagt 100
+    lassign [pads MNQ] q_strips q_bars
+    lassign [pads MNR] r_strips r_bars
+    lassign [pads MS1] s_strips s_bars
+    lassign [avg_rows $q_bars] - q_gate q_tap
+    lassign [avg_rows $r_bars] - r_gate r_tap
+    lassign [avg_rows $s_bars] s_settle s_spare s_tap
+    lassign [lindex $s_strips 0] - strip_y0 - strip_y1
+    set row_y [expr {($strip_y0 + $strip_y1) / 2.0}]
 
-    # mid: MNR's middle strip over the row on metal2 to MNQ's source
-    set mid_y 44.55
-    set mid_x0 [cx [lindex $mr_strips 1]]
-    set mid_x1 [cx [lindex $mq_strips 0]]
+    # ga: MNR's right strip to MS1's left strip, then over MNG to the driver's gate bar
+    rect metal1 [lindex $r_strips 2 0] $strip_y0 [lindex $s_strips 0 2] $strip_y1
+    set ga_link_x 50.36
+    stack $ga_link_x $row_y metal1 metal2
+    lassign [avg_pad_via [lindex $gate_pads_mn 1] up metal2] gx gy
+    rect metal2 [expr {$ga_link_x - 0.15}] $row_y [expr {$ga_link_x + 0.15}] -5.65
+    wire metal2 0.3 $ga_link_x -5.8 $gx $gy
+
+    # vret: MS1's right strip straight to MNG's, MNR's left strip over the row on metal3
+    set vret_spine 54.0
+    rect metal1 [lindex $s_strips 1 0] $strip_y0 [lindex $strips_mn 0 2] $strip_y1
+    stack $vret_spine $row_y metal1 metal3
+    set x [cx [lindex $r_strips 0]]
+    stack $x $row_y metal1 metal3
+    wire metal3 0.4 $x $row_y $vret_spine $row_y
+
+    # mid: MNQ's right strip to MNR's middle one, over the row on metal2
+    set mid_y -7.0
+    set mid_x0 [cx [lindex $q_strips 1]]
+    set mid_x1 [cx [lindex $r_strips 1]]
     foreach x [list $mid_x0 $mid_x1] {
         stack $x $row_y metal1 metal2
         rect metal2 [expr {$x - 0.15}] $row_y [expr {$x + 0.15}] [expr {$mid_y + 0.15}]
     }
-    rect metal2 [expr {$mid_x0 - 0.15}] [expr {$mid_y - 0.15}] [expr {$mid_x1 + 0.15}] [expr {$mid_y + 0.15}]
+    wire metal2 0.3 $mid_x0 $mid_y $mid_x1 $mid_y
 
-    # gr: MNQ diode, both MNR gates, up to metal4 right of the row
-    lassign $mq_gate - gate_y0 - gate_y1
-    rect metal1 [lindex $mr_gate 0] $gate_y0 96.2 $gate_y1
-    rect metal1 [lindex $mq_strips 1 0] $strip_y0 [lindex $mq_strips 1 2] $gate_y1
+    # gr: MNQ's diode and the MNR gates on the upper pads, to metal4 left of the row
+    set gr_x 41.6
+    avg_reach $q_strips 0 $q_gate
+    lassign $q_gate - gate_y0 - gate_y1
+    rect metal1 [expr {$gr_x - 0.22}] $gate_y0 [lindex $r_gate 2] $gate_y1
     set gr_y [expr {($gate_y0 + $gate_y1) / 2.0}]
-    stack 96.0 $gr_y metal1 metal4
+    stack $gr_x $gr_y metal1 metal4
 
-    # Taps to the MN1 guard and the vss spine
-    rect metal1 [lindex $ms_tap 0] [lindex $ms_tap 1] 96.6 [lindex $ms_tap 3]
-    rect metal1 96.3 [lindex $ms_tap 1] 96.6 [lindex $guard 3]
-    stack 101.0 $guard_y metal1 metal4
-    rect metal4 100.5 0.7 101.5 [expr {$guard_y + 0.26}]
+    # Taps joined and up to the array's vss bus
+    lassign $q_tap tx0 ty0 - ty1
+    rect metal1 $tx0 $ty0 [lindex $s_tap 2] $ty1
+    set tap_y [expr {($ty0 + $ty1) / 2.0}]
+    stack 45.2 $tap_y metal1 metal4
+    rect metal4 44.9 $tap_y 45.5 [expr {$vss_low + 0.5}]
 
-    # settle: MS1 gate down to metal2, over to the right edge group. The upper pad of the
-    # short gate is widened to the metal1 minimum area.
-    rect metal1 85.3 [lindex $ms_spare 1] [lindex $ms_spare 2] [lindex $ms_spare 3]
-    lassign [centre $ms_settle] settle_x
-    rect metal1 [lindex $ms_settle 0] 41.1 [lindex $ms_settle 2] [lindex $ms_settle 3]
-    stack $settle_x 41.3 metal1 metal2
-    rect metal2 $settle_x 41.15 99.65 41.45
-    rect metal2 99.35 22.35 99.65 41.45
-    rect metal2 99.35 22.35 $edge 22.65
-    pin settle metal2 [expr {$edge - 0.2}] 22.5
+    # settle: MS1's lower pad down to metal2. The upper pad of the short gate is widened to the
+    # metal1 minimum area.
+    rect metal1 51.3 [lindex $s_spare 1] [lindex $s_spare 2] [lindex $s_spare 3]
+    set settle_x [cx $s_settle]
+    rect metal1 [lindex $s_settle 0] -10.9 [lindex $s_settle 2] [lindex $s_settle 3]
+    stack $settle_x -10.7 metal1 metal2
+    set settle_y -39.0
+    rect metal2 [expr {$settle_x - 0.15}] $settle_y [expr {$settle_x + 0.15}] -10.7
 
-    # Gate divider: Cg1 gr to vfb above Cg2 gr to vss
-    device Cg1 sky130_fd_pr__cap_mim_m3_1 86.0 31.0 w 7 l 7
-    device Cg2 sky130_fd_pr__cap_mim_m3_1 86.5 22.5 w 6 l 6
-    rect metal3 [expr {$spine_x - 0.3}] 34.4 86.1 35.0
-    rect metal3 [expr {$spine_x - 0.3}] 9.7 [expr {$spine_x + 0.3}] [expr {[avg_unit_y 3] + 13.5}]
-    rect metal4 95.5 39.5 96.5 $gr_y
-    rect metal4 89.2 39.5 96.5 40.5
-    rect metal4 89.2 37.5 90.2 40.5
-    rect metal4 89.2 28.0 90.2 32.0
-    rect metal4 [expr {86.5 + 7.36}] 23.0 101.5 24.0
+    # MS2 ties gr to vret while settle is high; its tap joins the driver's guard
+    device MS2 sky130_fd_pr__nfet_01v8 52.1 -14.0 w 0.42 l 1 nf 1 guard 1 viagt 100
+    lassign [pads MS2] m_strips m_bars
+    lassign [avg_rows $m_bars] m_settle - m_tap
+    lassign [lindex $m_strips 0] - y0 - y1
+    set ms2_y [expr {($y0 + $y1) / 2.0}]
+    stack [cx [lindex $m_strips 1]] $ms2_y metal1 metal3
+    set ms2_gr [cx [lindex $m_strips 0]]
+    stack $ms2_gr $ms2_y metal1 metal4
+    lassign $m_tap x0 y0 x1 y1
+    rect metal1 $x0 $y0 54.7 $y1
+    rect metal1 54.3 $y0 54.7 $mn_guard_y
+    rect metal1 54.3 [expr {$mn_guard_y - 0.115}] 55.2 [expr {$mn_guard_y + 0.115}]
+    lassign $m_settle x0 - x1 y1
+    rect metal1 $x0 -14.9 $x1 $y1
+    set x [expr {($x0 + $x1) / 2.0}]
+    stack $x -14.7 metal1 metal2
+    rect metal2 [expr {$x - 0.15}] $settle_y [expr {$x + 0.15}] -14.7
+    avg_out $settle_x $settle_y $edge
+    pin settle metal2 [expr {$edge - 0.2}] $settle_y
+
+    # Gate divider: Cg1 gr to vret above Cg2 gr to vss, top plates at gr on metal4
+    device Cg1 sky130_fd_pr__cap_mim_m3_1 43.0 -20.0 w 7 l 7
+    device Cg2 sky130_fd_pr__cap_mim_m3_1 43.0 -28.5 w 6 l 6
+    rect metal4 [expr {$gr_x - 0.3}] -16.3 [expr {$gr_x + 0.3}] $gr_y
+    rect metal4 [expr {$gr_x - 0.3}] -16.3 44.5 -15.7
+    rect metal4 45.5 -23.0 46.5 -19.0
+    rect metal4 [expr {$ms2_gr - 0.3}] -11.6 [expr {$ms2_gr + 0.3}] $ms2_y
+    rect metal4 48.0 -11.6 [expr {$ms2_gr + 0.3}] -11.0
+    rect metal4 48.0 -13.3 48.6 -11.0
+    rect metal3 51.5 -16.3 [expr {$vret_spine + 0.2}] -15.7
+    rect metal3 [expr {$vret_spine - 0.2}] -46.0 [expr {$vret_spine + 0.2}] $row_y
+    set cg2_vss_x 52.0
+    rect metal4 50.36 -25.5 [expr {$cg2_vss_x + 0.3}] -24.9
 
     # Replica pfets for the pair's current, five like the gp pseudo-resistor's own, in two rows;
-    # their wells and rings at vdd
-    set replicas {MPQ1 86.0 17.0 MPQ2 90.0 17.0 MPQ3 94.0 17.0 MPQ4 86.0 13.0 MPQ5 90.0 13.0}
+    # wells and rings at vdd
+    set replicas {MPQ1 39.5 -33.5 MPQ2 43.5 -33.5 MPQ3 47.5 -33.5 MPQ4 39.5 -37.5 MPQ5 43.5 -37.5}
+    set ring_x 38.6
+    set vbr_x 51.0
     foreach {name x y} $replicas {
         device $name sky130_fd_pr__pfet_01v8_hvt $x $y w 0.42 l 0.7 nf 1 guard 1 viagb 100
         lassign [pads $name] strips bars
         set strip($name) $strips
         set bar($name) [avg_rows $bars]
         lassign [lindex $bar($name) 0] x0 y0 x1 y1
-        rect metal1 $x0 $y0 100.2 $y1
+        rect metal1 $ring_x $y0 $x1 $y1
     }
-    rect metal1 99.8 11.8 100.2 [lindex $bar(MPQ1) 0 3]
+    set vdd_y -41.4
+    rect metal1 $ring_x $vdd_y [expr {$ring_x + 0.4}] [lindex $bar(MPQ1) 0 3]
+    stack [expr {$ring_x + 0.2}] $vdd_y metal1 metal2
 
-    # gr from the drains: a bus above the upper row and one below the lower row, joined on the left
-    set gr_high 20.5
-    set gr_low 12.2
-    set gr_x 85.2
+    # gr from the drains: a bus above the upper row and one below the lower row, joined on the
+    # left and taken up to Cg2
+    set gr_high -30.0
+    set gr_low -38.3
+    set gr_left 38.6
     foreach {name x y} $replicas {
         lassign [centre [lindex $strip($name) 0]] dx dy
-        set bus [expr {$y > 15.0 ? $gr_high : $gr_low}]
+        set bus [expr {$y > -35.0 ? $gr_high : $gr_low}]
         stack $dx $dy metal1 metal2
         rect metal2 [expr {$dx - 0.15}] [expr {min($dy, $bus)}] [expr {$dx + 0.15}] [expr {max($dy, $bus)}]
-        rect metal2 $gr_x [expr {$bus - 0.15}] [expr {$dx + 0.15}] [expr {$bus + 0.15}]
+        rect metal2 $gr_left [expr {$bus - 0.15}] [expr {$dx + 0.15}] [expr {$bus + 0.15}]
     }
-    rect metal2 [expr {$gr_x - 0.15}] [expr {$gr_low - 0.15}] [expr {$gr_x + 0.15}] [expr {$gr_high + 0.15}]
-    rect metal2 $gr_x [expr {$gr_high - 0.15}] 88.15 [expr {$gr_high + 0.15}]
-    stack 88.0 $gr_high metal2 metal4
-    rect metal4 87.5 $gr_high 88.5 23.5
+    rect metal2 [expr {$gr_left - 0.15}] [expr {$gr_low - 0.15}] [expr {$gr_left + 0.15}] [expr {$gr_high + 0.15}]
+    stack 46.0 $gr_high metal2 metal4
+    rect metal4 45.7 $gr_high 46.3 -27.5
 
-    # vb from the sources on a bus between the rows
-    set vb_y 16.0
+    # vb from the sources on a bus between the rows, down on metal3 right of the rows
+    set vb_bus -34.5
+    set vb_x 50.2
+    set vb_y -39.8
     foreach {name x y} $replicas {
         lassign [centre [lindex $strip($name) 1]] sx sy
         stack $sx $sy metal1 metal2
-        rect metal2 [expr {$sx - 0.15}] [expr {min($sy, $vb_y)}] [expr {$sx + 0.15}] [expr {max($sy, $vb_y)}]
+        rect metal2 [expr {$sx - 0.15}] [expr {min($sy, $vb_bus)}] [expr {$sx + 0.15}] [expr {max($sy, $vb_bus)}]
     }
-    rect metal2 [cx [lindex $strip(MPQ4) 1]] [expr {$vb_y - 0.15}] $edge [expr {$vb_y + 0.15}]
+    rect metal2 [cx [lindex $strip(MPQ4) 1]] [expr {$vb_bus - 0.15}] $vb_x [expr {$vb_bus + 0.15}]
+    stack $vb_x $vb_bus metal2 metal3
+    rect metal3 [expr {$vb_x - 0.15}] $vb_y [expr {$vb_x + 0.15}] $vb_bus
+    stack $vb_x $vb_y metal2 metal3
+    avg_out $vb_x $vb_y $edge
     pin vb metal2 [expr {$edge - 0.2}] $vb_y
 
     # vbr on the upper gate pads of each row, joined on metal3 right of the rows
-    set vbr_x 97.0
-    foreach row {MPQ1 MPQ4} last {MPQ3 MPQ5} {
+    set vbr_y -40.6
+    foreach row {MPQ1 MPQ4} {
         lassign [lindex $bar($row) 2] x0 y0 - y1
-        rect metal1 $x0 $y0 [expr {$vbr_x + 0.2}] $y1
-        set vbr_y($row) [expr {($y0 + $y1) / 2.0}]
-        stack $vbr_x $vbr_y($row) metal1 metal3
+        rect metal1 $x0 $y0 [expr {$vbr_x + 0.22}] $y1
+        set vbr_row($row) [expr {($y0 + $y1) / 2.0}]
+        stack $vbr_x $vbr_row($row) metal1 metal3
     }
-    rect metal3 [expr {$vbr_x - 0.3}] $vbr_y(MPQ4) [expr {$vbr_x + 0.3}] $vbr_y(MPQ1)
-    rect metal2 [expr {$vbr_x - 0.15}] $vbr_y(MPQ1) [expr {$vbr_x + 0.15}] 19.95
-    rect metal2 [expr {$vbr_x - 0.15}] 19.65 $edge 19.95
-    pin vbr metal2 [expr {$edge - 0.2}] 19.8
+    rect metal3 [expr {$vbr_x - 0.15}] $vbr_y [expr {$vbr_x + 0.15}] $vbr_row(MPQ1)
+    stack $vbr_x $vbr_y metal2 metal3
+    avg_out $vbr_x $vbr_y $edge
+    pin vbr metal2 [expr {$edge - 0.2}] $vbr_y
 
-    # MS2 ties gr to vfb while settle is high
-    device MS2 sky130_fd_pr__nfet_01v8 84.0 9.0 w 0.42 l 1 nf 1 guard 1 viagt 100
-    lassign [pads MS2] s2_strips s2_bars
-    lassign [avg_rows $s2_bars] s2_settle - s2_tap
-    lassign [centre [lindex $s2_strips 0]] vx vy
-    stack $vx $vy metal1 metal3
-    rect metal3 [expr {$spine_x - 0.3}] [expr {$vy - 0.3}] $vx [expr {$vy + 0.3}]
-    lassign [centre [lindex $s2_strips 1]] gx gy
-    stack $gx $gy metal1 metal2
-    rect metal2 [expr {$gx - 0.15}] $gy [expr {$gx + 0.15}] [expr {$gr_low + 0.15}]
-    rect metal2 $gr_x [expr {$gr_low - 0.15}] [expr {$gx + 0.15}] [expr {$gr_low + 0.15}]
+    # settle_b has no device in this cell; the port stays
+    rect metal2 101.6 -42.35 $edge -42.05
+    pin settle_b metal2 [expr {$edge - 0.2}] -42.2
 
-    # its gate down and over to the settle line, up on metal3 across vb and vbr
-    lassign $s2_settle x0 - x1 y1
-    rect metal1 $x0 8.3 $x1 $y1
-    set settle_low 8.5
-    stack [expr {($x0 + $x1) / 2.0}] $settle_low metal1 metal2
-    rect metal2 [expr {($x0 + $x1) / 2.0}] [expr {$settle_low - 0.15}] 99.35 [expr {$settle_low + 0.15}]
-    stack 99.2 $settle_low metal2 metal3
-    rect metal3 98.9 $settle_low 99.5 22.5
-    stack 99.2 22.5 metal2 metal3
-    rect metal2 99.05 22.35 99.65 22.65
+    # RETURN AMPLIFIER
+    # MA and MB interdigitated A B B A on a shared tail: strips load_a tail load_b tail load_a.
+    # Upper gate pads: vfb on the outer fingers, vref on the inner ones
+    device MAB sky130_fd_pr__nfet_01v8_lvt 26.0 -47.8 w 4 l 2 nf 4 guard 1 topc 1 botc 0 viagb 100
+    lassign [pads MAB] a_strips a_bars
+    set a_guard [lindex $a_bars 0]
+    set a_pads [lsort -real -index 0 [lrange $a_bars 1 end]]
+    lassign [lindex $a_strips 0] - a_y0 - a_y1
+    set vref_bar [avg_gates $a_pads {1 2}]
+    set vfb_y [expr {[lindex $vref_bar 3] + 0.45}]
+    foreach k {0 3} {
+        lassign [avg_pad_via [lindex $a_pads $k] up metal2] x y
+        rect metal2 [expr {$x - 0.15}] [expr {min($y, $vfb_y)}] [expr {$x + 0.15}] [expr {max($y, $vfb_y)}]
+    }
+    wire metal2 0.3 [cx [lindex $a_pads 0]] $vfb_y [cx [lindex $a_pads 3]] $vfb_y
+    stack $vfb_x $vfb_y metal2 metal3
+    rect metal3 [expr {$vfb_x - 0.3}] $vfb_y [expr {$vfb_x + 0.3}] [expr {$low + 0.3}]
+    set vref_x [expr {[lindex $vref_bar 0] + 1.0}]
+    set vref_y [expr {$vfb_y + 0.95}]
+    rect metal1 [expr {$vref_x - 0.15}] [lindex $vref_bar 1] [expr {$vref_x + 0.15}] $vref_y
+    stack $vref_x $vref_y metal1 metal3
 
-    # its tap to the vss column
-    lassign $s2_tap x0 y0 x1 y1
-    rect metal1 $x0 $y0 101.2 $y1
-    stack 101.0 [expr {($y0 + $y1) / 2.0}] metal1 metal4
+    # tail on the lower part of the strips, loads on the upper part
+    set tail_y [expr {$a_y0 + 0.8}]
+    set load_a_y [expr {$a_y1 - 0.6}]
+    set load_b_y [expr {$a_y1 - 1.8}]
+    track $a_strips {1 3} $tail_y
+    track $a_strips {0 4} $load_a_y
+    set x [cx [lindex $a_strips 2]]
+    stack $x $load_b_y metal1 metal3
+    set load_b_x $x
 
-    # settle_b has no device in this cell since the averager stopped precharging gr; the port stays
-    rect metal2 101.6 9.35 $edge 9.65
-    pin settle_b metal2 [expr {$edge - 0.2}] 9.5
+    # MNT and MT interdigitated A B B A: strips tail_ref vss tail vss tail_ref, gates joined above
+    device MTT sky130_fd_pr__nfet_01v8 26.0 -54.0 w 2 l 2 nf 4 guard 1 topc 1 botc 0 viagb 100
+    lassign [pads MTT] t_strips t_bars
+    set t_guard [lindex $t_bars 0]
+    set t_pads [lsort -real -index 0 [lrange $t_bars 1 end]]
+    set t_bar [avg_gates $t_pads {0 1 2 3}]
+    rect metal1 [lindex $t_strips 0 0] [lindex $t_bar 1] [lindex $t_strips 4 2] [lindex $t_bar 3]
+    avg_reach $t_strips {0 4} $t_bar
+    avg_reach $t_strips {1 3} $t_guard
+    lassign [centre [lindex $t_strips 2]] x y
+    stack $x $y metal1 metal3
+    set tail_x [expr {[cx [lindex $a_strips 1]] + 0.9}]
+    stack $tail_x $tail_y metal2 metal3
+    wire metal3 0.4 $x $y $tail_x $tail_y
 
-    # vbp down the right edge to the MP1 gate
-    rect metal2 101.7 7.65 $edge 7.95
-    pin vbp metal2 [expr {$edge - 0.2}] 7.8
-    stack 102.0 7.8 metal2 metal3
-    rect metal3 101.7 7.8 102.3 [expr {$vbp_gate_y + 0.3}]
-    rect metal3 $vbp_gate_x [expr {$vbp_gate_y - 0.3}] 102.3 [expr {$vbp_gate_y + 0.3}]
+    # tail_ref from MPT down the driver's left side and under the loads
+    set tail_ref_run -49.5
+    stack $tail_ref_x $tail_ref_y metal1 metal3
+    rect metal3 [expr {$tail_ref_x - 0.15}] $tail_ref_run [expr {$tail_ref_x + 0.15}] $tail_ref_y
+    stack $tail_ref_x $tail_ref_run metal2 metal3
+    lassign [avg_pad_via [lindex $t_pads 0] up metal2] x y
+    wire metal2 0.3 $tail_ref_x $tail_ref_run $x $y
 
-    # vdd up the right edge to MP1
-    stack 100.0 12.0 metal1 metal2
-    rect metal2 100.0 11.85 $edge 12.15
-    pin vdd metal2 [expr {$edge - 0.2}] 12.0
-    stack 103.2 12.0 metal2 metal3
-    stack 103.2 $vdd_y metal1 metal3
-    rect metal3 102.9 12.0 103.5 $vdd_y
+    # MPA, MPB and MPO: strips vret vdd load_a vdd load_b vdd vret; fingers MPO MPA MPA MPB MPB MPO.
+    # Gates below, the two diodes drawn down on to their gate bars
+    device MPL sky130_fd_pr__pfet_01v8 38.3 -47.5 w 2 l 2 nf 6 guard 1 topc 0 botc 1 viagt 100
+    lassign [pads MPL] l_strips l_bars
+    set l_ring [lindex $l_bars end]
+    set l_pads [lsort -real -index 0 [lrange $l_bars 0 end-1]]
+    avg_reach $l_strips {1 3 5} $l_ring
+    set load_a_bar [avg_gates $l_pads {0 1 2}]
+    set load_b_bar [avg_gates $l_pads {3 4}]
+    avg_reach $l_strips 2 $load_a_bar
+    avg_reach $l_strips 4 $load_b_bar
+    lassign [lindex $l_strips 0] - l_y0 - l_y1
+    set vret_y [expr {($l_y0 + $l_y1) / 2.0}]
+    track $l_strips {0 6} $vret_y
+    wire metal2 0.44 [cx [lindex $l_strips 6]] $vret_y $vret_spine $vret_y
+    stack $vret_spine $vret_y metal2 metal3
+    lassign [avg_pad_via [lindex $l_pads 5] down metal2] x5 y5
+    lassign [avg_pad_via [list [lindex $l_pads 0 0] [lindex $load_a_bar 1] [lindex $l_pads 0 2] [lindex $load_a_bar 3]] down metal2] x0 y0
+    set load_a_run [expr {$y0 - 0.9}]
+    rect metal2 [expr {$x0 - 0.15}] $load_a_run [expr {$x0 + 0.15}] $y0
+    rect metal2 [expr {$x5 - 0.15}] $load_a_run [expr {$x5 + 0.15}] $y5
+    wire metal2 0.3 $x0 $load_a_run $x5 $load_a_run
+    set x [expr {[lindex $a_strips 4 2] + 1.2}]
+    wire metal2 0.3 [cx [lindex $a_strips 4]] $load_a_y $x $load_a_run
+    wire metal2 0.3 $x $load_a_run $x0 $load_a_run
+    lassign [avg_pad_via [list [lindex $l_pads 3 0] [lindex $load_b_bar 1] [lindex $l_pads 3 2] [lindex $load_b_bar 3]] down metal3] xb yb
+    wire metal3 0.3 $load_b_x $load_b_y $xb $yb
+    lassign $l_ring x0 y0 x1 y1
+    set x [expr {$x1 - 0.5}]
+    stack $x [expr {($y0 + $y1) / 2.0}] metal1 metal2
+    rect metal2 [expr {$x - 0.15}] [expr {($y0 + $y1) / 2.0}] [expr {$x + 0.15}] $vdd_y
 
-    pin vf metal2 $vf_x [expr {$ceiling - 0.3}]
+    # REFERENCE DIVIDER
+    # 21 res_high_po units in series from vdd at the first unit's lower end, with a dummy at each
+    # end of the row; vref is the join of units 11 and 12, at the top
+    device RD sky130_fd_pr__res_high_po_0p35 2.0 -131.0 l 86 nx 23 guard 1 viagb 100 viagt 100
+    lassign [pads RD] r_ends r_rings
+    lassign $r_rings ring_low ring_high
+    set centre_y [expr {([lindex $ring_low 1] + [lindex $ring_high 3]) / 2.0}]
+    set lower {}
+    set upper {}
+    foreach end $r_ends {
+        if {[cy $end] < $centre_y} {lappend lower $end} else {lappend upper $end}
+    }
+    set lower [lsort -real -index 0 $lower]
+    set upper [lsort -real -index 0 $upper]
+    for {set k 1} {$k < 21} {incr k} {
+        set ends [expr {$k % 2 ? $upper : $lower}]
+        lassign [lindex $ends $k] x0 y0
+        lassign [lindex $ends [expr {$k + 1}]] - - x1 y1
+        rect metal1 $x0 $y0 $x1 $y1
+    }
+    avg_reach $upper {0 21 22} $ring_high
+    avg_reach $lower {0 22} $ring_low
+    set x [expr {([cx [lindex $upper 11]] + [cx [lindex $upper 12]]) / 2.0}]
+    stack $x $vref_y metal1 metal3
+    wire metal3 0.4 $x $vref_y $vref_x $vref_y
+    lassign [centre [lindex $lower 1]] x y
+    stack $x $y metal1 metal2
+    set vdd_low -132.0
+    rect metal2 [expr {$x - 0.15}] $vdd_low [expr {$x + 0.15}] $y
+
+    # SUPPLIES
+    # vss: a metal4 ring of the left edge, the bottom and the right side, from the array's bus
+    set vss_x 100.0
+    set vss_bottom -133.5
+    rect metal4 0 $vss_bottom 1.0 [expr {$vss_low + 0.5}]
+    rect metal4 0 [expr {$vss_bottom - 0.5}] [expr {$vss_x + 0.5}] [expr {$vss_bottom + 0.5}]
+    rect metal4 [expr {$vss_x - 0.5}] $vss_bottom [expr {$vss_x + 0.5}] $mn_guard_y
+    foreach line [list $ring_low $ring_high] {
+        rect metal1 0.3 [lindex $line 1] [lindex $line 0] [lindex $line 3]
+        stack 0.5 [cy $line] metal1 metal4
+    }
+    rect metal1 [lindex $guard_mn 2] [lindex $guard_mn 1] [expr {$vss_x + 0.22}] [lindex $guard_mn 3]
+    stack $vss_x $mn_guard_y metal1 metal4
+    foreach line [list $a_guard $t_guard] {
+        rect metal1 24.6 [lindex $line 1] [lindex $line 0] [lindex $line 3]
+        stack 24.8 [cy $line] metal1 metal4
+    }
+    rect metal4 24.5 $vss_bottom 25.1 [cy $a_guard]
+    rect metal4 [expr {$cg2_vss_x - 0.3}] $vss_bottom [expr {$cg2_vss_x + 0.3}] -24.9
+    pin vss metal4 $vss_x -25.0
+
+    # vdd: MP1's ring to a metal3 column right of the driver, down to the divider's row
+    set vdd_x 97.0
+    lassign $ring x0 y0 x1 y1
+    rect metal1 $x1 $y0 [expr {$vdd_x + 0.22}] $y1
+    stack $vdd_x $mp_ring_y metal1 metal3
+    rect metal3 [expr {$vdd_x - 0.3}] $vdd_low [expr {$vdd_x + 0.3}] $mp_ring_y
+    stack $vdd_x $vdd_y metal2 metal3
+    stack $vdd_x $vdd_low metal2 metal3
+    avg_out [expr {$ring_x + 0.2}] $vdd_y $edge
+    wire metal2 0.3 [lindex [centre [lindex $lower 1]] 0] $vdd_low $vdd_x $vdd_low
+    pin vdd metal2 [expr {$edge - 0.2}] $vdd_y
 
     save cedrel_avg
 }
@@ -1353,16 +1559,16 @@ foreach net {vss vdd vb vbr settle settle_b vf} {
     wire metal4 0.3 $x $under($net) $x $y
 }
 
-# inputs: from the pair's left edge down past the averager and up to its lower pins
-foreach net {inp inn} x {-52.0 -54.0} y {81.5 83.0} {
+# inputs: from the pair's left edge down to the averager's pins on its right edge
+foreach net {inp inn} x {-52.0 -54.0} {
     lassign [block_pin cedrel_pair $net] layer xp yp
+    lassign [block_pin cedrel_avg $net] layer xa ya
     wire metal1 0.6 $xp $yp $x $yp
     stack $x $yp metal1 metal3
-    wire metal3 0.5 $x $yp $x $y
-    lassign [block_pin cedrel_avg $net] layer xa ya
-    wire metal3 0.5 $x $y $xa $y
-    wire metal3 0.5 $xa $y $xa $ya
-    pin $net metal3 $x [expr {$y + 4.0}]
+    wire metal3 0.5 $x $yp $x $ya
+    wire metal3 0.5 $x $ya $xa $ya
+    stack $xa $ya metal2 metal3
+    pin $net metal3 $x [expr {$ya + 4.0}]
 }
 
 # gates: the pair's trunks to the trim's top edge, mirrored
