@@ -9,7 +9,8 @@ ib rail ibias 1u
 xbias ibias settle vb vbn vbp vbr vbrn settle_b vdd 0 cedrel_bias
 
 * INPUTS
-vin in_s 0 0.9
+* Inputs at a fixed 0.9 V; the closed-loop run drives their common mode
+vin in_s 0 dc 0.9 ac 0
 rinp in_s inp 1k
 rinn in_s inn 1k
 
@@ -33,5 +34,16 @@ alter @iinject[acmag] = 1
 ac dec 40 1 1e9
 let iy = -i(vinject)
 wrdata loop.txt ac1.vx ac1.vy iy
+
+* Closed loop, common mode at both inputs: vf should be -1/2 of it, in phase. The lag is
+* vf's phase behind that ideal at 20 and 200 kHz, the ends of the baseband's rejection rows
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 0
+alter @vin[acmag] = 1
+ac lin 10 20k 200k
+let lag = 180 - phase(v(vf)) * 180 / pi
+let lag_20k_deg = lag[0]
+let lag_200k_deg = lag[9]
+print lag_20k_deg lag_200k_deg
 .endc
 .end

@@ -696,9 +696,10 @@ proc averager {} {
     rect metal4 [expr {$ga_x - 0.5}] $ga_via_y [expr {$ga_x + 0.5}] $ga_y
     set mn_guard_y [cy $guard]
 
-    # MP1 in 10 fingers with MPT, the return amplifier's tail source, as one more on its left end:
+    # MP1 in 10 fingers of 7 um with MPT, the return amplifier's tail source, as one more finger
+    # of 5 um drawn at 7 um on its left end (7/5 of the 2 uA it was drawn for):
     # strip 0 is tail_ref, odd strips vdd, even strips vf; gates at vbp below
-    device MP1 sky130_fd_pr__pfet_01v8 56.0 -18.7 w 5 l 2 nf 11 guard 1 topc 0 botc 1 viagt 100
+    device MP1 sky130_fd_pr__pfet_01v8 56.0 -19.7 w 7 l 2 nf 11 guard 1 topc 0 botc 1 viagt 100
     lassign [pads MP1] strips bars
     set gate_pads [lsort -real -index 0 [lrange $bars 0 end-1]]
     set ring [lindex $bars end]

@@ -50,9 +50,9 @@ C {devices/lab_pin.sym} -180 70 0 1 {name=l_MN1_t lab=vf}
 C {devices/lab_pin.sym} -220 100 0 0 {name=l_MN1_g lab=ga}
 C {devices/lab_pin.sym} -180 130 0 1 {name=l_MN1_b2 lab=vss}
 C {devices/lab_pin.sym} -180 100 0 1 {name=l_MN1_w lab=vss}
-T {20 fingers of 3 um at about 21 uA, gm/Id 17 to 24: closed-loop pole near 3 MHz into about 10 pF.
+T {20 fingers of 3 um at about 29 uA: closed-loop pole 2.6 to 4.5 MHz into about 10 pF (extracted), under 5 degrees of lag at 200 kHz.
 lvt, because with nfet_01v8 ga rose to 0.65 V at ss_cold and gr reached vb, which starves MPQ} -140 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 300 0 0 {name=MP1 W=50 L=2 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -200 300 0 0 {name=MP1 W=70 L=2 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -60,12 +60,12 @@ C {devices/lab_pin.sym} -180 270 0 1 {name=l_MP1_t lab=vdd}
 C {devices/lab_pin.sym} -220 300 0 0 {name=l_MP1_g lab=vbp}
 C {devices/lab_pin.sym} -180 330 0 1 {name=l_MP1_b2 lab=vf}
 C {devices/lab_pin.sym} -180 300 0 1 {name=l_MP1_w lab=vdd}
-T {10 fingers of 5 um at vbp, about 21 uA; L=2 and 100 um2 for output resistance and matching} -140 290 0 0 0.2 0.2 {}
+T {10 fingers of 7 um at vbp, about 29 uA; L=2 and 140 um2 for output resistance and matching. 5 um fingers (21 uA) lagged 5.7 degrees at 200 kHz at ss_hot} -140 290 0 0 0.2 0.2 {}
 T {RETURN AMPLIFIER} 400 40 0 0 0.3 0.3 {}
 T {vret = V0 + G (vf - vref) with G about 0.7, and V0 is MN1's Vgs copied by MNG.
 ga's return therefore meets MN1's gate level only with vf at vref, and an offset reaches vf divided by G.
 A return to a fixed replica level would multiply the offset by the stage's gain of about 75} 400 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPT W=5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPT W=7 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 420 170 0 1 {name=l_MPT_t lab=vdd}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l_MPT_g lab=vbp}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l_MPT_b2 lab=tail_ref}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l_MPT_w lab=vdd}
-T {one finger of MP1, about 2 uA for the tail} 460 190 0 0 0.2 0.2 {}
+T {one finger of MP1, about 2.8 uA for the tail, so that MNG carries one MN1 finger's current} 460 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 350 0 0 {name=MNT W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
