@@ -24,6 +24,10 @@ alter vsettle dc=0
 op
 let op_mv = (v(out) - v(xdut.vb)) * 1e3
 set op_mv = "$&op_mv"
+* The averager's rest at the same operating point, for its window about VDD/2 (printed only)
+let vf_rest_v = v(xdut.vf)
+let vf_rest_share = v(xdut.vf) / {vdd}
+print vf_rest_v vf_rest_share
 
 save out xdut.vb
 * The floating nodes return over tens of ms when cold (the averager's pseudo-resistor gate,
