@@ -8,6 +8,8 @@ Design
 
 Each input reaches its pair gate through C = 2 pF. An averaging stage forms vf = -(v_inp + v_inn)/4 and drives it onto both gates through 2C = 4 pF, so the common mode cancels at the gates (C v_cm + 2C (-v_cm/2) = 0) and the pair's tail sees none of it. The averager's gain error and noise land equally on both gates. What remains is the mismatch between the two sides' C:2C ratios, which the trim removes: a series capacitor from a floating node X adds a step of 0.027 to 0.029 % of 2C per code to the gp side (``signoff run signoff/cedrel.toml``, trim bench, all five corners, extracted core), over 127 signed codes, while the gn side holds the same network at mid-scale.
 
+The averager is a single nfet_01v8_lvt stage at about 29 uA with capacitive feedback (Ca from each input, Cf from vf). Its gate returns through a bounded pseudo-resistor to vret = V0 + G (vf - vref), the output of a small return amplifier with vref at 10/21 of the supply and G about 0.7, so vf rests near half the supply at every corner: 0.73 to 0.77 V at ss_cold and 0.76 to 0.79 V at ss_hot (1.62 V), 0.89 to 0.93 V at ff_cold and 0.93 to 0.96 V at ff_hot (1.98 V), over ten mismatch samples each (``signoff sim signoff/cedrel.toml offset``, printed at the bench's operating point, extracted core). That leaves room for half of any move of the input level plus the tone on either side. The trim array's vf switches are lvt transmission gates, so they pass vf wherever it goes. vf lags the ideal -v_cm/2 by 2.7 to 4.5 degrees at 200 kHz and 0.18 to 0.32 degrees at 20 kHz (``signoff run signoff/cedrel.toml``, averager bench, all five corners, extracted core), so a trim made at 20 kHz holds across the baseband.
+
 The pair is an NMOS pair with a PMOS mirror and an NMOS tail, followed by a Miller-compensated common-source stage with a res_high_po nulling resistor. The gates are biased by complementary pseudo-resistors, three hvt pfets at vbr beside an lvt nfet at vbrn, set by replicas in the bias block. The one from gn to the output closes a DC loop (the servo) that holds the output at vb plus the offset, and it conducts alike in both directions, so a large swing does not pull the output's mean. There is no clocked logic: the trim pins are static and settle is a level, so the macro has no logic testbench, reset test or digital flow.
 
 In open-loop use the macro is a difference amplifier, and its gain from the inputs is band-pass: the servo sets the lower edge near the dominant pole, and the gain peaks near 20 kHz. In the unity-gain buffer out is tied to inn, and the loop closes through the input capacitor. Users close the loop round the macro as in the buffer.
@@ -68,11 +70,13 @@ Operating conditions
 Start-up
 --------
 
-The receiver raises VDD and ibias, holds settle high for 20 us after both are valid, and then releases it. While settle is high, gp is tied to vb and gn to out through the same wide pfet switch, so the amplifier settles as a follower of vb and each input capacitor stores its input's level less vb plus the sample's own offset. A second Miller capacitor is switched in meanwhile, because the follower carries gn's capacitance on out. The trim X nodes are tied to vb, and the averager gate and its pseudo-resistor's gate to the feedback return. Both inputs must be held at their mean level until settle has fallen. A tone that is already running when settle falls leaves the averager off-centre by up to half its swing, and only its pseudo-resistor recovers it.
+The receiver raises VDD and ibias, holds settle high for 20 us after both are valid, and then releases it. While settle is high, gp is tied to vb and gn to out through two T-switches of the same build, so the amplifier settles as a follower of vb and each input capacitor stores its input's level less vb plus the sample's own offset. In each T the gate-side lvt pfet keeps its well at vb, the outer pfet has its well at vdd, so that out's swing in the buffer never forward-biases a junction next to gn, and the middle node is tied to vb while settle is low. A second Miller capacitor is switched in meanwhile, because the follower carries gn's capacitance on out. The trim X nodes are tied to vb, and the averager gate and its pseudo-resistor's gate to the feedback return. Both inputs must be held at their mean level until settle has fallen. A tone that is already running when settle falls leaves the averager off-centre by up to half its swing, and only its pseudo-resistor recovers it.
 
-Out is within 10 mV of its operating point 44.2 us after the supply ramp starts at the slowest corner, 10.6 us in the buffer, and 58.4 us at worst over five mismatch samples at tt, ss_cold and ff_hot (``signoff run signoff/cedrel.toml`` and ``signoff sim signoff/cedrel.toml startup``, startup bench, extracted core). The servo's bias vbr is still 28 to 60 mV from its level when settle falls and settles over the next 60 to 80 us (start-up deck on the schematic, run outside the repository, in the note on the vbr start-up). The output is held meanwhile, because the servo only acts on the stored offset.
+Out is within 10 mV of its operating point 31.4 us after the supply ramp starts at the slowest corner, 12.7 us in the buffer, and 62.9 us at worst over five mismatch samples at tt, ss_cold and ff_hot (``signoff run signoff/cedrel.toml``, startup bench, extracted core). The servo's biases are not yet at their level when settle falls: vbr is 13 to 55 mV below it and vbrn 96 to 121 mV above it, and they come within 2 mV after 47 to 82 us and 64 to 133 us (the same runs; the startup bench prints both). The output is held meanwhile, because the servo only acts on the stored offset.
 
-After settle the inputs' mean level may move anywhere in the input range, up or down. The averager's pseudo-resistor is two devices in series about a middle node, each biased by a replica of the gp pseudo-resistor's device, so it carries at most about twice the replica current however far vf moves. vf therefore holds the level that the move puts it at, and the 2C capacitors keep cancelling. After a move across the whole range the rejection reads at least 78.2 dB (``signoff run signoff/cedrel.toml``, function bench with the moves of its level-move row, ff_cold, move up, extracted core).
+The output's level settles more slowly than the 10 mV window of the start-up rows shows. The averager pseudo-resistor's gate gr leaves settle at the feedback return and climbs to its own level on its pA replica current, in 7 to 18 ms at -40 C and under 2 ms at 125 C. vf moves by up to 36 mV meanwhile, 2C puts that on both gates as common mode, and the gates return through their pseudo-resistors with a time constant near 20 ms, while out follows by up to 3.9 mV. Out is within 0.1 mV of its settled level 28 to 108 ms after release (three mismatch samples at each corner, copies of the offset deck with gr and vf saved, run outside the repository). The output offset row reads the level after 160 ms, where it also matches the DC operating point.
+
+After settle the inputs' mean level may move anywhere in the input range, up or down. The averager's pseudo-resistor is two devices in series about a middle node, each biased by a replica of the gp pseudo-resistor's device, so it carries at most about twice the replica current however far vf moves. vf therefore holds the level that the move puts it at and returns to its rest only slowly, at about 6 V/s at ss_cold, 7.8 V/s at tt and 50 V/s at ff_hot (a deck on the schematic run outside the repository, in the note on the averager's rest reference), and the 2C capacitors keep cancelling. With ten mismatch samples at their trimmed code at every corner, the rejection reads at least 77.1 dB after a move from mid-range to either end and 76.7 dB after a move from one end to the other (ff_cold, sample 6, move down), and out stays at 0.81 to 1.05 V, its operating point at each corner, after every move (``signoff run signoff/cedrel.toml``, cmrr command bench, extracted core).
 
 Trim procedure
 --------------
@@ -86,7 +90,7 @@ The trim is made once per part at 27 C and 1.8 V, with the part in open-loop use
 5. Round t0, read the rounded code and both neighbours, and step on while a neighbour reads lower, at most four times.
 6. Drive the trim pins with the lowest code from the receiver's non-volatile store. A typical part needs five common-mode readings besides the reference.
 
-CMRR before trim is the differential gain over the common-mode gain at code 0, and after trim at the stored code, each read with the full 0.8 Vpp tone at both ends of the input range. The production trim record of ``make trim`` is in ``doc/trim/summary.rst`` with every sample in ``doc/trim/record.csv``.
+CMRR before trim is the differential gain over the common-mode gain at code 0, and after trim at the stored code, each read with the full 0.8 Vpp tone after the input level has settled at mid-range and moved to each end of the input range since settle fell. The production trim record of ``make trim`` is in ``doc/trim/summary.rst`` with every sample in ``doc/trim/record.csv``.
 
 Over 200 fixed-seed mismatch samples at tt and 50 each at ss_cold and ff_hot on the extracted core (``make trim``), every sample trimmed above 66 dB, and none had its null beyond the trim range or failed to run. The worst sample after trim reads 76.8 dB at tt, 77.2 dB at ss_cold and 75.6 dB at ff_hot, against 61.1, 65.0 and 64.6 dB before trim. The codes found spread by 0.97 steps (sigma) at tt, all within -3 to +2.
 
@@ -104,125 +108,140 @@ Unless a row says otherwise, every figure is the worst over the corners that its
      - Worst
      - Where
      - View
-   * - CMRR at 20 kHz after trim, 0.8 Vpp tone anywhere from 0.05 V to VDD - 0.05 V, ten samples per corner
+   * - CMRR at 20 kHz after trim, 0.8 Vpp tone, read after the input level has moved from mid-range to each end of 0.05 V to VDD - 0.05 V, ten samples per corner
      - at least 66 dB
-     - 75.6 dB
-     - ff_hot, sample 3
+     - 77.1 dB
+     - ff_hot, sample 10
      - extracted
    * - CMRR at 20 kHz before trim
      - reported
-     - 65.7 dB
+     - 67.0 dB
      - least of 50 samples
      - extracted
    * - CMRR after trim, stretch goal
      - at least 76 dB at tt
-     - 77.0 dB
-     - tt, sample 5
+     - 77.4 dB
+     - tt, sample 1
+     - extracted
+   * - CMRR at 200 kHz at the code trimmed at 20 kHz, ten samples per corner (own row)
+     - at least 66 dB
+     - 77.2 dB
+     - ff_cold, sample 1
+     - extracted
+   * - Rejection after the input level has moved from one end of the range to the other since settle fell, both ways, at the trimmed code, ten samples per corner (own row)
+     - at least 66 dB
+     - 76.7 dB
+     - ff_cold, sample 6, move down
      - extracted
    * - Rejection of the 0.8 Vpp tone in a transient of the whole circuit
      - at least 66 dB
-     - 96.4 dB (99.0 dB at tt)
+     - 99.7 dB (104.9 dB at tt)
      - ff_hot
-     - extracted
-   * - Rejection after the input level has moved across the whole range since settle fell (own row)
-     - at least 66 dB
-     - 78.2 dB
-     - ff_cold, move up
      - extracted
    * - DC gain from the pair's gates
      - at least 60 dB
-     - 66.8 dB
+     - 66.2 dB
      - ff_hot
      - extracted
    * - Buffer GBW into 2 pF
      - at least 8 MHz
-     - 19.2 MHz
-     - ss_hot
+     - 18.5 MHz
+     - ff_hot
      - extracted
    * - Buffer phase margin, double injection
      - at least 55 deg
-     - 62.8 deg
+     - 63.4 deg
      - ff_hot
      - extracted
    * - Buffer lower -3 dB corner at 125 C
      - at most 2 kHz
-     - 23.2 Hz
+     - 23.0 Hz
      - ff_hot
      - extracted
    * - Input-referred noise at 100 kHz, 125 C
      - at most 80 nV/rtHz
-     - 74.6 nV/rtHz
+     - 74.7 nV/rtHz
      - ff_hot
      - extracted
    * - Input-referred noise, stretch goal
      - at most 50 nV/rtHz
-     - 74.6 nV/rtHz, missed
+     - 74.7 nV/rtHz, missed
      - ff_hot
      - extracted
    * - Supply current
      - at most 330 uA at tt
-     - 218.8 uA
+     - 253.2 uA
+     - tt
+     - extracted
+   * - Supply current spread over ten mismatch samples at tt, sigma over mean (own row)
+     - at most 2 %
+     - 0.71 % (250.3 to 257.3 uA)
      - tt
      - extracted
    * - Supply rejection at 20 kHz, open loop (own row)
      - at least 50 dB
-     - 59.3 dB
+     - 58.9 dB
      - ss_hot
      - extracted
    * - Output swing of the buffer into 2 pF at 1 % distortion (own row)
      - at least 0.8 Vpp
-     - 0.349 Vpp, missed
+     - 0.345 Vpp, missed
      - ff_cold
      - extracted
    * - Slew rate of the buffer into 2 pF, slower edge (own row)
      - at least 8 V/us
-     - 14.5 V/us
+     - 13.5 V/us
      - ss_hot
      - extracted
-   * - Output offset from vb after settle, ten samples per corner (own row)
+   * - Output offset from vb, settled (160 ms after the ramp, checked against the DC operating point), ten samples per corner (own row)
      - within 10 mV
-     - -6.70 mV (range -6.70 to +2.16 mV)
-     - ss_cold, sample 7
+     - +1.90 mV (range -1.64 to +1.90 mV)
+     - ss_hot, sample 1
      - extracted
    * - Averager phase margin
      - at least 45 deg
-     - 91.1 deg
-     - ss_cold
+     - 93.8 deg
+     - ss_hot
+     - extracted
+   * - Averager lag at 200 kHz, vf against -v_cm/2
+     - under 5 deg (plan's budget)
+     - 4.5 deg
+     - ss_hot
      - extracted
    * - Servo phase margin, open loop
      - at least 45 deg
-     - 101.7 deg
+     - 111.2 deg
      - ff_cold
      - extracted
    * - Settle follower phase margin (own row)
      - at least 45 deg
-     - 54.8 deg
+     - 48.6 deg
      - ff_hot
      - extracted
    * - Start-up, open loop and in the buffer
      - at most 500 us
-     - 44.2 us and 10.6 us
+     - 31.4 us and 12.7 us
      - ss_hot
      - extracted
    * - Start-up with five mismatch samples at tt, ss_cold and ff_hot, open loop and in the buffer (own rows)
      - at most 500 us
-     - 58.4 us and 9.9 us
-     - ff_hot sample 5, ss_cold sample 1
+     - 62.9 us and 11.4 us
+     - ss_cold sample 3, ff_hot sample 2
      - extracted
    * - Buffer output mean with a 0.8 Vpp tone, against its mean without (own row)
      - within 20 mV
-     - 14.4 mV
+     - 14.6 mV
      - ff_cold
      - extracted
    * - Largest move of a floating node's level between gmin 1e-13 and 1e-14 (own row)
      - at most 10 mV
-     - 2.6 mV
+     - 2.5 mV
      - ff_cold
      - extracted
    * - Trim range, smaller sign, share of 2C
      - at least 1.575 %
-     - 1.72 %
-     - ff_hot
+     - 1.69 %
+     - ff_cold
      - extracted
    * - Trim step, share of 2C
      - none
@@ -236,16 +255,16 @@ Unless a row says otherwise, every figure is the worst over the corners that its
      - extracted
    * - Trim range over the null's sigma
      - at least 4
-     - 30.3
+     - 64.3
      - ff_cold
      - model
    * - Model against transistors, in-phase common-mode gain at three codes 16 or more steps from the null
      - at most 2 dB at tt
-     - 0.52 dB
+     - 1.02 dB
      - tt
      - model and extracted
 
-The start-up figures with mismatch come from ``signoff sim signoff/cedrel.toml startup`` and the output offset's from ``signoff sim signoff/cedrel.toml offset`` (ten samples at each of the five corners), on the same netlists. The core alone passes DRC in Magic and KLayout and matches its schematic in LVS (``signoff run signoff/cedrel_core.toml``). The ratio of one gate's C to its 2C against the other gate's, on the extracted core, differs by at most 3e-5 % of 2C at tt, ss_cold and ff_hot.
+The start-up and offset figures with mismatch, the level-move and 200 kHz figures and the supply spread come from the same run, whose rows draw their own fixed-seed samples. The averager's lag is printed by its bench in that run; it is the plan's budget, not a row of the sign-off. The core alone passes DRC in Magic and KLayout and matches its schematic in LVS (``signoff run signoff/cedrel_core.toml``). The ratio of one gate's C to its 2C against the other gate's, on the extracted core, differs by at most 3e-5 % of 2C at tt, ss_cold and ff_hot.
 
 Model
 -----
@@ -279,6 +298,10 @@ Each curve names its run in its footer. ``make plots`` draws them from ``signoff
 
    CMRR at 20 kHz before and after trim over the production trim record (``make trim``, extracted core).
 
+.. figure:: plots/cmrr_band.png
+
+   CMRR from 1 kHz to 1 MHz at the code trimmed at 20 kHz, ten mismatch samples each at tt and ff_hot, by AC analysis with the input settled at mid-range (``make band``, extracted core); ``doc/band.rst`` holds the figures.
+
 .. figure:: plots/noise_tt.png
 
    Input-referred noise density in open-loop use at tt and 125 C (noise bench, extracted core).
@@ -295,5 +318,6 @@ The core is drawn by ``layout/cedrel_core.tcl`` with the kit's device generators
 Known limits
 ------------
 
-- In the unity-gain buffer the servo resistor lies across C, and its fixed-gate devices bend the output at large swings: harmonics reach 1 % at 0.35 Vpp (ff_cold) to 0.60 Vpp (ss_hot) (``signoff run signoff/cedrel.toml``, distortion bench, extracted core). The own row output_swing (0.8 Vpp) is open. The buffer_swing_mean row drives the buffer at 0.8 Vpp, so it judges the output's mean with a tone already distorted by about 4 % (ss_hot) to 12 % (ff_cold), as the distortion bench's steps nearest 0.8 Vpp read in the same run.
-- The servo's bias vbr is not at its level when settle falls, as noted under Start-up.
+- In the unity-gain buffer the servo resistor lies across C, and its fixed-gate devices bend the output at large swings: harmonics reach 1 % at 0.345 Vpp (ff_cold) to 0.60 Vpp (ss_hot) (``signoff run signoff/cedrel.toml``, distortion bench, extracted core). The own row output_swing (0.8 Vpp) is open. The buffer_swing_mean row drives the buffer at 0.8 Vpp, so it judges the output's mean with a tone that is already distorted.
+- The servo's biases vbr and vbrn are not at their level when settle falls, as noted under Start-up.
+- After release the output's level keeps moving by up to a few mV for up to about 0.1 s while the averager's pseudo-resistor gate and then the gates' common mode settle, as noted under Start-up.

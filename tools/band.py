@@ -16,24 +16,22 @@ REPORTED = (2e3, 20e3, 200e3)
 
 
 def ac_deck(header, netlist, root, code, level):
+    """One macro, so that both gains come from the same mismatch draw: a common-mode AC run, then a
+    differential one with the sources altered, and their ratio."""
     lines = [f"cedrel common-mode and differential gain at code {code}", header, f".include {netlist}",
-             f".include {root}/spice/cedrel.spice", "vdd vdd 0 {vdd}", "vsettle settle_s 0 0"]
-    for tag, ac_p, ac_n in (("cm", 1, 1), ("dm", 0.5, -0.5)):
-        lines += [f"ib_{tag} vdd ibias_{tag} 1u",
-                  f"vp_{tag} inp_{tag}_s 0 dc {level} ac {ac_p}",
-                  f"vn_{tag} inn_{tag}_s 0 dc {level} ac {abs(ac_n)} {180 if ac_n < 0 else 0}",
-                  f"rp_{tag} inp_{tag}_s inp_{tag} {SOURCE_OHMS:g}",
-                  f"rn_{tag} inn_{tag}_s inn_{tag} {SOURCE_OHMS:g}",
-                  f"rset_{tag} settle_s settle_{tag} {SOURCE_OHMS:g}"]
-        pins = []
-        for pin, level_bit in zip(PINS, bits(code)):
-            lines += [f"v{pin}_{tag} {pin}_{tag}_s 0 {{{level_bit} * vdd}}",
-                      f"r{pin}_{tag} {pin}_{tag}_s {pin}_{tag} {SOURCE_OHMS:g}"]
-            pins.append(f"{pin}_{tag}")
-        lines += [f"x_{tag} vdd 0 inp_{tag} inn_{tag} out_{tag} ibias_{tag} settle_{tag} {' '.join(pins)} cedrel",
-                  f"cl_{tag} out_{tag} 0 2p"]
-    lines += [".control", "set num_threads=1", "ac dec 20 1k 1meg",
-              "let ratio = mag(v(out_dm)) / mag(v(out_cm))",
+             f".include {root}/spice/cedrel.spice", "vdd vdd 0 {vdd}", "vsettle settle_s 0 0",
+             "ib vdd ibias 1u",
+             f"vp inp_s 0 dc {level} ac 1",
+             f"vn inn_s 0 dc {level} ac 1",
+             f"rp inp_s inp {SOURCE_OHMS:g}",
+             f"rn inn_s inn {SOURCE_OHMS:g}",
+             f"rset settle_s settle {SOURCE_OHMS:g}"]
+    for pin, level_bit in zip(PINS, bits(code)):
+        lines += [f"v{pin} {pin}_s 0 {{{level_bit} * vdd}}", f"r{pin} {pin}_s {pin} {SOURCE_OHMS:g}"]
+    lines += [f"xdut vdd 0 inp inn out ibias settle {' '.join(PINS)} cedrel", "cl out 0 2p"]
+    lines += [".control", "set num_threads=1", "ac dec 20 1k 1meg", "let cm = v(out)",
+              "alter @vp[acmag] = 0.5", "alter @vn[acmag] = 0.5", "alter @vn[acphase] = 180",
+              "ac dec 20 1k 1meg", "let ratio = mag(v(out)) / mag(ac1.cm)",
               "wrdata band.txt ratio", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -18,40 +18,42 @@ The input network (`cedrel_core`: pair, C and 2C, averager, trim array) is drawn
 
 ## Results
 
-All figures come from `signoff run signoff/cedrel.toml`, with the core simulated from its extracted layout (capacitance only) and stage 2 and bias from their schematics, except the two model rows, whose figures come from the Python model built from block simulations of that same netlist. Each is the worst over the corners that the row names: tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). CMRR and the output offset use ten fixed-seed mismatch samples at every corner, and the start-up rows with mismatch five samples at tt, ss_cold and ff_hot. The sign-off's table labels every row "on the schematic", because stage 2 and bias are schematic; the core in those runs is the extracted one.
+All figures come from `signoff run signoff/cedrel.toml`, with the core simulated from its extracted layout (capacitance only) and stage 2 and bias from their schematics, except the two model rows, whose figures come from the Python model built from block simulations of that same netlist. Each is the worst over the corners that the row names: tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). CMRR, the level move, the 200 kHz rejection and the output offset use ten fixed-seed mismatch samples at every corner, the supply spread ten at tt, and the start-up rows with mismatch five samples at tt, ss_cold and ff_hot. The sign-off's table labels every row "on the schematic", because stage 2 and bias are schematic; the core in those runs is the extracted one.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| CMRR at 20 kHz after trim | at least 66 dB | 75.6 dB | ff_hot, sample 3 |
-| CMRR before trim (reported) | none | 65.7 dB | least of 50 samples |
-| CMRR after trim, stretch | at least 76 dB at tt | 77.0 dB | tt, sample 5 |
-| Rejection in a transient, typical | at least 66 dB | 99.0 dB | tt |
-| Rejection in a transient | at least 66 dB | 96.4 dB | ff_hot |
-| DC gain from the gates | at least 60 dB | 66.8 dB | ff_hot |
-| Buffer GBW into 2 pF | at least 8 MHz | 19.2 MHz | ss_hot |
-| Buffer phase margin, double injection | at least 55 deg | 62.8 deg | ff_hot |
-| Buffer lower corner at 125 C | at most 2 kHz | 23.2 Hz | ff_hot |
-| Input noise at 100 kHz, 125 C | at most 80 nV/rtHz | 74.6 nV/rtHz | ff_hot |
-| Input noise, stretch | at most 50 nV/rtHz | 74.6 nV/rtHz | ff_hot, missed |
-| Supply current | at most 330 uA at tt | 218.8 uA | tt |
-| Averager phase margin | at least 45 deg | 91.1 deg | ss_cold |
-| Servo phase margin | at least 45 deg | 101.7 deg | ff_cold |
-| Start-up | at most 500 us | 44.2 us | ss_hot |
-| Trim range | at least 1.575 % | 1.72 % | ff_hot |
+| CMRR at 20 kHz after trim, read after moves from mid-range to each end | at least 66 dB | 77.1 dB | ff_hot, sample 10 |
+| CMRR before trim (reported) | none | 67.0 dB | least of 50 samples |
+| CMRR after trim, stretch | at least 76 dB at tt | 77.4 dB | tt, sample 1 |
+| Rejection in a transient, typical | at least 66 dB | 104.9 dB | tt |
+| Rejection in a transient | at least 66 dB | 99.7 dB | ff_hot |
+| DC gain from the gates | at least 60 dB | 66.2 dB | ff_hot |
+| Buffer GBW into 2 pF | at least 8 MHz | 18.5 MHz | ff_hot |
+| Buffer phase margin, double injection | at least 55 deg | 63.4 deg | ff_hot |
+| Buffer lower corner at 125 C | at most 2 kHz | 23.0 Hz | ff_hot |
+| Input noise at 100 kHz, 125 C | at most 80 nV/rtHz | 74.7 nV/rtHz | ff_hot |
+| Input noise, stretch | at most 50 nV/rtHz | 74.7 nV/rtHz | ff_hot, missed |
+| Supply current | at most 330 uA at tt | 253.2 uA | tt |
+| Averager phase margin | at least 45 deg | 93.8 deg | ss_hot |
+| Servo phase margin | at least 45 deg | 111.2 deg | ff_cold |
+| Start-up | at most 500 us | 31.4 us | ss_hot |
+| Trim range | at least 1.575 % | 1.69 % | ff_cold |
 | Trim monotonic | yes | yes | all corners |
-| Trim coverage (model) | at least 4 sigma | 30.3 sigma | ff_cold |
-| Model agreement (model against transistors) | at most 2 dB at tt | 0.52 dB | tt |
-| Start-up in the buffer (own row) | at most 500 us | 10.6 us | ss_hot |
-| Start-up with mismatch (own row) | at most 500 us | 58.4 us | ff_hot, sample 5 |
-| Start-up in the buffer with mismatch (own row) | at most 500 us | 9.9 us | ss_cold, sample 1 |
-| Settle follower phase margin (own row) | at least 45 deg | 54.8 deg | ff_hot |
-| Buffer output mean at 0.8 Vpp (own row) | within 20 mV | 14.4 mV | ff_cold |
-| Floating-node level against gmin (own row) | at most 10 mV | 2.6 mV | ff_cold |
-| Rejection after a level move (own row) | at least 66 dB | 78.2 dB | ff_cold, move up |
-| Supply rejection at 20 kHz (own row) | at least 50 dB | 59.3 dB | ss_hot |
-| Buffer output swing at 1 % distortion (own row) | at least 0.8 Vpp | 0.349 Vpp | ff_cold, missed |
-| Buffer slew rate (own row) | at least 8 V/us | 14.5 V/us | ss_hot |
-| Output offset after settle, with mismatch (own row) | within 10 mV | -6.70 mV | ss_cold, sample 7 |
+| Trim coverage (model) | at least 4 sigma | 64.3 sigma | ff_cold |
+| Model agreement (model against transistors) | at most 2 dB at tt | 1.02 dB | tt |
+| Start-up in the buffer (own row) | at most 500 us | 12.7 us | ss_hot |
+| Start-up with mismatch (own row) | at most 500 us | 62.9 us | ss_cold, sample 3 |
+| Start-up in the buffer with mismatch (own row) | at most 500 us | 11.4 us | ff_hot, sample 2 |
+| Settle follower phase margin (own row) | at least 45 deg | 48.6 deg | ff_hot |
+| Buffer output mean at 0.8 Vpp (own row) | within 20 mV | 14.6 mV | ff_cold |
+| Rejection after a level move from end to end, both ways, at the trimmed code (own row) | at least 66 dB | 76.7 dB | ff_cold, sample 6, move down |
+| CMRR at 200 kHz at the code trimmed at 20 kHz (own row) | at least 66 dB | 77.2 dB | ff_cold, sample 1 |
+| Supply current spread, sigma over mean of ten samples at tt (own row) | at most 2 % | 0.71 % | tt |
+| Floating-node level against gmin (own row) | at most 10 mV | 2.5 mV | ff_cold |
+| Supply rejection at 20 kHz (own row) | at least 50 dB | 58.9 dB | ss_hot |
+| Buffer output swing at 1 % distortion (own row) | at least 0.8 Vpp | 0.345 Vpp | ff_cold, missed |
+| Buffer slew rate (own row) | at least 8 V/us | 13.5 V/us | ss_hot |
+| Output offset, settled, with mismatch (own row) | within 10 mV | +1.90 mV (range -1.64 to +1.90 mV) | ss_hot, sample 1 |
 
 The core alone (`signoff run signoff/cedrel_core.toml`) passes DRC in Magic and KLayout with no error and matches its schematic in LVS. Its own row, the C:2C ratio of one gate's side against the other's on the extracted core, reads at most 3e-5 % of 2C against a limit of 0.5 % at tt, ss_cold and ff_hot.
 

@@ -10,7 +10,7 @@ Copies of the ff_hot run with smaller downward moves from VDD - 0.45 V read 81.4
 With the core drawn and the bias block's later replicas, the full move down reads 42.1 dB at ff_hot (`signoff run signoff/cedrel.toml`, extracted core), and copies of that run read 89.4 dB (0.2 V), 83.5 dB (0.3 V), 75.2 dB (0.4 V) and 60.5 dB (0.5 V). The other four corners hold 66 dB for the full move in both directions. The crossing runs (`make crossings`) miss the same way at ff, 1.62 V, 125 C (57.6 dB) and at fs, 125 C (53.8 dB), where a copy with a 0.4 V fall reads 70.5 dB.
 The averager's output range is the root cause: vf rests at 0.34 to 0.49 V so that the nfet trim switches pass it, and half of a full-range move does not fit around that level on either side.
 Holding a full-range move needs vf near mid-supply with transmission-gate trim switches, or a smaller averager gain with larger 2C, both changes of the architecture.
-We keep the row, list it in signoff/pending, and bound a downward move after settle to 0.4 V in the datasheet.
+The row was kept and listed in signoff/pending, and the datasheet bounded a downward move after settle to 0.4 V.
 
 ## Attempt 1: a series pair referred to its middle node
 
@@ -54,6 +54,10 @@ At the hot crossings on the schematic (`signoff sim crossings/cedrel.toml functi
 
 The levels bench names the drawn core's labels and cannot run on the schematic. A copy of its two solves (`levels.py`, run outside the repository, schematic) moves ga, vf, mid, gr, gp and gn by at most 0.64 mV between gmin 1e-13 and 1e-14 at all five corners, the same as before the change.
 
-The change still loses about 80 mV of vf's 0.44 V shift at tt in the move started at 100 us. We attribute most of it to the charge of Cg1 and Cg2, which MNQ hands to mid, and on to ga, as it pulls gr back down after the move. After settle falls, gr needs several ms at -40 C to reach its level, and vf then settles 15 to 19 mV lower over 10 ms or more. This is a common-mode step at the gates, and out does not move by 0.1 mV in that run.
+The change still loses about 80 mV of vf's 0.44 V shift at tt in the move started at 100 us. Most of it comes from the charge of Cg1 and Cg2, which MNQ hands to mid, and on to ga, as it pulls gr back down after the move. After settle falls, gr needs several ms at -40 C to reach its level, and vf then settles 15 to 19 mV lower over 10 ms or more. This is a common-mode step at the gates, and out does not move by 0.1 mV in that run.
 The averager's ports are unchanged, but settle_b no longer has a connection inside the cell.
 The averager was then redrawn with MNR1 and MNR2 as one two-finger device about mid, MNQ, MPQ1 to MPQ5 and MS2. On the extracted core (`signoff run signoff/cedrel.toml`, clean-clone CI run) the row reads 81.6 and 100.3 dB at tt, 88.9 and 97.6 dB at ss_cold, 87.8 and 103.8 dB at ss_hot, 78.2 and 99.3 dB at ff_cold and 95.4 and 87.7 dB at ff_hot (move up and move down), so it is met at every corner, and the crossing runs (`make crossings`) meet it at all seven crossings. The floating_levels row, which now also watches gr and mid, reads 2.6 mV at worst (ff_cold), so the drawn junctions keep the hot leakage balance.
+
+## Later: a rest near half the supply
+
+Those figures were read without mismatch, where both sides clip alike. Read at each sample's trimmed code, an end-to-end move up at ff_cold left vf at 5 to 126 mV and read 61.5 dB, so the root cause named above still stood. vf now rests near half the supply from a reference (note on the averager's rest reference), the vf switches are lvt transmission gates (note on the vf switch range), and the row reads the move from the cmrr command bench at each sample's trimmed code: 76.7 dB worst over ten samples at each of the five corners (ff_cold, sample 6, move down; `signoff run signoff/cedrel.toml`, extracted core).

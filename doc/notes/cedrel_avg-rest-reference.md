@@ -12,7 +12,7 @@ The pseudo-resistor (MNR1, MNR2, MNQ, MPQ1 to MPQ5, Cg1, Cg2) is unchanged, but 
 
 So vret = V0 + G (vf - vref), with G about 0.7. At DC ga sits at vret, and vf settles where MN1's Vgs equals vret, which is vf = vref + (Vgs(MN1) - V0)/G. Offsets reach vf divided by G.
 
-We also weighed returning ga to the gate of a replica stage held at vref by a slow loop. The main stage then has no DC feedback of its own, so its rest moves by its DC gain (about 75) times the main-to-replica offset. With a few mV of offset per device that is a few hundred mV, well outside the window.
+Returning ga to the gate of a replica stage held at vref by a slow loop was also weighed. The main stage then has no DC feedback of its own, so its rest moves by its DC gain (about 75) times the main-to-replica offset. With a few mV of offset per device that is a few hundred mV, well outside the window.
 
 While settle is high, MS1 ties ga to vret and MS2 ties gr to vret. The return amplifier then closes a fast DC loop round the driver. It needs no compensation, because G is below one and the capacitive feedback already sets the loop's crossover.
 

@@ -2,7 +2,7 @@
 
 Over ten fixed-seed mismatch samples the supply current spread from 204.4 to 268.0 uA at tt, a sigma over mean of 8.7 %, with 190.7 to 260.8 uA at ss_cold (10.1 %) and 217.3 to 274.4 uA at ff_hot (7.5 %) (`signoff sim signoff/cedrel.toml supply --corner tt --samples 10 --schematic`, schematic). The tail and the stage-2 sink moved with it.
 
-We read the current of every mirror branch in each sample from a transient of the supply deck (`probe.py`, a block bench run outside the repository, at tt). Three mirrors in series made the spread:
+The current of every mirror branch was read in each sample from a transient of the supply deck (`probe.py`, a block bench run outside the repository, at tt). Three mirrors in series made the spread:
 
 | Mirror | Devices | Sigma of the ratio, before | Now |
 |---|---|---|---|

@@ -4,7 +4,7 @@ MNS held vbr at vss while settle was high. After release, vbr needed 50 to 300 u
 
 A pA replica is slow by nature. Each MPR unit carries under 2 pA into about 0.7 fF of drain junction and leakage dummy. Even with the gates on a buffered line, vbr_drain therefore has about 33 fF against an incremental resistance of 0.5 to 0.6 GOhm, a time constant of 16 to 21 us (AC probe of the bias block at tt, ss_hot and ff_cold, `crd.py`, a block bench run outside the repository). The supply ramp makes it worse. MPR's drains sit in wells at VDD, so a 10 us ramp pushes some 30 fC into vbr_drain, and the sink takes about 300 us to remove it. A second slow node was vr2: MP6 alone needs about 50 us to charge the gates of MN5, MN6 and MN7 from zero.
 
-We tried three ways to settle within the 20 us of settle, with the decks of `sutest.py` run outside the repository:
+Three ways to settle within the 20 us of settle were tried, with the decks of `sutest.py` run outside the repository:
 - The buffered replica alone. The ramp left vbr_drain high, and vbr was 28 mV (ff_hot) and 60 mV (ff_cold) above its level at 21 us, coming down at the sink's rate.
 - An amplifier with a gain of 2 to 5 and a resistor load between vbr_drain and vbr. Its node overshot to the side where only the sink acts and stayed there for over 40 us at ff_cold and ss_hot. A loop whose exponential device can only push one way overshoots whenever its amplifier lags, and the charge then leaves at 80 to 100 pA.
 - A 1.8 pF capacitor from VDD to vr2, so that the sink grows with the ramp. vr2 then needed 13 us to recover, and vbr was 38 mV low at 21 us at ff_cold.

@@ -2,7 +2,7 @@
 
 The gn-out settle switch was one lvt pfet (W=40 L=0.35 nf=4) with its well at vb. In the buffer out swings 0.4 V above vb, so the p+ diffusion at out forward-biases into that well at every peak, and gn's p+ 0.35 um away can collect part of it as a lateral pnp, which no simulation models.
 
-We measured the switch alone in a scratch deck at ff and 125 C, with vb at 0.95 V, out at vb + 0.4 V and the gate at vdd (schematic devices, run outside the repository):
+The switch was measured alone in a scratch deck at ff and 125 C, with vb at 0.95 V, out at vb + 0.4 V and the gate at vdd (schematic devices, run outside the repository):
 
 | Case | Old switch | T-switch |
 |---|---|---|

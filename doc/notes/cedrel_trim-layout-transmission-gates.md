@@ -3,7 +3,7 @@
 Once the vf switches became lvt transmission gates in the schematic, LVS of cedrel_trim alone failed (`signoff run` on a scratch configuration of kind analog that holds only this cell, `--only drc,lvs`).
 The drawing still had one nfet_01v8 per group on vf, so netgen counted 72 nfet_01v8 against 56, with no nfet_01v8_lvt or pfet_01v8_lvt, and found vf on nfet_01v8 junctions.
 
-We redrew the switch row of each half.
+The switch row of each half was redrawn.
 Every group now has its MON (nfet_01v8_lvt, L = 0.25 um), MOP (pfet_01v8_lvt, L = 0.42 um) and MOFF (nfet_01v8) side by side.
 The three devices of the 64 group need about 13.5 um, more than the two columns under which each old pair stood, so the row is now packed from the outer edge of the half and ends about 12 um short of the X node devices.
 A group's bus drop leaves from the first x right of its MON that keeps 0.9 um from every line of the array, so that it meets no line drop of a lower group.
@@ -28,7 +28,7 @@ The extracted 2C is about 4 % larger than the schematic's, which lowers both fig
 
 ## X nodes
 
-We also compared xp and xn on the extracted core.
+xp and xn were also compared on the extracted core.
 Their pseudo-resistors, settle switches, junction areas and coupling capacitances extract alike (each X node has 8.7 fF to its own gate, 1.24 fF to the other X node and 72.6 fF to vss).
 In a copy of the offset bench at ss_cold that saves both X nodes (`xprobe2.sp`, run outside the repository), xp and xn are both within 0.01 mV of vb when settle falls, within 1 mV just after, and they creep back together, as on the schematic.
 The same holds in ten mismatch samples and with the start-up bench's code of +42.

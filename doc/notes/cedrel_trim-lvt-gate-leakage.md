@@ -5,7 +5,7 @@ At ff_hot the whole array then drew 0.2 to 0.3 uA from vf at rest (0.99 V) and 1
 These are schematic figures from a DC sweep of vf into cedrel_trim alone at codes +0, +63 and -63 (`/tmp/trim/scratch/vfleak.py ff_hot`), a block bench run outside the repository.
 Every off gate leaks from vf into its group's vss switch: the short nfet through drain-induced barrier lowering at any level, and the pfet in weak inversion once vf comes within a few hundred mV of VDD.
 
-We lengthened both devices.
+Both devices were lengthened.
 The nfet at L = 0.25 um leaks a quarter of the L = 0.15 um device at 125 C and is also stronger near mid-supply at ss_cold (27.9 against 48.0 kOhm at 0.84 um), so it went to 1.26 um per unit.
 The pfet at L = 0.42 um leaks 3.7 times less than at 0.35 um near VDD.
 The array now draws 17 to 39 nA at rest and 0.17 to 0.44 uA at 1.77 V at ff_hot, and 7 to 20 nA up to 1.43 V at ss_hot, with the LSB at 26.1 kOhm per unit at ss_cold.

@@ -5,7 +5,7 @@ With both wells at vdd, the middle node of the back-to-back pseudo-resistor is p
 The X level is then set by the balance of junction leakage on the node, and at tt it still moves with gmin (1e-12 against 1e-15), which means the string is above 1 TOhm there.
 The capacitors are linear, so the AC figures do not depend on this level, and xp and xn drift together.
 After settle is released at ff_hot the drift is 25 mV in 3 ms, identical on both sides (`tran_drift.cir`), which reaches the gates as common mode through Cs.
-We kept the topology for the first cut. A string with its wells on the middle node, or a vbr-biased string, would hold X at vb if the drift turns out to matter at the top level.
+The topology was kept for the first cut. A string with its wells on the middle node, or a vbr-biased string, would hold X at vb if the drift turns out to matter at the top level.
 The decks under `/tmp/cedrel_runs/trim/` were block benches run outside the repository.
 
 The X nodes now have a pseudo-resistor of their own, the gp device (pfet_01v8 W=0.42 L=6) with its gate at vbr and its well at vdd, replacing the diode strings.

@@ -6,7 +6,7 @@ The distortion is almost all third harmonic, and the output compresses. At tt a 
 
 With out tied to inn, the servo resistor from gn to out lies across the feedback capacitor C.
 Its gates are fixed at vbr and vbrn while out swings against a still gn, so at each peak one of its devices conducts decades above its resting current, and the charge that it moves onto gn within a half-period bends the output.
-We removed the four servo devices from a copy of the extracted netlist as a diagnostic (`attempt0_*`, outside the repository), so gn floats once settle has fallen. The same staircase then reached 1 % only at 1.54 Vpp (tt) and 1.68 Vpp (ff_cold). The averager, the trim nodes and stage 2 are therefore not the limit.
+The four servo devices were removed from a copy of the extracted netlist as a diagnostic (`attempt0_*`, outside the repository), so gn floats once settle has fallen. The same staircase then reached 1 % only at 1.54 Vpp (tt) and 1.68 Vpp (ff_cold). The averager, the trim nodes and stage 2 are therefore not the limit.
 
 Three changes to the servo were tried in copies of the extracted netlist (the distortion deck with the edited core in `attempt2_*`, `attempt3_*` and `attemptc_*`, block bench runs outside the repository), at tt and ff_cold:
 

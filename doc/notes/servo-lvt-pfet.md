@@ -5,4 +5,4 @@ The same pair with the drain held at gn's level, as in the servo, read 8 to 27 m
 At pA currents the lvt pfet's current depends strongly on its drain voltage: with L=0.35 it carries 0.6 pA at Vds near zero and 8 pA at 0.93 V, and L=1 still changes by a factor of 2.4 (tt and ff_hot alike).
 So a replica with its drain away from the servo's level does not copy it, and the servo carried about a tenth of the nfet's current (gds 32 pS against 278 pS at tt).
 The lvt pfet also needs its gate 0.43 V above its source at ff_hot, so it cannot be diode-connected as a replica, and vbr then needs a second amplifier loop.
-The pfet_01v8_hvt has no such drain dependence at L=0.7 and stays below its source, so we use it.
+The pfet_01v8_hvt has no such drain dependence at L=0.7 and stays below its source, so it is used.
