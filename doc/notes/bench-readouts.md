@@ -16,3 +16,4 @@
 - The output offset was read 0.5 ms after the ramp, and the worst sample at ss_cold (sample 7, extracted core) moved from -6.78 mV there to +1.07 mV after 40 ms (`offset_long.sp`, a copy of the offset deck run to 40 ms outside the repository). Its gn-side trim X node left settle 24 mV short of vb and crept back over about 5 ms through its pseudo-resistor, and the averager's gr took several ms more, so out followed the current that xn's drift pushed through Cs into gn and the servo resistor. The bench now runs 40 ms (about 3.5 s a sample, since nothing moves fast after release) and prints a figure only if out moved by less than 0.1 mV over the last ms.
 - The start-up bench's first print of vbr and vbrn at release used `meas ... at=21u`, whose result ngspice prints as a figure of its own, twice under one name. It now reads the value off the linearized grid.
 - The offset bench's 40 ms run still gave no figure for two samples of fifty on the extracted core (ss_cold and ff_cold, sample 3, `signoff run signoff/cedrel.toml`): out was still moving by 0.10 mV per ms at 40 ms. A copy of the ss_cold deck run to 300 ms with gp, gn, both X nodes, the averager's gate nodes and vf saved (outside the repository) showed the chain: the averager's pseudo-resistor gate gr leaves settle at the feedback return (553 mV) and climbs on its pA replica current to its level of 915 mV over about 16 ms; vf then falls by 36 mV, which 2C puts on both gates as about -10 mV of common mode; the gates return to vb through their pseudo-resistors with a time constant near 20 ms, and out moves by up to 3.7 mV while they do, because gn can only follow gp through the servo resistor. Out was within 0.1 mV of its DC operating point only after 108 ms. The same copies at all five corners (three samples each) settle within 0.1 mV after 28 to 108 ms; at the hot corners gr settles within 2 ms and the move comes from vf's own 4 to 13 mV relaxation. The bench now runs 160 ms with a 50 us step limit (about 10 s a sample), takes the level over the last ms, and prints a figure only if out moved by less than 0.1 mV there and lies within 0.5 mV of the DC operating point with settle low. Rerunning a deck from a sign-off folder by hand first gave other figures (0.13 mV instead of 3.32 mV at 40 ms), because the kit's ngspice init (`ngbehavior=hsa`) was missing; a `.spiceinit` with the kit's two lines beside the deck gives the sign-off's figures.
+- The first AC deck of `make band` held a common-mode copy and a differential copy of the macro, the fault that the cmrr decks had shown: with mismatch the two copies draw different devices. It was found on reading the deck before its first run, so no figure came from it. The deck now holds one macro and runs the common-mode and the differential AC analyses one after the other, with the sources altered between them.

@@ -16,3 +16,5 @@ On the schematic (`signoff sim signoff/cedrel.toml BENCH --corner ... --schemati
 - settle_follower reads 53.5 deg at ff_hot (54.6 deg with the single switch, same command), 58.9 to 73.8 deg at the other corners.
 - The start-up rows read at most 32.6 us (ss_cold), and 45.1 us with five mismatch samples at tt, ss_cold and ff_hot (tt, sample 4); in the buffer 9.9 and 10.1 us.
 - output_swing reads 0.345 Vpp at ff_cold against 0.347 Vpp with the single switch, because the servo, not the switch, bends the output.
+
+On the extracted core with both T-switches drawn (`signoff run signoff/cedrel.toml`), output_swing reads 0.345 Vpp at ff_cold (0.373 to 0.604 Vpp at the other corners) against 0.349 Vpp with the single switch drawn, settle_follower 48.6 deg at ff_hot, and the start-up rows 31.4 us and 12.7 us (62.9 us and 11.4 us with mismatch).
