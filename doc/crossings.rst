@@ -19,7 +19,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.379 | deg | ff_lowv_hot | 91.379 | 91.379 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 93.933 | deg | ff_lowv_hot | 93.933 | 93.933 | met on the schematic |
 
 Bench buffer:
 
@@ -27,9 +27,9 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 18.424 | MHz | ff_lowv_hot | 18.424 | 18.424 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 62.568 | deg | ff_lowv_hot | 62.568 | 62.568 | met on the schematic |
-   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 24.09 | Hz | ff_lowv_hot temp=125 | 24.09 | 24.09 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 18.262 | MHz | ff_lowv_hot | 18.262 | 18.262 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 63.14 | deg | ff_lowv_hot | 63.14 | 63.14 | met on the schematic |
+   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 22.96 | Hz | ff_lowv_hot temp=125 | 22.96 | 22.96 | met on the schematic |
 
 Bench function:
 
@@ -37,9 +37,8 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 93.604 | dB | ff_lowv_hot | 93.604 | 93.604 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 93.604 | dB | ff_lowv_hot | 93.604 | 93.604 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 88.367 | dB | ff_lowv_hot move=-1 | 88.367 | 88.952 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 99.613 | dB | ff_lowv_hot | 99.613 | 99.613 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 99.613 | dB | ff_lowv_hot | 99.613 | 99.613 | met on the schematic |
 
 Bench gain:
 
@@ -47,7 +46,7 @@ Bench gain:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | DC gain from the pair's gates | at least 60 | 66.254 | dB | ff_lowv_hot | 66.254 | 66.254 | met on the schematic |
+   | DC gain from the pair's gates | at least 60 | 65.738 | dB | ff_lowv_hot | 65.738 | 65.738 | met on the schematic |
 
 Bench servo:
 
@@ -55,7 +54,7 @@ Bench servo:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 108.72 | deg | ff_lowv_hot | 108.72 | 108.72 | met on the schematic |
+   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 123.57 | deg | ff_lowv_hot | 123.57 | 123.57 | met on the schematic |
 
 Bench startup:
 
@@ -63,10 +62,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 50.5 | us | ff_lowv_hot | 50.5 | 50.5 | met on the schematic |
-   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 9.8 | us | ff_lowv_hot | 9.8 | 9.8 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 109 | us | ff_lowv_hot sample 5 | 24.7 | 109 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.8 | us | ff_lowv_hot sample 1 | 9.7 | 9.8 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 29.2 | us | ff_lowv_hot | 29.2 | 29.2 | met on the schematic |
+   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 11.6 | us | ff_lowv_hot | 11.6 | 11.6 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 34.8 | us | ff_lowv_hot sample 2 | 27.2 | 34.8 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 11.6 | us | ff_lowv_hot sample 2 | 11.5 | 11.6 | met on the schematic |
 
 Bench supply:
 
@@ -74,7 +73,8 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 219.42 | uA | ff_lowv_hot | 219.42 | 219.42 | met on the schematic |
+   | Supply current | at most 330 | 254.64 | uA | ff_lowv_hot | 254.64 | 254.64 | met on the schematic |
+   | Supply current over ten mismatch samples: sigma over mean (0.02 is 2 %) | at most 0.02 | 0.0055573 |  | ff_lowv_hot, sigma/mean of 10 samples | 0.0055573 | 0.0055573 | met on the schematic |
 
 Bench trim:
 
@@ -82,7 +82,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7236 | % | ff_lowv_hot | 1.7236 | 1.7236 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7097 | % | ff_lowv_hot | 1.7097 | 1.7097 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | ff_lowv_hot | 1 | 1 | met on the schematic |
 
 ss_rclow_cold
@@ -96,7 +96,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.212 | deg | ss_rclow_cold | 91.212 | 91.212 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 94.608 | deg | ss_rclow_cold | 94.608 | 94.608 | met on the schematic |
 
 Bench buffer:
 
@@ -104,9 +104,9 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 27.917 | MHz | ss_rclow_cold | 27.917 | 27.917 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 66.296 | deg | ss_rclow_cold | 66.296 | 66.296 | met on the schematic |
-   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 22.22 | Hz | ss_rclow_cold temp=125 | 22.22 | 22.22 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 28.771 | MHz | ss_rclow_cold | 28.771 | 28.771 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 66.444 | deg | ss_rclow_cold | 66.444 | 66.444 | met on the schematic |
+   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 22.41 | Hz | ss_rclow_cold temp=125 | 22.41 | 22.41 | met on the schematic |
 
 Bench function:
 
@@ -114,9 +114,8 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 96.608 | dB | ss_rclow_cold | 96.608 | 96.608 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 96.608 | dB | ss_rclow_cold | 96.608 | 96.608 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 87.921 | dB | ss_rclow_cold move=1 | 87.921 | 97.709 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 104.64 | dB | ss_rclow_cold | 104.64 | 104.64 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 104.64 | dB | ss_rclow_cold | 104.64 | 104.64 | met on the schematic |
 
 Bench gain:
 
@@ -124,7 +123,7 @@ Bench gain:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | DC gain from the pair's gates | at least 60 | 70.554 | dB | ss_rclow_cold | 70.554 | 70.554 | met on the schematic |
+   | DC gain from the pair's gates | at least 60 | 69.616 | dB | ss_rclow_cold | 69.616 | 69.616 | met on the schematic |
 
 Bench servo:
 
@@ -132,7 +131,7 @@ Bench servo:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 102.48 | deg | ss_rclow_cold | 102.48 | 102.48 | met on the schematic |
+   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 115.1 | deg | ss_rclow_cold | 115.1 | 115.1 | met on the schematic |
 
 Bench startup:
 
@@ -140,10 +139,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 9.8 | us | ss_rclow_cold | 9.8 | 9.8 | met on the schematic |
-   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 9.8 | us | ss_rclow_cold | 9.8 | 9.8 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 9.8 | us | ss_rclow_cold sample 1 | 9.7 | 9.8 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.8 | us | ss_rclow_cold sample 1 | 9.7 | 9.8 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 10.3 | us | ss_rclow_cold | 10.3 | 10.3 | met on the schematic |
+   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 10.3 | us | ss_rclow_cold | 10.3 | 10.3 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 63.4 | us | ss_rclow_cold sample 5 | 10.3 | 63.4 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 10.4 | us | ss_rclow_cold sample 2 | 10 | 10.4 | met on the schematic |
 
 Bench supply:
 
@@ -151,7 +150,8 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 204.13 | uA | ss_rclow_cold | 204.13 | 204.13 | met on the schematic |
+   | Supply current | at most 330 | 246.21 | uA | ss_rclow_cold | 246.21 | 246.21 | met on the schematic |
+   | Supply current over ten mismatch samples: sigma over mean (0.02 is 2 %) | at most 0.02 | 0.0085223 |  | ss_rclow_cold, sigma/mean of 10 samples | 0.0085223 | 0.0085223 | met on the schematic |
 
 Bench trim:
 
@@ -159,7 +159,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7307 | % | ss_rclow_cold | 1.7307 | 1.7307 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.6933 | % | ss_rclow_cold | 1.6933 | 1.6933 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | ss_rclow_cold | 1 | 1 | met on the schematic |
 
 ff_rchigh_hot
@@ -173,7 +173,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.239 | deg | ff_rchigh_hot | 91.239 | 91.239 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 93.856 | deg | ff_rchigh_hot | 93.856 | 93.856 | met on the schematic |
 
 Bench buffer:
 
@@ -181,9 +181,9 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 20.631 | MHz | ff_rchigh_hot | 20.631 | 20.631 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 73.014 | deg | ff_rchigh_hot | 73.014 | 73.014 | met on the schematic |
-   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 18.5 | Hz | ff_rchigh_hot temp=125 | 18.5 | 18.5 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 19.291 | MHz | ff_rchigh_hot | 19.291 | 19.291 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 74.066 | deg | ff_rchigh_hot | 74.066 | 74.066 | met on the schematic |
+   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 18.28 | Hz | ff_rchigh_hot temp=125 | 18.28 | 18.28 | met on the schematic |
 
 Bench function:
 
@@ -191,9 +191,8 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 103.2 | dB | ff_rchigh_hot | 103.2 | 103.2 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 103.2 | dB | ff_rchigh_hot | 103.2 | 103.2 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 96.289 | dB | ff_rchigh_hot move=1 | 96.289 | 97.275 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 101.94 | dB | ff_rchigh_hot | 101.94 | 101.94 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 101.94 | dB | ff_rchigh_hot | 101.94 | 101.94 | met on the schematic |
 
 Bench gain:
 
@@ -201,7 +200,7 @@ Bench gain:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | DC gain from the pair's gates | at least 60 | 66.888 | dB | ff_rchigh_hot | 66.888 | 66.888 | met on the schematic |
+   | DC gain from the pair's gates | at least 60 | 66.243 | dB | ff_rchigh_hot | 66.243 | 66.243 | met on the schematic |
 
 Bench servo:
 
@@ -209,7 +208,7 @@ Bench servo:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 110.07 | deg | ff_rchigh_hot | 110.07 | 110.07 | met on the schematic |
+   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 124.83 | deg | ff_rchigh_hot | 124.83 | 124.83 | met on the schematic |
 
 Bench startup:
 
@@ -217,10 +216,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 95.6 | us | ff_rchigh_hot | 95.6 | 95.6 | met on the schematic |
-   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 10.2 | us | ff_rchigh_hot | 10.2 | 10.2 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 132.9 | us | ff_rchigh_hot sample 1 | 27.4 | 132.9 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 11.4 | us | ff_rchigh_hot sample 1 | 9.9 | 11.4 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 30.4 | us | ff_rchigh_hot | 30.4 | 30.4 | met on the schematic |
+   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 11.9 | us | ff_rchigh_hot | 11.9 | 11.9 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 31.3 | us | ff_rchigh_hot sample 3 | 11.9 | 31.3 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 12.1 | us | ff_rchigh_hot sample 5 | 11.9 | 12.1 | met on the schematic |
 
 Bench supply:
 
@@ -228,7 +227,8 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 232.99 | uA | ff_rchigh_hot | 232.99 | 232.99 | met on the schematic |
+   | Supply current | at most 330 | 259.88 | uA | ff_rchigh_hot | 259.88 | 259.88 | met on the schematic |
+   | Supply current over ten mismatch samples: sigma over mean (0.02 is 2 %) | at most 0.02 | 0.0055761 |  | ff_rchigh_hot, sigma/mean of 10 samples | 0.0055761 | 0.0055761 | met on the schematic |
 
 Bench trim:
 
@@ -236,7 +236,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.8189 | % | ff_rchigh_hot | 1.8189 | 1.8189 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.8022 | % | ff_rchigh_hot | 1.8022 | 1.8022 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | ff_rchigh_hot | 1 | 1 | met on the schematic |
 
 sf_cold
@@ -250,7 +250,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.193 | deg | sf_cold | 91.193 | 91.193 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 94.653 | deg | sf_cold | 94.653 | 94.653 | met on the schematic |
 
 Bench buffer:
 
@@ -258,9 +258,9 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 32.953 | MHz | sf_cold | 32.953 | 32.953 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 71.325 | deg | sf_cold | 71.325 | 71.325 | met on the schematic |
-   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.41 | Hz | sf_cold temp=125 | 20.41 | 20.41 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 34.426 | MHz | sf_cold | 34.426 | 34.426 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 70.519 | deg | sf_cold | 70.519 | 70.519 | met on the schematic |
+   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.3 | Hz | sf_cold temp=125 | 20.3 | 20.3 | met on the schematic |
 
 Bench function:
 
@@ -268,9 +268,8 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 95.926 | dB | sf_cold | 95.926 | 95.926 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 95.926 | dB | sf_cold | 95.926 | 95.926 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 79.4 | dB | sf_cold move=1 | 79.4 | 96.867 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 105.87 | dB | sf_cold | 105.87 | 105.87 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 105.87 | dB | sf_cold | 105.87 | 105.87 | met on the schematic |
 
 Bench gain:
 
@@ -278,7 +277,7 @@ Bench gain:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | DC gain from the pair's gates | at least 60 | 70.776 | dB | sf_cold | 70.776 | 70.776 | met on the schematic |
+   | DC gain from the pair's gates | at least 60 | 69.885 | dB | sf_cold | 69.885 | 69.885 | met on the schematic |
 
 Bench servo:
 
@@ -286,7 +285,7 @@ Bench servo:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 103.01 | deg | sf_cold | 103.01 | 103.01 | met on the schematic |
+   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 113.17 | deg | sf_cold | 113.17 | 113.17 | met on the schematic |
 
 Bench startup:
 
@@ -294,10 +293,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 9.7 | us | sf_cold | 9.7 | 9.7 | met on the schematic |
-   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 9.7 | us | sf_cold | 9.7 | 9.7 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 9.7 | us | sf_cold sample 4 | 9.5 | 9.7 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.7 | us | sf_cold sample 1 | 9.6 | 9.7 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 10 | us | sf_cold | 10 | 10 | met on the schematic |
+   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 10 | us | sf_cold | 10 | 10 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 24 | us | sf_cold sample 2 | 10 | 24 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 10.3 | us | sf_cold sample 5 | 9.9 | 10.3 | met on the schematic |
 
 Bench supply:
 
@@ -305,7 +304,8 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 211.36 | uA | sf_cold | 211.36 | 211.36 | met on the schematic |
+   | Supply current | at most 330 | 251.39 | uA | sf_cold | 251.39 | 251.39 | met on the schematic |
+   | Supply current over ten mismatch samples: sigma over mean (0.02 is 2 %) | at most 0.02 | 0.0085886 |  | sf_cold, sigma/mean of 10 samples | 0.0085886 | 0.0085886 | met on the schematic |
 
 Bench trim:
 
@@ -313,7 +313,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7756 | % | sf_cold | 1.7756 | 1.7756 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7381 | % | sf_cold | 1.7381 | 1.7381 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | sf_cold | 1 | 1 | met on the schematic |
 
 sf_hot
@@ -327,7 +327,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.305 | deg | sf_hot | 91.305 | 91.305 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 93.829 | deg | sf_hot | 93.829 | 93.829 | met on the schematic |
 
 Bench buffer:
 
@@ -335,9 +335,9 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 20.12 | MHz | sf_hot | 20.12 | 20.12 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 70.666 | deg | sf_hot | 70.666 | 70.666 | met on the schematic |
-   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.41 | Hz | sf_hot temp=125 | 20.41 | 20.41 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 19.683 | MHz | sf_hot | 19.683 | 19.683 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 71.001 | deg | sf_hot | 71.001 | 71.001 | met on the schematic |
+   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.3 | Hz | sf_hot temp=125 | 20.3 | 20.3 | met on the schematic |
 
 Bench function:
 
@@ -345,9 +345,8 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 99.467 | dB | sf_hot | 99.467 | 99.467 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 99.467 | dB | sf_hot | 99.467 | 99.467 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 79.951 | dB | sf_hot move=1 | 79.951 | 102.98 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 104.29 | dB | sf_hot | 104.29 | 104.29 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 104.29 | dB | sf_hot | 104.29 | 104.29 | met on the schematic |
 
 Bench gain:
 
@@ -355,7 +354,7 @@ Bench gain:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | DC gain from the pair's gates | at least 60 | 70.106 | dB | sf_hot | 70.106 | 70.106 | met on the schematic |
+   | DC gain from the pair's gates | at least 60 | 69.546 | dB | sf_hot | 69.546 | 69.546 | met on the schematic |
 
 Bench servo:
 
@@ -363,7 +362,7 @@ Bench servo:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 103.24 | deg | sf_hot | 103.24 | 103.24 | met on the schematic |
+   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 112.31 | deg | sf_hot | 112.31 | 112.31 | met on the schematic |
 
 Bench startup:
 
@@ -371,10 +370,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 30.2 | us | sf_hot | 30.2 | 30.2 | met on the schematic |
-   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 9.8 | us | sf_hot | 9.8 | 9.8 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 9.8 | us | sf_hot sample 2 | 9.7 | 9.8 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 9.8 | us | sf_hot sample 1 | 9.7 | 9.8 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 35.7 | us | sf_hot | 35.7 | 35.7 | met on the schematic |
+   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 11.5 | us | sf_hot | 11.5 | 11.5 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 26 | us | sf_hot sample 3 | 11.5 | 26 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 11.6 | us | sf_hot sample 2 | 11.5 | 11.6 | met on the schematic |
 
 Bench supply:
 
@@ -382,7 +381,8 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 224.05 | uA | sf_hot | 224.05 | 224.05 | met on the schematic |
+   | Supply current | at most 330 | 255.5 | uA | sf_hot | 255.5 | 255.5 | met on the schematic |
+   | Supply current over ten mismatch samples: sigma over mean (0.02 is 2 %) | at most 0.02 | 0.0057296 |  | sf_hot, sigma/mean of 10 samples | 0.0057296 | 0.0057296 | met on the schematic |
 
 Bench trim:
 
@@ -390,7 +390,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7722 | % | sf_hot | 1.7722 | 1.7722 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7582 | % | sf_hot | 1.7582 | 1.7582 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | sf_hot | 1 | 1 | met on the schematic |
 
 fs_cold
@@ -404,7 +404,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.181 | deg | fs_cold | 91.181 | 91.181 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 94.504 | deg | fs_cold | 94.504 | 94.504 | met on the schematic |
 
 Bench buffer:
 
@@ -412,9 +412,9 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 29.336 | MHz | fs_cold | 29.336 | 29.336 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 65.668 | deg | fs_cold | 65.668 | 65.668 | met on the schematic |
-   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.79 | Hz | fs_cold temp=125 | 20.79 | 20.79 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 28.727 | MHz | fs_cold | 28.727 | 28.727 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 66.331 | deg | fs_cold | 66.331 | 66.331 | met on the schematic |
+   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.51 | Hz | fs_cold temp=125 | 20.51 | 20.51 | met on the schematic |
 
 Bench function:
 
@@ -422,9 +422,8 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 99.635 | dB | fs_cold | 99.635 | 99.635 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 99.635 | dB | fs_cold | 99.635 | 99.635 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 85.975 | dB | fs_cold move=1 | 85.975 | 100.47 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 104.75 | dB | fs_cold | 104.75 | 104.75 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 104.75 | dB | fs_cold | 104.75 | 104.75 | met on the schematic |
 
 Bench gain:
 
@@ -432,7 +431,7 @@ Bench gain:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | DC gain from the pair's gates | at least 60 | 70.972 | dB | fs_cold | 70.972 | 70.972 | met on the schematic |
+   | DC gain from the pair's gates | at least 60 | 69.957 | dB | fs_cold | 69.957 | 69.957 | met on the schematic |
 
 Bench servo:
 
@@ -440,7 +439,7 @@ Bench servo:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 102.59 | deg | fs_cold | 102.59 | 102.59 | met on the schematic |
+   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 112.15 | deg | fs_cold | 112.15 | 112.15 | met on the schematic |
 
 Bench startup:
 
@@ -448,10 +447,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 9.7 | us | fs_cold | 9.7 | 9.7 | met on the schematic |
-   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 9.7 | us | fs_cold | 9.7 | 9.7 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 |  | us |  |  |  | not measured |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 |  | us |  |  |  | not measured |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 10.3 | us | fs_cold | 10.3 | 10.3 | met on the schematic |
+   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 10.3 | us | fs_cold | 10.3 | 10.3 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 10.4 | us | fs_cold sample 1 | 10.3 | 10.4 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 10.4 | us | fs_cold sample 2 | 10.2 | 10.4 | met on the schematic |
 
 Bench supply:
 
@@ -459,7 +458,8 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 215.26 | uA | fs_cold | 215.26 | 215.26 | met on the schematic |
+   | Supply current | at most 330 | 251.33 | uA | fs_cold | 251.33 | 251.33 | met on the schematic |
+   | Supply current over ten mismatch samples: sigma over mean (0.02 is 2 %) | at most 0.02 | 0.0083371 |  | fs_cold, sigma/mean of 10 samples | 0.0083371 | 0.0083371 | met on the schematic |
 
 Bench trim:
 
@@ -467,7 +467,7 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7806 | % | fs_cold | 1.7806 | 1.7806 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7367 | % | fs_cold | 1.7367 | 1.7367 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | fs_cold | 1 | 1 | met on the schematic |
 
 fs_hot
@@ -481,7 +481,7 @@ Bench averager:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the averager's feedback loop | at least 45 | 91.192 | deg | fs_hot | 91.192 | 91.192 | met on the schematic |
+   | Phase margin of the averager's feedback loop | at least 45 | 93.838 | deg | fs_hot | 93.838 | 93.838 | met on the schematic |
 
 Bench buffer:
 
@@ -489,9 +489,9 @@ Bench buffer:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 17.938 | MHz | fs_hot | 17.938 | 17.938 | met on the schematic |
-   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 67.786 | deg | fs_hot | 67.786 | 67.786 | met on the schematic |
-   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.79 | Hz | fs_hot temp=125 | 20.79 | 20.79 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: GBW | at least 8 | 16.962 | MHz | fs_hot | 16.962 | 16.962 | met on the schematic |
+   | Unity-gain buffer closed through the input capacitor into 2 pF: phase margin | at least 55 | 68.388 | deg | fs_hot | 68.388 | 68.388 | met on the schematic |
+   | Lower -3 dB corner of the buffer at 125 C | at most 2000 | 20.51 | Hz | fs_hot temp=125 | 20.51 | 20.51 | met on the schematic |
 
 Bench function:
 
@@ -499,9 +499,8 @@ Bench function:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 90.101 | dB | fs_hot | 90.101 | 90.101 | met on the schematic |
-   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 90.101 | dB | fs_hot | 90.101 | 90.101 | met on the schematic |
-   | Common-mode rejection as in the function row, after the input level has moved across the whole input range since settle fell | at least 66 | 78.963 | dB | fs_hot move=1 | 78.963 | 88.05 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone, at typical | at least 66 | 98.27 | dB | fs_hot | 98.27 | 98.27 | met on the schematic |
+   | Common-mode rejection of the whole circuit in a transient with the 0.8 Vpp tone | at least 66 | 98.27 | dB | fs_hot | 98.27 | 98.27 | met on the schematic |
 
 Bench gain:
 
@@ -509,7 +508,7 @@ Bench gain:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | DC gain from the pair's gates | at least 60 | 63.962 | dB | fs_hot | 63.962 | 63.962 | met on the schematic |
+   | DC gain from the pair's gates | at least 60 | 63.319 | dB | fs_hot | 63.319 | 63.319 | met on the schematic |
 
 Bench servo:
 
@@ -517,7 +516,7 @@ Bench servo:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 115.96 | deg | fs_hot | 115.96 | 115.96 | met on the schematic |
+   | Phase margin of the DC loop through the inverting gate's pseudo-resistor, open-loop use | at least 45 | 137.62 | deg | fs_hot | 137.62 | 137.62 | met on the schematic |
 
 Bench startup:
 
@@ -525,10 +524,10 @@ Bench startup:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 28.6 | us | fs_hot | 28.6 | 28.6 | met on the schematic |
-   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 11.7 | us | fs_hot | 11.7 | 11.7 | met on the schematic |
-   | Start-up as in the startup row, with mismatch | at most 500 | 117 | us | fs_hot sample 3 | 31.1 | 117 | met on the schematic |
-   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 11.4 | us | fs_hot sample 1 | 9.9 | 11.4 | met on the schematic |
+   | Time from the start of the supply ramp until out stays within 10 mV of its operating point, settle held for the first 20 us | at most 500 | 61.5 | us | fs_hot | 61.5 | 61.5 | met on the schematic |
+   | Start-up in the unity-gain buffer: out within 10 mV of its operating point 500 us after the ramp starts, settle held for the first 20 us | at most 500 | 12 | us | fs_hot | 12 | 12 | met on the schematic |
+   | Start-up as in the startup row, with mismatch | at most 500 | 74.4 | us | fs_hot sample 2 | 53.8 | 74.4 | met on the schematic |
+   | Start-up in the unity-gain buffer as in the startup_buffer row, with mismatch | at most 500 | 12.1 | us | fs_hot sample 5 | 11.9 | 12.1 | met on the schematic |
 
 Bench supply:
 
@@ -536,7 +535,8 @@ Bench supply:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Supply current | at most 330 | 227.24 | uA | fs_hot | 227.24 | 227.24 | met on the schematic |
+   | Supply current | at most 330 | 256.11 | uA | fs_hot | 256.11 | 256.11 | met on the schematic |
+   | Supply current over ten mismatch samples: sigma over mean (0.02 is 2 %) | at most 0.02 | 0.0055702 |  | fs_hot, sigma/mean of 10 samples | 0.0055702 | 0.0055702 | met on the schematic |
 
 Bench trim:
 
@@ -544,6 +544,6 @@ Bench trim:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7758 | % | fs_hot | 1.7758 | 1.7758 | met on the schematic |
+   | Trim range, smaller of the two signs, as a share of 2C | at least 1.575 | 1.7577 | % | fs_hot | 1.7577 | 1.7577 | met on the schematic |
    | Residue monotonic over all 127 signed codes (1 = yes) | at least 1 | 1 |  | fs_hot | 1 | 1 | met on the schematic |
 

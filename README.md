@@ -59,7 +59,7 @@ The core alone (`signoff run signoff/cedrel_core.toml`) passes DRC in Magic and 
 
 The production trim (`make trim`) was run over 300 fixed-seed mismatch samples on the extracted core: 200 at tt and 50 each at ss_cold and ff_hot. Every sample trimmed above 66 dB (worst 75.6 dB at ff_hot, 76.8 dB at tt), none had its null beyond the range, and none failed. The record is `doc/trim/summary.rst`, with every sample in `doc/trim/record.csv`.
 
-Each block's shortest bench was also run once at the crossings of the ranges (`make crossings`); the record is `doc/crossings.rst`. Every row holds at every crossing.
+Each block's shortest bench was also run once at the crossings of the ranges (`make crossings`, on the final circuit): gain, buffer, averager, servo, trim, supply, startup and function. The record is `doc/crossings.rst`, and every row that those benches judge holds at every crossing. The cmrr command bench, and with it the cmrr, level-move and 200 kHz rows, is not run at the crossings.
 
 The macro has no clocked or synthesised logic: the trim pins are static and settle is a level. A logic testbench, a reset test in Icarus and the OpenROAD flow therefore do not apply, and no configuration runs them.
 
@@ -82,6 +82,7 @@ Other targets:
 |---|---|
 | `make trim` | production trim on the extracted core over 200 fixed-seed mismatch samples at tt and 50 each at ss_cold and ff_hot, outside CI; writes `doc/trim/record.csv` and `doc/trim/summary.rst` (about 55 min on six cores) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI; writes `doc/crossings.rst` |
+| `make band` | CMRR from 1 kHz to 1 MHz at the code trimmed at 20 kHz by AC analysis, ten fixed-seed mismatch samples each at tt and ff_hot on the extracted core, outside CI; writes `doc/band.rst` and `doc/plots/cmrr_band.png` |
 | `make plots` | the datasheet's curves from `signoff sim` runs of the buffer, trim and noise benches at tt and from the trim record; installs matplotlib and the klayout module with pip first |
 | `make pinout` | the drawn core's pin positions, `doc/pinout.rst` |
 
@@ -95,9 +96,10 @@ The sign-off tool `signoff` is required, with ngspice, xschem, Magic, Netgen, KL
 | `spice/` | hand-written levels above the leaf cells: `cedrel_core.spice` and `cedrel.spice` |
 | `layout/` | the Magic Tcl script that draws `cedrel_core` with the kit's device generators |
 | `crossings/` | the crossing corners, a configuration outside `signoff/` so that CI does not run it |
+| `sweeps/` | the band sweep's configuration, outside `signoff/` so that CI does not run it |
 | `benches/` | ngspice decks, one per sign-off bench |
 | `model/` | the Python model of cancellation, trim, mismatch and noise, and the reader of the drawn core's unit banks |
-| `tools/` | production trim search and record, tone, loop-gain and distortion read-outs, the command benches (cmrr, trim, model) and the plot, pinout and crossing writers |
+| `tools/` | production trim search and record, tone, loop-gain and distortion read-outs, the command benches (cmrr, trim, model, band) and the plot, pinout, band and crossing writers |
 | `tests/` | pytest cases, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (the macro, and the drawn core alone), the locked rows and the pending list |
 | `doc/` | datasheet, pinout, design review tables, production trim record, crossing record and notes on design failures |
