@@ -264,7 +264,7 @@ Unless a row says otherwise, every figure is the worst over the corners that its
      - tt
      - model and extracted
 
-The start-up and offset figures with mismatch, the level-move and 200 kHz figures and the supply spread come from the same run, whose rows draw their own fixed-seed samples. The averager's lag is printed by its bench in that run; it is the plan's budget, not a row of the sign-off. The core alone passes DRC in Magic and KLayout and matches its schematic in LVS (``signoff run signoff/cedrel_core.toml``). The ratio of one gate's C to its 2C against the other gate's, on the extracted core, differs by at most 3e-5 % of 2C at tt, ss_cold and ff_hot.
+The start-up and offset figures with mismatch, the level-move and 200 kHz figures and the supply spread come from the same run, whose rows draw their own fixed-seed samples. The averager's lag is printed by its bench in that run; it is the plan's budget, not a row of the sign-off. Across the baseband, ten samples each at tt and ff_hot trimmed at 20 kHz read at least 76.6 dB from 2 to 200 kHz by AC analysis about the settled operating point (``make band``, extracted core; ``doc/band.rst``). The core alone passes DRC in Magic and KLayout and matches its schematic in LVS (``signoff run signoff/cedrel_core.toml``). The ratio of one gate's C to its 2C against the other gate's, on the extracted core, differs by at most 3e-5 % of 2C at tt, ss_cold and ff_hot.
 
 Model
 -----
