@@ -92,7 +92,7 @@ The trim is made once per part at 27 C and 1.8 V, with the part in open-loop use
 
 CMRR before trim is the differential gain over the common-mode gain at code 0, and after trim at the stored code, each read with the full 0.8 Vpp tone after the input level has settled at mid-range and moved to each end of the input range since settle fell. The production trim record of ``make trim`` is in ``doc/trim/summary.rst`` with every sample in ``doc/trim/record.csv``.
 
-Over 200 fixed-seed mismatch samples at tt and 50 each at ss_cold and ff_hot on the extracted core (``make trim``), every sample trimmed above 66 dB, and none had its null beyond the trim range or failed to run. The worst sample after trim reads 76.8 dB at tt, 77.2 dB at ss_cold and 75.6 dB at ff_hot, against 61.1, 65.0 and 64.6 dB before trim. The codes found spread by 0.97 steps (sigma) at tt, all within -3 to +2.
+Over 200 fixed-seed mismatch samples at tt and 50 each at ss_cold and ff_hot on the extracted core (``make trim``), every sample trimmed above 66 dB after the level moves, and none had its null beyond the trim range or failed to run. The worst sample after trim reads 76.1 dB at tt, 76.4 dB at ss_cold and 76.8 dB at ff_hot, against 62.9, 63.4 and 62.8 dB before trim. The codes found spread by 0.88 steps (sigma) at tt.
 
 Characteristics
 ---------------
@@ -271,11 +271,11 @@ Model
 
 The model in ``model/`` writes each gate's residue charge per volt of common mode, C - (1 + eps)(C2 + t LSB)/2 on gp and C - (1 + eps) C2/2 on gn, and solves both gates' voltages through the gates' 2 x 2 capacitance matrix, because gn couples to out through the servo and the settle switch. The pair and mirror then turn the gates' difference and common mode into out. The parameters come from two block decks on the extracted core at the corner (``tools/model.py``). One reads the averager's gain with the gates held, the gain from each gate to out with the gates' capacitance matrix, and the amplifier's noise at the gates. The other holds vf and reads C, C2 and the trim step, and the gates' capacitance with out1 held. The MIM sigma is the kit's coefficient (0.47 % for a 1 um2 unit, falling as one over the square root of the area) over the drawn areas, and the pair's conversion uses the kit's threshold coefficients with gm/Id at its weak-inversion bound, so its term is an upper bound.
 
-The model figures below come from the model bench of ``signoff run signoff/cedrel.toml`` at each corner (model view), and the transistor figures beside them from the same run on the extracted core. The model's null sigma at tt is 1.86 fF of 2C, 1.57 steps, mostly from the conversion bound and the C units; the production trim record (``make trim``, extracted core) shows a spread of 0.97 steps over 200 samples at tt, so the bound makes the coverage figure conservative. The coverage reads 30.3 (ff_cold) to 48.8 (ss_hot), against at least 4.
+The model figures below come from the model bench of ``signoff run signoff/cedrel.toml`` at each corner (model view), and the transistor figures beside them from the same run on the extracted core. The model's null sigma at tt is 1.11 fF of 2C, 0.94 steps of 1.18 fF; the production trim record (``make trim``, extracted core) shows a spread of 0.88 steps over 200 samples at tt. The coverage reads 64.3 (ff_cold) to 69.9 (ss_hot), against at least 4.
 
-At tt the model reads the in-phase common-mode gain at codes -32, +32 and +48 as +1.27, -1.27 and -1.90 V/V, and the transistors (the cmrr bench's tone and read-out on the whole macro) as +1.34, -1.34 and -2.02 V/V, within 0.52 dB. The model's noise sum at 100 kHz, the amplifier's noise at the gates referred through the gates' capacitance with out1 held plus the two 1 kOhm sources, reads 73.3 nV/rtHz at ss_hot and 74.6 nV/rtHz at ff_hot, where the noise bench reads 73.3 and 74.6 nV/rtHz on the transistors.
+At tt the model reads the in-phase common-mode gain at codes -32, +32 and +48 as +1.87, -1.88 and -2.81 V/V, and the transistors (the cmrr bench's tone and read-out on the whole macro) as +2.11, -2.11 and -3.16 V/V, within 1.02 dB. The model's noise sum at 100 kHz, the amplifier's noise at the gates referred through the gates' capacitance with out1 held plus the two 1 kOhm sources, reads 73.3 nV/rtHz at ss_hot and 74.9 nV/rtHz at ff_hot, where the noise bench reads 73.2 and 74.7 nV/rtHz on the transistors.
 
-A planted fault puts one unit of the gn side's 2C on vss instead of vf (``tests/faults/gn_two_c_unit_on_vss.patch``, in the schematic and the drawing alike, so LVS still matches). The model then puts the null hundreds of steps outside the range, and the coverage reads -277 to -494, so the sign-off's fault check catches it at every corner.
+A planted fault puts one unit of the gn side's 2C on vss instead of vf (``tests/faults/gn_two_c_unit_on_vss.patch``, in the schematic and the drawing alike, so LVS still matches). The model then puts the null hundreds of steps outside the range, and the coverage reads -549 to -785, so the sign-off's fault check catches it at every corner.
 
 Curves
 ------
@@ -284,7 +284,7 @@ Each curve names its run in its footer. ``make plots`` draws them from ``signoff
 
 .. figure:: plots/buffer_tt.png
 
-   Loop gain of the unity-gain buffer by double injection at the break between out and inn, and its closed-loop response, at tt (buffer bench, extracted core). A 10 mV step overshoots by 0.02 % at tt and by 4.2 % at ff_hot, where double injection reads 68.6 and 62.8 degrees.
+   Loop gain of the unity-gain buffer by double injection at the break between out and inn, and its closed-loop response, at tt (buffer bench, extracted core). Double injection reads 69.0 degrees of phase margin at tt here and 63.4 degrees at ff_hot, the worst corner, in ``signoff run signoff/cedrel.toml``.
 
 .. figure:: plots/openloop_tt.png
 

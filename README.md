@@ -57,7 +57,7 @@ All figures come from `signoff run signoff/cedrel.toml`, with the core simulated
 
 The core alone (`signoff run signoff/cedrel_core.toml`) passes DRC in Magic and KLayout with no error and matches its schematic in LVS. Its own row, the C:2C ratio of one gate's side against the other's on the extracted core, reads at most 3e-5 % of 2C against a limit of 0.5 % at tt, ss_cold and ff_hot.
 
-The production trim (`make trim`) was run over 300 fixed-seed mismatch samples on the extracted core: 200 at tt and 50 each at ss_cold and ff_hot. Every sample trimmed above 66 dB (worst 75.6 dB at ff_hot, 76.8 dB at tt), none had its null beyond the range, and none failed. The record is `doc/trim/summary.rst`, with every sample in `doc/trim/record.csv`.
+The production trim (`make trim`, on the final circuit) was run over 300 fixed-seed mismatch samples on the extracted core: 200 at tt and 50 each at ss_cold and ff_hot, each read after moves of the input level from mid-range to each end. Every sample trimmed above 66 dB (worst 76.1 dB at tt, 76.4 dB at ss_cold, 76.8 dB at ff_hot), none had its null beyond the range, and none failed. The record is `doc/trim/summary.rst`, with every sample in `doc/trim/record.csv`; it took 79 min on seven cores.
 
 Each block's shortest bench was also run once at the crossings of the ranges (`make crossings`, on the final circuit): gain, buffer, averager, servo, trim, supply, startup and function. The record is `doc/crossings.rst`, and every row that those benches judge holds at every crossing. The cmrr command bench, and with it the cmrr, level-move and 200 kHz rows, is not run at the crossings.
 
@@ -74,13 +74,13 @@ On a fresh machine, from the checkout:
 | Main job: netlist the schematics, draw the core and run the sign-off | `make signoff` |
 | Tests | `make test` |
 
-`.ci/run` installs what it needs, netlists and draws the core, runs the tests, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On this eight-core machine `.ci/run` took 11 min 2 s of wall time on a clean clone with an empty HOME, most of it in the 50 cmrr runs on the extracted core (one of them, the trim search and four measured tones of one sample at tt, takes about 50 s on one core).
+`.ci/run` installs what it needs, netlists and draws the core, runs the tests, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On this eight-core machine `.ci/run` took CITIME of wall time on a clean clone with an empty HOME, most of it in the 50 cmrr runs on the extracted core. One cmrr sample (the trim search, then one deck for each reading: the 200 kHz tone at mid-range, the moves from mid-range to each end at the trimmed code and at code 0, the differential reference and the two moves from end to end) takes about 94 s on one core at tt, against about 51 s for the bench before the level moves and the 200 kHz tone were added (`signoff sim signoff/cedrel.toml cmrr --corner tt --samples 2 -j 1`, 187 s and 103 s for two samples, on this circuit and on the one before).
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make trim` | production trim on the extracted core over 200 fixed-seed mismatch samples at tt and 50 each at ss_cold and ff_hot, outside CI; writes `doc/trim/record.csv` and `doc/trim/summary.rst` (about 55 min on six cores) |
+| `make trim` | production trim on the extracted core over 200 fixed-seed mismatch samples at tt and 50 each at ss_cold and ff_hot, outside CI; writes `doc/trim/record.csv` and `doc/trim/summary.rst` (about 80 min on seven cores with `TRIM_JOBS=7`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI; writes `doc/crossings.rst` |
 | `make band` | CMRR from 1 kHz to 1 MHz at the code trimmed at 20 kHz by AC analysis, ten fixed-seed mismatch samples each at tt and ff_hot on the extracted core, outside CI; writes `doc/band.rst` and `doc/plots/cmrr_band.png` |
 | `make plots` | the datasheet's curves from `signoff sim` runs of the buffer, trim and noise benches at tt and from the trim record; installs matplotlib and the klayout module with pip first |
