@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from tools import ngspice
-from tools.cmrr import PINS, SOURCE_OHMS, production_trim
-from tools.trim_search import TrimError, bits
+from tools.cmrr import macro_lines, production_trim
+from tools.trim_search import TrimError
 
 REPORTED = (2e3, 20e3, 200e3)
 
@@ -20,15 +20,8 @@ def ac_deck(header, netlist, root, code, level):
     differential one with the sources altered, and their ratio."""
     lines = [f"cedrel common-mode and differential gain at code {code}", header, f".include {netlist}",
              f".include {root}/spice/cedrel.spice", "vdd vdd 0 {vdd}", "vsettle settle_s 0 0",
-             "ib vdd ibias 1u",
-             f"vp inp_s 0 dc {level} ac 1",
-             f"vn inn_s 0 dc {level} ac 1",
-             f"rp inp_s inp {SOURCE_OHMS:g}",
-             f"rn inn_s inn {SOURCE_OHMS:g}",
-             f"rset settle_s settle {SOURCE_OHMS:g}"]
-    for pin, level_bit in zip(PINS, bits(code)):
-        lines += [f"v{pin} {pin}_s 0 {{{level_bit} * vdd}}", f"r{pin} {pin}_s {pin} {SOURCE_OHMS:g}"]
-    lines += [f"xdut vdd 0 inp inn out ibias settle {' '.join(PINS)} cedrel", "cl out 0 2p"]
+             "ib vdd ibias 1u", f"vp inp_s 0 dc {level} ac 1", f"vn inn_s 0 dc {level} ac 1"]
+    lines += macro_lines(code)
     lines += [".control", "set num_threads=1", "ac dec 20 1k 1meg", "let cm = v(out)",
               "alter @vp[acmag] = 0.5", "alter @vn[acmag] = 0.5", "alter @vn[acphase] = 180",
               "ac dec 20 1k 1meg", "let ratio = mag(v(out)) / mag(ac1.cm)",

@@ -26,6 +26,17 @@ PERIODS = 4
 SOURCE_OHMS = 1e3
 
 
+def macro_lines(code):
+    """The one macro of a deck on its pins: inputs from inp_s and inn_s, settle from settle_s and the
+    trim code, each through SOURCE_OHMS, and the 2 pF load. The deck supplies vdd, ibias and those
+    source nodes."""
+    lines = [f"rp inp_s inp {SOURCE_OHMS:g}", f"rn inn_s inn {SOURCE_OHMS:g}",
+             f"rset settle_s settle {SOURCE_OHMS:g}"]
+    for pin, level_bit in zip(PINS, bits(code)):
+        lines += [f"v{pin} {pin}_s 0 {{{level_bit} * vdd}}", f"r{pin} {pin}_s {pin} {SOURCE_OHMS:g}"]
+    return lines + ["xdut vdd 0 inp inn out ibias settle " + " ".join(PINS) + " cedrel", "cl out 0 2p"]
+
+
 def deck(header, netlist, root, code, mode, level, amplitude=CM_AMPLITUDE):
     """One transient: a common-mode ('cm') or differential ('dm') tone around `level`.
 
@@ -46,17 +57,10 @@ def deck(header, netlist, root, code, mode, level, amplitude=CM_AMPLITUDE):
         f"vdm dm 0 dc 0 sin(0 {dm_amplitude} {FREQUENCY:g} 0 0 0)",
         "ep inp_s 0 vol='v(cm) + 0.5 * v(dm)'",
         "en inn_s 0 vol='v(cm) - 0.5 * v(dm)'",
-        f"rp inp_s inp {SOURCE_OHMS:g}",
-        f"rn inn_s inn {SOURCE_OHMS:g}",
         "vset settle_s 0 0",
-        f"rset settle_s settle {SOURCE_OHMS:g}",
     ]
-    for pin, level_bit in zip(PINS, bits(code)):
-        lines.append(f"v{pin} {pin}_s 0 {{{level_bit} * vdd}}")
-        lines.append(f"r{pin} {pin}_s {pin} {SOURCE_OHMS:g}")
+    lines += macro_lines(code)
     lines += [
-        "xdut vdd 0 inp inn out ibias settle " + " ".join(PINS) + " cedrel",
-        "cl out 0 2p",
         ".control",
         "set num_threads=1",
         f"tran 0.1u {stop:g} 0 0.2u",
@@ -125,7 +129,6 @@ def corner_deck(header, netlist, root, title, level_pwl, tones, code, mode, stop
     lines = [title, header, f".include {netlist}", f".include {root}/spice/cedrel.spice",
              "vdd vdd 0 {vdd}", "ib vdd ibias 1u",
              f"vsettle settle_s 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 10e-9:g} 0)",
-             f"rset settle_s settle {SOURCE_OHMS:g}",
              f"vlevel level 0 pwl({level_pwl})"]
     for node, frequency, begin, end in tones:
         gate = f"pwl(0 0 {begin:g} 0 {begin + 1e-9:g} 1)" if end is None else \
@@ -136,12 +139,9 @@ def corner_deck(header, netlist, root, title, level_pwl, tones, code, mode, stop
     lines.append(f"esource source 0 vol='{amplitude} * ({tone_sum})'")
     half = 1.0 if mode == "cm" else 0.5
     lines += [f"ep inp_s 0 vol='v(level) + {half} * v(source)'",
-              f"en inn_s 0 vol='v(level) {'+' if mode == 'cm' else '-'} {half} * v(source)'",
-              f"rp inp_s inp {SOURCE_OHMS:g}", f"rn inn_s inn {SOURCE_OHMS:g}"]
-    for pin, level_bit in zip(PINS, bits(code)):
-        lines += [f"v{pin} {pin}_s 0 {{{level_bit} * vdd}}", f"r{pin} {pin}_s {pin} {SOURCE_OHMS:g}"]
-    lines += ["xdut vdd 0 inp inn out ibias settle " + " ".join(PINS) + " cedrel", "cl out 0 2p",
-              ".control", "set num_threads=1", "save out source",
+              f"en inn_s 0 vol='v(level) {'+' if mode == 'cm' else '-'} {half} * v(source)'"]
+    lines += macro_lines(code)
+    lines += [".control", "set num_threads=1", "save out source",
               f"tran 0.1u {stop:g} 0 0.2u", "wrdata corner.txt out source", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
