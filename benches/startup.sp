@@ -55,11 +55,12 @@ let target_vbrn = $target_vbrn
 
 * SERVO BIAS AT RELEASE
 * vbr and vbrn against their own operating point when settle falls, and the last time
-* that each lies more than 2 mV from it. The linearized grid has the tran step of 0.1 us,
-* so point 210 is 21 us.
+* that each lies more than 2 mV from it. The point at 21 us is found on the linearized grid
+* from its own step, so it follows any change of the tran step.
+let release_point = floor(21e-6 / (time[1] - time[0]) + 0.5)
 foreach node vbr vbrn
   let deviation = v(xdut.$node) - target_$node
-  let at_release = deviation[210]
+  let at_release = deviation[release_point]
   let beyond = floor(abs(deviation) / 2e-3)
   let outside = beyond / (beyond + 1e-30)
   let within = vecmax(time * outside) * 1e6
