@@ -74,7 +74,7 @@ The receiver raises VDD and ibias, holds settle high for 20 us after both are va
 
 Out is within 10 mV of its operating point 31.4 us after the supply ramp starts at the slowest corner, 12.7 us in the buffer, and 62.9 us at worst over five mismatch samples at tt, ss_cold and ff_hot (``signoff run signoff/cedrel.toml``, startup bench, extracted core). The servo's biases are not yet at their level when settle falls: vbr is 13 to 55 mV below it and vbrn 96 to 121 mV above it, and they come within 2 mV after 47 to 82 us and 64 to 133 us (the same runs; the startup bench prints both). The output is held meanwhile, because the servo only acts on the stored offset.
 
-The output's level settles more slowly than the 10 mV window of the start-up rows shows. The averager pseudo-resistor's gate gr leaves settle at the feedback return and climbs to its own level on its pA replica current, in 7 to 18 ms at -40 C and under 2 ms at 125 C. vf moves by up to 36 mV meanwhile, 2C puts that on both gates as common mode, and the gates return through their pseudo-resistors with a time constant near 20 ms, while out follows by up to 3.9 mV. Out is within 0.1 mV of its settled level 28 to 108 ms after release (three mismatch samples at each corner, copies of the offset deck with gr and vf saved, run outside the repository). The output offset row reads the level after 160 ms, where it also matches the DC operating point.
+The output's level settles more slowly than the 10 mV window of the start-up rows shows. The averager pseudo-resistor's gate gr leaves settle at the feedback return and climbs to its own level on its pA replica current, in 7 to 18 ms at -40 C and under 2 ms at 125 C. vf moves by up to 36 mV meanwhile, 2C puts that on both gates as common mode, and the gates return through their pseudo-resistors with a time constant near 20 ms, while out follows by up to 3.9 mV. Out is within 0.1 mV of its settled level 28 to 108 ms after release (three mismatch samples at each corner, copies of the offset deck with gr and vf saved, run outside the repository on the extracted core). The output offset row reads the level after 160 ms, where it also matches the DC operating point.
 
 After settle the inputs' mean level may move anywhere in the input range, up or down. The averager's pseudo-resistor is two devices in series about a middle node, each biased by a replica of the gp pseudo-resistor's device, so it carries at most about twice the replica current however far vf moves. vf therefore holds the level that the move puts it at and returns to its rest only slowly, at about 6 V/s at ss_cold, 7.8 V/s at tt and 50 V/s at ff_hot (a deck on the schematic run outside the repository, in the note on the averager's rest reference), and the 2C capacitors keep cancelling. With ten mismatch samples at their trimmed code at every corner, the rejection reads at least 77.1 dB after a move from mid-range to either end and 76.7 dB after a move from one end to the other (ff_cold, sample 6, move down), and out stays at 0.81 to 1.05 V, its operating point at each corner, after every move (``signoff run signoff/cedrel.toml``, cmrr command bench, extracted core).
 

@@ -156,7 +156,7 @@ Of the smaller findings, the vbr replica now uses the same devices as the gate r
 Findings of the landed macro's review
 -------------------------------------
 
-With every row met, the landed macro was measured through its pins by methods other than its benches': a level move with mismatch at the trimmed code, AC CMRR of the benches' own mismatch samples from 1 kHz to 1 MHz, the offset over a long run, the supply current over ten samples, and the settle switch alone at 125 C. The findings below each come with the run that showed them; the fix column says what was built. Figures in the last column are from ``signoff run signoff/cedrel.toml`` on the final circuit with the core extracted, with ten fixed-seed mismatch samples at each of the five corners where a row has samples.
+With every row met, the landed macro was measured through its pins by methods other than its benches': a level move with mismatch at the trimmed code, AC CMRR of the benches' own mismatch samples from 1 kHz to 1 MHz, the offset over a long run, the supply current over ten samples, and the settle switch alone at 125 C. The failing cases' figures come from those decks, run outside the repository on the landed macro with its core extracted; the fix column says what was built. Figures in the last column are from ``signoff run signoff/cedrel.toml`` on the final circuit with the core extracted, with ten fixed-seed mismatch samples at each of the five corners where a row has samples.
 
 .. list-table::
    :header-rows: 1
@@ -180,13 +180,13 @@ With every row met, the landed macro was measured through its pins by methods ot
    * - 21
      - A trim made at 20 kHz held only near 20 kHz: ten samples at ff_hot read 62.7 dB worst at 200 kHz, because the averager lagged 41 degrees there and turned the trim step.
      - degrades rejection across the baseband
-     - The averager's driver runs at about 29 uA (MN1 in 20 fingers, MP1 ten 7 um fingers); its lag at 200 kHz is printed by the averager bench. Ten 5 um fingers read 5.66 degrees at ss_hot on the extracted core and were widened (note on the averager's bandwidth current).
+     - The averager's driver runs at about 29 uA (MN1 in 20 fingers, MP1 ten 7 um fingers); its lag at 200 kHz is printed by the averager bench. Ten 5 um fingers read 5.66 degrees at ss_hot on the extracted core (averager bench, ``signoff sim signoff/cedrel.toml averager``) and were widened (note on the averager's bandwidth current).
      - own row cmrr_band: 77.2 dB worst at 200 kHz (ff_cold, sample 1). Averager bench: 2.7 to 4.5 degrees of lag at 200 kHz (ss_hot worst), 0.18 to 0.32 degrees at 20 kHz. ``make band`` sweeps 1 kHz to 1 MHz at tt and ff_hot (``doc/band.rst``).
    * - 22
      - The offset's worst sample (ss_cold, sample 7) read -6.70 mV at 0.5 ms while still drifting toward its settled -1.41 mV with a time constant near 5.6 ms.
      - figure untrue
      - The bench runs 160 ms and prints a figure only if out moved by less than 0.1 mV over the last ms and lies within 0.5 mV of its DC operating point with settle low. The slow chain: the averager pseudo-resistor's gate gr leaves settle at the feedback return and climbs to its level on its pA replica current (7 to 18 ms at -40 C, under 2 ms at 125 C); vf then moves by up to 36 mV, 2C puts that on both gates as common mode, and the gates return through their pseudo-resistors with a time constant near 20 ms while out follows by up to 3.9 mV. Tying gr nearer its level during settle was not tried: no replica at gr's current density settles within 20 us at -40 C, and the settled offset is well inside its row.
-     - output_offset: -1.64 to +1.90 mV over fifty samples; out is within 0.1 mV of its settled level 28 to 108 ms after release (three samples at each corner, copies of the offset deck run outside the repository, in the note on bench read-outs).
+     - output_offset: -1.64 to +1.90 mV over fifty samples; out is within 0.1 mV of its settled level 28 to 108 ms after release (three samples at each corner, copies of the offset deck run outside the repository on the extracted core, in the note on bench read-outs).
    * - 23
      - Ten samples at tt spread the supply current from 176 to 222 uA, because the bias mirrors were far too small for their matching.
      - degrades every current-set figure
@@ -205,7 +205,7 @@ With every row met, the landed macro was measured through its pins by methods ot
    * - 28
      - The settle switch at out had its p+ junction at out and its well at vb, so every output peak in the buffer forward-biased it: alone at ff and 125 C with out 0.4 V above the well, it passed 156 nA into the well and 0.35 nA into gn.
      - blocks servo symmetry in silicon
-     - Each settle switch is a T: the gate-side lvt pfet keeps its well at vb, the outer pfet (W=80) has its well at vdd, and an lvt nfet ties the middle node to vb while settle is low; gp-vb is built alike. With gn at vb the current into gn fell from 0.89 nA to below 1 fA (switch alone at ff, 125 C, note on the T-switch).
+     - Each settle switch is a T: the gate-side lvt pfet keeps its well at vb, the outer pfet (W=80) has its well at vdd, and an lvt nfet ties the middle node to vb while settle is low; gp-vb is built alike. With gn at vb the current into gn fell from 0.89 nA to below 1 fA (switch alone at ff, 125 C, schematic devices, note on the T-switch).
      - settle_follower 48.6 degrees worst (ff_hot); startup 31.4 us, startup_buffer 12.7 us, with mismatch 62.9 us and 11.4 us; floating_levels 2.5 mV. output_swing 0.345 Vpp at ff_cold against 0.349 Vpp before (still listed in ``signoff/pending``).
 
 Findings 24 (a servo whose current stays bounded), 25 (the whole macro drawn), 29 and 30 (the bounded servo's matching and start-up) are not fixed yet: the output_swing row stays in ``signoff/pending`` with its best figure, and the rest is planned work with no row of its own yet.
