@@ -74,7 +74,7 @@ On a fresh machine, from the checkout:
 | Main job: netlist the schematics, draw the core and run the sign-off | `make signoff` |
 | Tests | `make test` |
 
-`.ci/run` installs what it needs, netlists and draws the core, runs the tests, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On this eight-core machine `.ci/run` took 17 min 39 s of wall time on a clean clone with an empty HOME, most of it in the 50 cmrr runs on the extracted core. One cmrr sample (the trim search, then one deck for each reading: the 200 kHz tone at mid-range, the moves from mid-range to each end at the trimmed code and at code 0, the differential reference and the two moves from end to end) takes about 94 s on one core at tt, against about 51 s for the bench before the level moves and the 200 kHz tone were added (`signoff sim signoff/cedrel.toml cmrr --corner tt --samples 2 -j 1`, extracted core, 187 s and 103 s for two samples, on this circuit and on the one before).
+`.ci/run` installs what it needs, netlists and draws the core, runs the tests, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On this eight-core machine `.ci/run` took 17 min 48 s of wall time on a clean clone with an empty HOME, most of it in the 50 cmrr runs on the extracted core. One cmrr sample (the trim search, then one deck for each reading: the 200 kHz tone at mid-range, the moves from mid-range to each end at the trimmed code and at code 0, the differential reference and the two moves from end to end) takes about 94 s on one core at tt, against about 51 s for the bench before the level moves and the 200 kHz tone were added (`signoff sim signoff/cedrel.toml cmrr --corner tt --samples 2 -j 1`, extracted core, 187 s and 103 s for two samples, on this circuit and on the one before).
 
 Other targets:
 
