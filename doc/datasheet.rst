@@ -72,7 +72,7 @@ Start-up
 
 The receiver raises VDD and ibias, holds settle high for 20 us after both are valid, and then releases it. While settle is high, gp is tied to vb and gn to out through two T-switches of the same build, so the amplifier settles as a follower of vb and each input capacitor stores its input's level less vb plus the sample's own offset. In each T the gate-side lvt pfet keeps its well at vb, the outer pfet has its well at vdd, so that out's swing in the buffer never forward-biases a junction next to gn, and the middle node is tied to vb while settle is low. A second Miller capacitor is switched in meanwhile, because the follower carries gn's capacitance on out. The trim X nodes are tied to vb, and the averager gate and its pseudo-resistor's gate to the feedback return. Both inputs must be held at their mean level until settle has fallen. A tone that is already running when settle falls leaves the averager off-centre by up to half its swing, and only its pseudo-resistor recovers it.
 
-Out is within 10 mV of its operating point 31.4 us after the supply ramp starts at the slowest corner, 12.7 us in the buffer, and 62.9 us at worst over five mismatch samples at tt, ss_cold and ff_hot (``signoff run signoff/cedrel.toml``, startup bench, extracted core). The servo's biases are not yet at their level when settle falls: vbr is 13 to 55 mV below it and vbrn 96 to 121 mV above it, and they come within 2 mV after 47 to 82 us and 64 to 133 us (the same runs; the startup bench prints both). The output is held meanwhile, because the servo only acts on the stored offset.
+Out is within 10 mV of its operating point 31.4 us after the supply ramp starts at the slowest corner, 12.7 us in the buffer, and 62.9 us at worst over five mismatch samples at tt, ss_cold and ff_hot (``signoff run signoff/cedrel.toml``, startup bench, extracted core). The servo's biases are not yet at their level when settle falls: 1 us later vbr is 13 to 55 mV below it and vbrn 96 to 121 mV above it, and they come within 2 mV of it 47 to 82 us and 64 to 133 us after the supply ramp starts (the same runs; the startup bench prints both). These figures are for VDD and ibias ramped together over 10 us, with settle released 20 us after the ramp starts. With a faster supply ramp, a slower one, or ibias valid only after VDD, vbrn is far below its level when settle falls, and vbrn and out take several times longer to settle than stated here. Under that sequence the output is held while vbr and vbrn settle, because the servo only acts on the stored offset.
 
 The output's level settles more slowly than the 10 mV window of the start-up rows shows. The averager pseudo-resistor's gate gr leaves settle at the feedback return and climbs to its own level on its pA replica current, in 7 to 18 ms at -40 C and under 2 ms at 125 C. vf moves by up to 36 mV meanwhile, 2C puts that on both gates as common mode, and the gates return through their pseudo-resistors with a time constant near 20 ms, while out follows by up to 3.9 mV. Out is within 0.1 mV of its settled level 28 to 108 ms after release (three mismatch samples at each corner, copies of the offset deck with gr and vf saved, run outside the repository on the extracted core). The output offset row reads the level after 160 ms, where it also matches the DC operating point.
 

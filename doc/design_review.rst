@@ -207,6 +207,11 @@ With every row met, the landed macro was measured through its pins by methods ot
      - blocks servo symmetry in silicon
      - Each settle switch is a T: the gate-side lvt pfet keeps its well at vb, the outer pfet (W=80) has its well at vdd, and an lvt nfet ties the middle node to vb while settle is low; gp-vb is built alike. With gn at vb the current into gn fell from 0.89 nA to below 1 fA (switch alone at ff, 125 C, schematic devices, note on the T-switch).
      - settle_follower 48.6 degrees worst (ff_hot); startup 31.4 us, startup_buffer 12.7 us, with mismatch 62.9 us and 11.4 us; floating_levels 2.5 mV. output_swing 0.345 Vpp at ff_cold against 0.349 Vpp before (still listed in ``signoff/pending``).
+   * - 31
+     - A faster or slower supply ramp, or late ibias, leaves vbrn far below its level at release: its pull-up is biased from vbp.
+     - misleads start-up figures
+     - Datasheet and servo_bias_release state the sequence.
+     - none; the startup bench runs one sequence.
 
 Findings 24 (a servo whose current stays bounded), 25 (the whole macro drawn), 29 and 30 (the bounded servo's matching and start-up) are not fixed yet: the output_swing row stays in ``signoff/pending`` with its best figure, and the rest is planned work with no row of its own yet.
 
