@@ -21,4 +21,4 @@ The block now has a ramp detector. CD feeds MDD, and `rising` is high while VDD 
 
 The figures come from one macro of the start-up deck with the supply ramped over 10 us, schematic, and are timed from the start of the ramp.
 
-The aim of 20 us stays open after these attempts. The best figure is within 2 mV after 61 to 83 us for vbr and 26 to 54 us for vbrn. Settling faster needs loop gain, and gain brings back the overshoot. The start-up rows do not depend on it: with the gates' leakage balanced, no DC current flows through the pseudo-resistors, and out is within 10 mV of its operating point after 38 to 71 us at every corner, with mismatch too (`signoff sim signoff/cedrel.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`). Supply ramps between about 25 us and 300 us long are not covered. They do not fire the detector, yet the displacement into vbr_drain still exceeds the sink, so vbr then comes down at the sink's rate.
+The aim of 20 us stays open after these attempts. The best figure is within 2 mV after 61 to 83 us for vbr and 26 to 54 us for vbrn. Settling faster needs loop gain, and gain brings back the overshoot. The start-up rows do not depend on it: with the gates' leakage balanced, no DC current flows through the pseudo-resistors, and out is within 10 mV of its operating point after 38 to 71 us at every corner, with mismatch too (`signoff sim signoff/cedrel.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`). Only the start-up deck's sequence is covered: VDD and ibias ramped together over 10 us, settle released at 20 us. Supply ramps between about 25 us and 300 us long do not fire the detector, yet the displacement into vbr_drain still exceeds the sink, so vbr then comes down at the sink's rate. vbrn's pull-up MHU is limited by MHC, whose gate is at vbp, so it carries current only once ibias flows: with ibias valid only after VDD or a fast supply edge it pulls nothing, and a ramp too slow to fire the detector leaves it off. vbrn is then far below its level when settle falls (the datasheet's Start-up section). No fix for that has been tried.
